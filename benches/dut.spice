@@ -1,0 +1,18 @@
+* Insphase under test with its loads
+
+xdut vdd 0 iref code0 code1 code2 code3 vtune loi_p loi_n loq_p loq_n insphase
+
+* Mixer loads
+xmli loi_p loi_n mgb msrc mdrn 0 mixer_load
+xmlq loq_p loq_n mgb msrc mdrn 0 mixer_load
+
+* Kick network: 5 fF on every tank node keeps the tanks matched, and each deck drives
+* the sources kip, kin, kqp and kqn
+rkip kip kip1 50
+rkin kin kin1 50
+rkqp kqp kqp1 50
+rkqn kqn kqn1 50
+ckip kip1 xdut.ti_p 5f
+ckin kin1 xdut.ti_n 5f
+ckqp kqp1 xdut.tq_p 5f
+ckqn kqn1 xdut.tq_n 5f

@@ -1,0 +1,93 @@
+# LO bench figures
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# Measurement window, in cycles of vi before the last rising edge
+set window_cycles 20
+
+proc fail {message} {measure::fail lo_post $message}
+
+set wave [measure::run_file lo_post wave.txt]
+
+# Measure everything before printing, so a failure leaves no figure behind
+if {[catch {
+    set table [measure::read_table $wave]
+    foreach name {time vi vq ti tq isup} {
+        set $name [measure::column $table $name]
+    }
+    lassign [measure::window $time $vi $window_cycles] tstart tstop
+
+    # Frequency and quadrature
+    set f_ghz [expr {[measure::frequency $time $vi $tstart] / 1e9}]
+    set lag [measure::lag_deg $time $vi $vq $tstart]
+    set phase_error [measure::phase_error_deg $time $vi $vq $tstart]
+
+    # Buffer swing
+    set swing_i [expr {[measure::pp $time $vi $tstart $tstop] * 1e3}]
+    set swing_q [expr {[measure::pp $time $vq $tstart $tstop] * 1e3}]
+    set swing [lindex [measure::least [dict create i $swing_i q $swing_q]] 1]
+
+    # Tank amplitude as half the peak-to-peak
+    set tank [dict create]
+    foreach name {ti tq} {
+        dict set tank $name [expr {[measure::pp $time [set $name] $tstart $tstop] / 2.0}]
+    }
+    set tank_least [lindex [measure::least $tank] 1]
+    set tank_most [lindex [measure::most $tank] 1]
+
+    set supply [expr {[measure::mean $time $isup $tstart $tstop] * 1e3}]
+
+    # Device stress over the window
+    # The start-up transient is left out because its shape depends on the bench's initial conditions.
+    set stress [dict create]
+    foreach name [dict keys $table stress_*] {
+        dict set stress $name [measure::max_abs $time [dict get $table $name] $tstart $tstop]
+    }
+
+    set figures [list \
+        f_ghz $f_ghz \
+        phase_error_deg $phase_error \
+        swing_mvpp $swing \
+        i_supply_ma $supply \
+        lag_deg $lag \
+        swing_i_mvpp $swing_i \
+        swing_q_mvpp $swing_q \
+        tank_amp_v $tank_least \
+        tank_amp_max_v $tank_most]
+    if {[dict size $stress] > 0} {
+        lappend figures stress_peak_v [lindex [measure::most $stress] 1]
+    }
+
+    # Add the well bias figures when the deck writes them
+    # A partial set of bias columns fails instead of being skipped, because it points at a broken deck.
+    set bias_names {well_i well_q tail_i tail_q headroom_i headroom_q}
+    set missing [lmap name $bias_names {
+        if {[dict exists $table $name]} continue
+        set name
+    }]
+    if {[llength $missing] == 0} {
+        foreach name $bias_names {
+            set $name [dict get $table $name]
+        }
+        set well [expr {([measure::mean $time $well_i $tstart $tstop] \
+            + [measure::mean $time $well_q $tstart $tstop]) / 2.0}]
+        set tail [measure::least [dict create \
+            i [measure::mean $time $tail_i $tstart $tstop] \
+            q [measure::mean $time $tail_q $tstart $tstop]]]
+        set headroom [measure::least [dict create \
+            i [measure::minimum $time $headroom_i $tstart $tstop] \
+            q [measure::minimum $time $headroom_q $tstart $tstop]]]
+        lappend figures \
+            well_above_tail_v $well \
+            tail_v [lindex $tail 1] \
+            bbgen_headroom_v [lindex $headroom 1]
+    } elseif {[llength $missing] < [llength $bias_names]} {
+        error "bias columns incomplete, no [join $missing {, }]"
+    }
+} message]} {
+    fail $message
+}
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,78 @@
+* Insphase phase-noise estimate
+.include spice/qvco_core.spice
+.include spice/insphase.spice
+.include benches/mixer_load.spice
+.include benches/setup.spice
+.include benches/dut.spice
+
+* The stretch row sets no point, so the estimate is made at code 8, mid tune
+.param code=8 tune=0.5
+
+* Kick on tank I for the amplitude run
+vkip kip 0 pwl(0 0 1n 0 1.1n 1.7)
+vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
+vkqp kqp 0 0
+vkqn kqn 0 0
+
+* Test current across tank I for the loaded-tank impedance
+iac xdut.ti_n xdut.ti_p dc 0 ac 1
+
+* Noise copy: the core, tails and bias with every tank node held at vdd through a
+* noiseless 1 Ohm sense resistor, so each volt of noise is an ampere into the tank
+xncore sp sn sqp sqn ntail_i ntail_q nwell_i nwell_q nvg nvmid nvsd nvon vtune
++ code0 code1 code2 code3 0 qvco_core
+xnti ntail_i nvbn nvcasc 0 tail
+xntq ntail_q nvbn nvcasc 0 tail
+xnbias nref nvbn nvcasc nvg nvbg nvmid nvsd nvon nibb vdd 0 bias
+xnbb nibb nwell_i nwell_q vdd bbgen
+xnwpi nwell_i ntail_i 0 well_parasitics
+xnwpq nwell_q ntail_q 0 well_parasitics
+inref 0 nref dc 50u ac 1
+rnref nref 0 1meg
+rsp sp vdd 1 noisy=0
+rsn sn vdd 1 noisy=0
+rsqp sqp vdd 1 noisy=0
+rsqn sqn vdd 1 noisy=0
+
+* Simulation temperature, for the thermal noise of the tank
+btemp tempnode 0 v=temper
+rtemp tempnode 0 1meg
+
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* Device noise current into tank I around the carrier
+noise v(sp,sn) inref lin 201 1.8g 3.2g
+setplot noise1
+let sdiff = onoise_spectrum^2/4
+wrdata noise.txt sdiff
+
+* Loaded tank with both cores off
+alter inref dc=0
+alter iref dc=0
+ac lin 1401 1.8g 3.2g
+let zmag = abs(v(xdut.ti_p)-v(xdut.ti_n))
+wrdata tank.txt zmag
+
+* Tank amplitude and frequency, oscillating
+alter inref dc=50u
+alter iref dc=50u
+save xdut.ti_p xdut.ti_n tempnode
+tran 2p 40n 0 2p
+let ti = v(xdut.ti_p)-v(xdut.ti_n)
+meas tran timax max ti from=35n to=40n
+meas tran timin min ti from=35n to=40n
+meas tran tcross1 when ti=0 rise=60
+meas tran tcross2 when ti=0 rise=80
+let amp = (timax-timin)/2
+let fosc = 20/(tcross2-tcross1)/1e9
+echo "amp_v = $&amp" > amp.txt
+let tempc = v(tempnode)[0]
+echo "f_osc_ghz = $&fosc" >> amp.txt
+echo "temp_c = $&tempc" >> amp.txt
+.endc
+.end

@@ -1,0 +1,32 @@
+* Insphase bench set-up
+
+* Code bits from the code parameter
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)}
+
+* Supply and reference, 50 uA with 1 MOhm in parallel
+vdd vdd 0 {vdd}
+iref 0 irefs 50u
+rrefs irefs 0 1meg
+vref irefs iref 0
+
+* Code pins, 1 kOhm and 100 ps edges
+vc0 c0s 0 pulse(0 {bit0*vdd} 0 100p 100p 1 2)
+vc1 c1s 0 pulse(0 {bit1*vdd} 0 100p 100p 1 2)
+vc2 c2s 0 pulse(0 {bit2*vdd} 0 100p 100p 1 2)
+vc3 c3s 0 pulse(0 {bit3*vdd} 0 100p 100p 1 2)
+rc0 c0s code0 1k
+rc1 c1s code1 1k
+rc2 c2s code2 1k
+rc3 c3s code3 1k
+
+* Fine tune through 10 kOhm
+vtune vts 0 {0.2+tune*(vdd-0.4)}
+rtune vts vtune 10k
+
+* Mixer load bias, from its own sources
+vmgb mgb 0 1.0
+vmsrc msrc 0 0.4
+vmdrn mdrn 0 {vdd-0.3}

@@ -1,0 +1,25 @@
+* Insphase start-up bench
+.include spice/qvco_core.spice
+.include spice/insphase.spice
+.include benches/mixer_load.spice
+.include benches/setup.spice
+.include benches/dut.spice
+
+* Kick of about 10 mV differential on tank I at 1 ns
+vkip kip 0 pwl(0 0 1n 0 1.1n 1.7)
+vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
+vkqp kqp 0 0
+vkqn kqn 0 0
+
+.options reltol=1e-4 method=gear
+.control
+set num_threads=1
+save xdut.ti_p xdut.ti_n
+tran 2p 100n 0 2p
+let ti = v(xdut.ti_p)-v(xdut.ti_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt ti
+.endc
+.end

@@ -1,0 +1,32 @@
+# Start-up bench figures
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# Kick time in seconds, unless given as the first argument or in TKICK
+set kick_time 1e-9
+
+proc fail {message} {measure::fail startup_post $message}
+
+if {[llength $argv] > 0} {
+    set kick_time [lindex $argv 0]
+} elseif {[info exists env(TKICK)] && $env(TKICK) ne ""} {
+    set kick_time $env(TKICK)
+}
+if {![regexp {^[-+0-9.eE]+$} $kick_time] || ![string is double -strict $kick_time]} {
+    fail "kick time \"$kick_time\" is not a number"
+}
+
+set wave [measure::run_file startup_post wave.txt]
+
+if {[catch {
+    set table [measure::read_table $wave]
+    set time [measure::column $table time]
+    set tank [measure::column $table ti]
+    set t90 [measure::t90 $time $tank $kick_time]
+    set amplitude [measure::final_amplitude $time $tank]
+} message]} {
+    fail $message
+}
+
+puts [format "t90_ns = %.6g" [expr {$t90 * 1e9}]]
+puts [format "amp_final_v = %.6g" $amplitude]

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With the pair gates at the tank's DC level (vdd), the tail sits near vdd minus Vgs, so the well would have to rise above vdd and bbgen would leave saturation.
+     - high
+     - The switching and injection gates are MIM-coupled and biased from ``bias`` (1.13 V at tt), so the tail sits at 0.38 to 0.55 V and the well at most vdd minus 0.3 V.
+     - ``body`` prints the well voltage above the tail and the bbgen headroom. Rows ``well_bias_cold`` (0.5 to 0.7 V at ss_cold) and ``well_bias_hot`` (at most 0.5 V at ff_hot).
+   * - 2
+     - The tuning range had no corner margin and ignored the QVCO's offset above the tank resonance.
+     - high
+     - The oscillation frequency, not the resonance, is planned from 2.19 to 2.73 GHz at tt, with 2.5 nH a side.
+     - Rows ``f_bottom`` and ``f_top`` at every corner. The crossings are not run yet.
+   * - 3
+     - A deep n-well tied to vdd makes the n+ sources, p-well and deep n-well a vertical npn that draws collector current from vdd.
+     - high
+     - Each deep n-well is tied to its own well node, so the npn is diode-connected. ``insphase`` models the npn_05v5 with the sources' emitter area and the deep n-well diode.
+     - Row ``body_current`` at ff_hot, with the ammeter at each well node.
+   * - 4
+     - The planned mixer load could not switch with its gates at the buffer's output level.
+     - medium-high
+     - ``mixer_load`` couples each gate through MIM and biases it at 1.0 V from its own source, which is not counted in the supply current.
+     - Rows ``swing`` and ``supply_current``.
+   * - 5
+     - The tank's parallel resistance was budgeted at mid-band, so start-up at ss_cold and code 15 was short of gm.
+     - medium-high
+     - 2.5 nH a side, 2.8 mA a core, forward body bias on the pairs.
+     - Row ``startup`` at ss_cold, code 15, maximum tune. Rows ``swing`` at code 15.
+   * - 6
+     - The CI time counted only the ``lo`` runs.
+     - medium-high
+     - Five points a corner, eight mismatch samples a code, one-run rows for the faults.
+     - The time of one ``lo`` run and of the whole CI run in the design notes and each closing note.
+   * - 7
+     - An off bank switch with its nodes at vdd, and a varactor with source and drain at 0 V, see more than 2.0 V at ff_hot.
+     - medium
+     - Off-state bank nodes at vdd/2, varactor source and drain at vdd/4. The on-state bank nodes sit at vdd/10 (see the design notes).
+     - ``lo`` prints ``stress_peak_v``. Row ``device_stress`` at ff_hot, at most 2.0 V.
+   * - R
+     - A parallel QVCO can lock in either rotation.
+     - high
+     - The injection path carries a lag (res_high_po against the injection gate), which favours I leading Q.
+     - ``lo`` kicks tank I only. ``make rotation`` kicks tank Q with the other sign, and must give the same rotation.
+   * - 8
+     - The reverse mode (Q leading) can be stable at the planned lag, and a bench that starts from rest never shows it.
+     - high
+     - To be raised only if a corner holds the reverse mode: a longer injection lag.
+     - ``reverse`` forces Q leading at full amplitude for 30 ns, releases it, and row ``reverse_recovery`` requires I leading at the end, at every corner.
+   * - 9
+     - A band-select search at mid tune that keeps the largest code at or above the target can leave the target out of reach of fine tune.
+     - medium
+     - The search must hold vtune at minimum tune, keep the largest code at least 1/8 step above the target, and its bench must show that fine tune reaches the target from that code.
+     - *pending*: the band-select logic and its bench are not built.
+   * - 10
+     - Rows that must hold on extracted transistors are judged on the schematic, so a drawn core with more capacitance than estimated can miss ``f_top`` while the row passes.
+     - high
+     - A configuration of kind analog for ``qvco_core``, whose extracted netlist the ``lo`` and ``model`` benches use inside ``insphase`` for ``f_bottom``, ``f_top`` and ``model_agreement``.
+     - *pending*: the core is not drawn yet.
+   * - 11
+     - Well parasitics placed inside ``qvco_core`` would vanish when its extracted netlist replaces the schematic.
+     - medium
+     - The npn_05v5 and the deep n-well diode sit in ``insphase`` (subcircuit ``well_parasitics``), on the well, tail and substrate nets of ``qvco_core``.
+     - ``body`` and every ``lo`` run use them. The extracted run is pending with the layout.

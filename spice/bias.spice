@@ -1,0 +1,46 @@
+* Bias generator
+
+.subckt bias iref vbn vcasc vg vbg vmid vsd von ibb vdd vss
+
+* Reference, low-voltage cascode so its bottom device sees the tail's drain voltage
+xmrc iref vcasc rmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmr rmid vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrbn iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=4
+
+* Mirror into the pfet rail, 50 uA
+xmn2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* Cascode gate, a quarter-strength diode at 25 uA gives about two overdrives
+xmp1 vcasc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmcb vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Pair gate bias, about 33 uA into 34 kOhm for 1.13 V; res_high_po rises when slow and cold
+xmp2 vg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrg vg vss vss sky130_fd_pr__res_high_po w=0.35 l=36
+xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Body-bias reference, one 25 uA finger sunk from bbgen
+xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Ladder for the buffer gate, bank off-state, varactor and bank on-state levels
+* (3/4, 1/2, 1/4 and 1/10 of vdd)
+xl1 vdd vbg vss sky130_fd_pr__res_high_po w=0.35 l=26
+xl2 vbg vmid vss sky130_fd_pr__res_high_po w=0.35 l=26
+xl3 vmid vsd vss sky130_fd_pr__res_high_po w=0.35 l=26
+xl4 vsd von vss sky130_fd_pr__res_high_po w=0.35 l=15
+xl5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xcl1 vbg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcl2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcl3 vsd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcl4 von vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends bias

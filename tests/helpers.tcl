@@ -1,0 +1,164 @@
+# Shared test helpers
+
+set pi [expr {acos(-1.0)}]
+set f0 2.44e9
+set failures 0
+
+# Case bookkeeping
+
+# Run one case and report it as a PASS or FAIL line
+proc case {name body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts "FAIL $name: $message"
+        incr ::failures
+    } else {
+        puts "PASS $name"
+    }
+    flush stdout
+}
+
+proc expect_near {what value expected tolerance} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        error "$what is $value, expected $expected +- $tolerance"
+    }
+}
+
+proc expect_equal {what value expected} {
+    if {$value ne $expected} {
+        error "$what is \"$value\", expected \"$expected\""
+    }
+}
+
+proc expect_error {what script} {
+    if {![catch {uplevel 1 $script} result]} {
+        error "$what did not fail (gave $result)"
+    }
+}
+
+# Scratch folder
+
+proc make_temp_dir {} {
+    close [file tempfile path measure_test]
+    file delete $path
+    file mkdir $path
+    return $path
+}
+
+# Waveform files
+
+# Sample columns on a jittered time grid into a table of lists
+proc sample {columns duration step} {
+    expr {srand(7)}
+    set times {}
+    set t 0.0
+    while {$t <= $duration} {
+        lappend times $t
+        set t [expr {$t + $step * (0.5 + rand())}]
+    }
+    set table [dict create time $times]
+    foreach {name command} $columns {
+        dict set table $name [lmap t $times {{*}$command $t}]
+    }
+    return $table
+}
+
+# Write a table the way wrdata does
+proc write_table {path table} {
+    set handle [open $path w]
+    puts $handle " [join [lmap name [dict keys $table] {format %-14s $name}] { }]"
+    set columns [dict values $table]
+    set rows [llength [lindex $columns 0]]
+    for {set row 0} {$row < $rows} {incr row} {
+        puts $handle [join [lmap column $columns {format " %.7e" [lindex $column $row]}] { }]
+    }
+    close $handle
+}
+
+# Scratch folder for the whole file
+
+set scratch [make_temp_dir]
+
+# Fresh folder under the scratch folder for one post script run
+proc run_dir {name} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    return $dir
+}
+
+# Signals, each called with the time appended
+
+proc sine {amplitude frequency phase_deg offset t} {
+    expr {$offset + $amplitude * sin(2.0 * $::pi * $frequency * $t + $phase_deg * $::pi / 180.0)}
+}
+
+proc constant {value t} {
+    return $value
+}
+
+
+# Post scripts
+
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Run a post script in the project root and return {status figures stdout stderr}
+# Both streams go to files, because exec adds its own note to the output of a failing child.
+proc run_post {script dir args} {
+    set saved [pwd]
+    cd $::root
+    set ::env(SIGNOFF_DIR) $dir
+    set printed [file join $::scratch post_stdout.txt]
+    set errors [file join $::scratch post_stderr.txt]
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join benches $script] {*}$args > $printed 2> $errors} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            cd $saved
+            error "could not run $script: $message"
+        }
+        set status [lindex $code 2]
+    }
+    cd $saved
+    unset ::env(SIGNOFF_DIR)
+
+    set output [read_text $printed]
+    set stderr_text [read_text $errors]
+
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $status $figures $output $stderr_text]
+}
+
+proc expect_figures {result} {
+    lassign $result status figures output errors
+    if {$status != 0} {
+        error "post script exited with $status: [string trim $errors]"
+    }
+    return $figures
+}
+
+# Expect exit code 1, a message matching pattern and no figure
+proc expect_post_failure {result {pattern *}} {
+    lassign $result status figures output errors
+    if {$status != 1} {
+        error "post script exited with $status, expected 1"
+    }
+    if {[string trim $output] ne ""} {
+        error "post script printed on failure: [string trim $output]"
+    }
+    if {[string trim $errors] eq ""} {
+        error "post script gave no message on stderr"
+    }
+    if {![string match $pattern $errors]} {
+        error "message \"[string trim $errors]\" does not match \"$pattern\""
+    }
+}
+

@@ -1,0 +1,411 @@
+# Measurement tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches measure.tcl]
+
+source [file join $root tests helpers.tcl]
+
+proc ramp {slope t} {
+    expr {$slope * $t}
+}
+
+# Sine whose lag drifts slowly between +swing_deg and -swing_deg
+proc wobble {amplitude frequency swing_deg period t} {
+    set phase [expr {$swing_deg * cos(2.0 * $::pi * $t / $period) * $::pi / 180.0}]
+    expr {$amplitude * sin(2.0 * $::pi * $frequency * $t - $phase)}
+}
+
+# Kicked tank settling as amplitude * (1 - exp(-(t - tkick) / tau))
+proc settling {amplitude tau tkick frequency t} {
+    if {$t < $tkick} {
+        return 0.0
+    }
+    set elapsed [expr {$t - $tkick}]
+    expr {$amplitude * (1.0 - exp(-$elapsed / $tau)) * sin(2.0 * $::pi * $frequency * $elapsed)}
+}
+
+# Kicked tank growing linearly without settling
+proc growing {slope tkick frequency t} {
+    if {$t < $tkick} {
+        return 0.0
+    }
+    set elapsed [expr {$t - $tkick}]
+    expr {$slope * $elapsed * sin(2.0 * $::pi * $frequency * $elapsed)}
+}
+
+# Waveform files
+
+
+# Common waves
+
+set quadrature [sample [list \
+    vi [list sine 0.35 $f0 0 0] \
+    vq [list sine 0.35 $f0 -90 0]] 6e-9 2e-12]
+
+proc lagged {lag_deg {amplitude_i 0.35} {amplitude_q 0.35}} {
+    sample [list \
+        vi [list sine $amplitude_i $::f0 0 0] \
+        vq [list sine $amplitude_q $::f0 [expr {-$lag_deg}] 0]] 6e-9 2e-12
+}
+
+# Reading
+
+case "read_table parses a wrdata header and columns" {
+    set table [measure::read_table [file join $cases small.txt]]
+    expect_equal "columns" [dict keys $table] {time vi i(v1)}
+    expect_near "second time" [lindex [dict get $table time] 1] 5e-14 1e-20
+    expect_near "last current" [lindex [dict get $table i(v1)] end] -5.3658382e-07 1e-15
+}
+
+case "read_table fails on a missing file" {
+    expect_error "missing file" {measure::read_table [file join $scratch absent.txt]}
+}
+
+case "read_table fails on an empty file" {
+    close [open [file join $scratch empty.txt] w]
+    expect_error "empty file" {measure::read_table [file join $scratch empty.txt]}
+}
+
+foreach name {garbled ragged no_header time_reversed one_row not_a_number} {
+    case "read_table fails on $name.txt" {
+        expect_error $name {measure::read_table [file join $cases $name.txt]}
+    }
+}
+
+# Edges and frequency
+
+case "crossings tell rising from falling edges" {
+    set t [dict get $quadrature time]
+    set vi [dict get $quadrature vi]
+    set rising [measure::crossings $t $vi]
+    set falling [measure::crossings $t $vi falling]
+    expect_near "first rising edge" [lindex $rising 0] [expr {1.0 / $f0}] 1e-13
+    expect_near "first falling edge" [lindex $falling 0] [expr {0.5 / $f0}] 1e-13
+    expect_equal "rising edges" [llength $rising] 14
+}
+
+case "frequency of a 2.44 GHz sine within 0.1%" {
+    set t [dict get $quadrature time]
+    expect_near "frequency" [measure::frequency $t [dict get $quadrature vi] 0] $f0 [expr {$f0 * 1e-3}]
+    expect_near "frequency after 2 ns" [measure::frequency $t [dict get $quadrature vq] 2e-9] \
+        $f0 [expr {$f0 * 1e-3}]
+}
+
+case "frequency of a 4.88 GHz sine reads twice as high" {
+    set double [sample [list v [list sine 0.35 [expr {2 * $f0}] 0 0]] 3e-9 1e-12]
+    set ratio [expr {[measure::frequency [dict get $double time] [dict get $double v] 0] / $f0}]
+    expect_near "ratio" $ratio 2.0 2e-3
+}
+
+case "frequency fails with fewer than 3 cycles" {
+    set short [sample [list v [list sine 0.35 $f0 0 0]] 1.1e-9 2e-12]
+    expect_error "frequency" {measure::frequency [dict get $short time] [dict get $short v] 0}
+}
+
+case "frequency fails on a flat signal" {
+    set flat [sample {v {constant 0.0}} 6e-9 2e-12]
+    expect_error "frequency" {measure::frequency [dict get $flat time] [dict get $flat v] 0}
+}
+
+# Quadrature
+
+foreach lag {87 93} {
+    case "Q lagging I by $lag degrees" {
+        set wave [lagged $lag]
+        set t [dict get $wave time]
+        expect_near "lag" [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 1e-9] $lag 0.05
+        expect_near "phase error" [measure::phase_error_deg $t [dict get $wave vi] [dict get $wave vq] 1e-9] \
+            3.0 0.05
+    }
+}
+
+case "Q leading I by 90 degrees" {
+    set wave [lagged -90]
+    set t [dict get $wave time]
+    expect_near "lag" [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0] 270.0 0.05
+    expect_near "phase error" [measure::phase_error_deg $t [dict get $wave vi] [dict get $wave vq] 0] \
+        180.0 0.05
+}
+
+case "lag near 0 averages on the circle" {
+    set wave [sample [list \
+        vi [list sine 0.35 $f0 0 0] \
+        vq [list wobble 0.35 $f0 1.0 6e-9]] 6e-9 1e-12]
+    set lag [measure::lag_deg [dict get $wave time] [dict get $wave vi] [dict get $wave vq] 0]
+    expect_near "distance from 0" [expr {min($lag, 360.0 - $lag)}] 0.0 0.2
+}
+
+case "lag fails when Q runs at another frequency" {
+    set wave [sample [list \
+        vi [list sine 0.35 $f0 0 0] \
+        vq [list sine 0.35 2.0e9 0 0]] 12e-9 2e-12]
+    expect_error "lag" {measure::lag_deg [dict get $wave time] [dict get $wave vi] [dict get $wave vq] 0}
+}
+
+case "unequal amplitudes leave the lag alone" {
+    set wave [lagged 90 0.5 0.3]
+    expect_near "lag" [measure::lag_deg [dict get $wave time] [dict get $wave vi] [dict get $wave vq] 0] \
+        90.0 0.05
+}
+
+# Selection
+
+case "least and most pick the right swing in both orders" {
+    foreach {amplitude_i amplitude_q small large} {0.5 0.3 q i 0.3 0.5 i q} {
+        set wave [lagged 90 $amplitude_i $amplitude_q]
+        set t [dict get $wave time]
+        set swings [dict create \
+            i [measure::pp $t [dict get $wave vi] 0] \
+            q [measure::pp $t [dict get $wave vq] 0]]
+        lassign [measure::least $swings] name value
+        expect_equal "least name" $name $small
+        expect_near "least value" $value 0.6 6e-4
+        lassign [measure::most $swings] name value
+        expect_equal "most name" $name $large
+        expect_near "most value" $value 1.0 1e-3
+    }
+}
+
+case "least and most on plain values" {
+    expect_equal "least" [measure::least {a 3 b -1 c 2}] {b -1}
+    expect_equal "most" [measure::most {a 3 b -1 c 2}] {a 3}
+    expect_error "empty" {measure::least {}}
+}
+
+# Amplitude and current
+
+case "pp of a 0.7 Vpp sine is 700 mVpp" {
+    set pp [measure::pp [dict get $quadrature time] [dict get $quadrature vi] 0]
+    expect_near "swing" [expr {$pp * 1e3}] 700.0 0.7
+}
+
+foreach offset {0.1 0.9} {
+    case "pp of a 0.7 Vpp sine on $offset V" {
+        set wave [sample [list v [list sine 0.35 $f0 30 $offset]] 6e-9 2e-12]
+        set pp [measure::pp [dict get $wave time] [dict get $wave v] 0]
+        expect_near "swing" [expr {$pp * 1e3}] 700.0 0.7
+    }
+}
+
+case "max_abs finds the larger side" {
+    set wave [sample [list v [list sine 0.6 $f0 0 -0.2]] 6e-9 2e-12]
+    expect_near "peak" [measure::max_abs [dict get $wave time] [dict get $wave v] 1e-9] 0.8 1e-3
+}
+
+case "mean of a supply current with ripple" {
+    set wave [sample [list i [list sine 2e-3 [expr {2 * $f0}] 0 5e-3]] 6e-9 1e-12]
+    set stop [expr {20.0 / (2 * $f0)}]
+    expect_near "mean" [measure::mean [dict get $wave time] [dict get $wave i] 0 $stop] 5e-3 5e-6
+}
+
+case "mean of a ramp from mid-sample" {
+    set wave [sample {i {ramp 1e6}} 1e-9 3e-12]
+    expect_near "mean" [measure::mean [dict get $wave time] [dict get $wave i] 0.25e-9 0.9e-9] \
+        0.575e-3 1e-12
+}
+
+# Start-up
+
+set tau 5e-9
+set settled [sample [list v [list settling 0.4 $tau 1e-9 $f0]] 60e-9 4e-12]
+
+case "t90 of an exponential envelope is tau ln 10" {
+    set t90 [measure::t90 [dict get $settled time] [dict get $settled v] 1e-9]
+    set expected [expr {$tau * log(10.0)}]
+    expect_near "t90" $t90 $expected [expr {0.02 * $expected}]
+    expect_near "final" [measure::final_amplitude [dict get $settled time] [dict get $settled v]] 0.4 4e-3
+}
+
+case "envelope follows half cycles" {
+    set envelope [measure::envelope [dict get $quadrature time] [dict get $quadrature vi]]
+    expect_equal "half cycles" [llength $envelope] 28
+    lassign [lindex $envelope 0] time peak
+    expect_near "first peak time" $time [expr {0.75 / $f0}] 1e-12
+    expect_near "first peak" $peak 0.35 1e-4
+}
+
+case "t90 fails on a growing envelope" {
+    set wave [sample [list v [list growing 1e7 1e-9 $f0]] 30e-9 4e-12]
+    expect_error "t90" {measure::t90 [dict get $wave time] [dict get $wave v] 1e-9}
+}
+
+case "t90 fails on a slow exponential" {
+    set wave [sample [list v [list settling 0.4 20e-9 1e-9 $f0]] 40e-9 4e-12]
+    expect_error "t90" {measure::t90 [dict get $wave time] [dict get $wave v] 1e-9}
+}
+
+# Post scripts
+
+# Full LO wave, Q lagging by 87 degrees
+proc lo_wave {path duration {stress 1}} {
+    set columns [list \
+        vi [list sine 0.35 $::f0 0 0] \
+        vq [list sine 0.30 $::f0 -87 0] \
+        ti [list sine 0.9 $::f0 10 0] \
+        tq [list sine 1.1 $::f0 -77 0] \
+        isup [list sine 2e-3 [expr {2 * $::f0}] 0 5e-3]]
+    if {$stress} {
+        lappend columns \
+            stress_bank [list sine 1.2 $::f0 0 0.3] \
+            stress_varactor [list constant -1.7]
+    }
+    write_table $path [sample $columns $duration 2e-12]
+}
+
+case "lo_post prints every figure" {
+    set dir [run_dir lo_good]
+    lo_wave [file join $dir wave.txt] 12e-9
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_equal "figure names" [dict keys $figures] \
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v stress_peak_v}
+    expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
+    expect_near "phase_error_deg" [dict get $figures phase_error_deg] 3.0 0.05
+    expect_near "lag_deg" [dict get $figures lag_deg] 87.0 0.05
+    expect_near "swing_mvpp" [dict get $figures swing_mvpp] 600.0 0.6
+    expect_near "swing_i_mvpp" [dict get $figures swing_i_mvpp] 700.0 0.7
+    expect_near "swing_q_mvpp" [dict get $figures swing_q_mvpp] 600.0 0.6
+    expect_near "i_supply_ma" [dict get $figures i_supply_ma] 5.0 5e-3
+    expect_near "tank_amp_v" [dict get $figures tank_amp_v] 0.9 1e-3
+    expect_near "tank_amp_max_v" [dict get $figures tank_amp_max_v] 1.1 1e-3
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.7 1e-6
+}
+
+case "lo_post leaves out stress_peak_v without stress columns" {
+    set dir [run_dir lo_no_stress]
+    lo_wave [file join $dir wave.txt] 12e-9 0
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    if {[dict exists $figures stress_peak_v]} {
+        error "stress_peak_v printed"
+    }
+    expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
+}
+
+case "lo_post fails on a missing wave" {
+    expect_post_failure [run_post lo_post.tcl [run_dir lo_missing]]
+}
+
+case "lo_post fails on an empty wave" {
+    set dir [run_dir lo_empty]
+    close [open [file join $dir wave.txt] w]
+    expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+foreach name {garbled ragged no_header time_reversed one_row not_a_number} {
+    case "lo_post fails on $name.txt" {
+        set dir [run_dir lo_$name]
+        file copy [file join $cases $name.txt] [file join $dir wave.txt]
+        expect_post_failure [run_post lo_post.tcl $dir]
+    }
+}
+
+case "lo_post fails on 10 cycles" {
+    set dir [run_dir lo_short]
+    lo_wave [file join $dir wave.txt] [expr {10.5 / $f0}]
+    expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+case "lo_post fails without oscillation" {
+    set dir [run_dir lo_flat]
+    write_table [file join $dir wave.txt] [sample {
+        vi {constant 0.0} vq {constant 0.0} ti {constant 0.0} tq {constant 0.0} isup {constant 5e-3}
+    } 12e-9 2e-12]
+    expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+case "lo_post fails on missing columns" {
+    set dir [run_dir lo_no_columns]
+    write_table [file join $dir wave.txt] [dict remove $quadrature isup]
+    expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+set startup_dir [run_dir startup_good]
+write_table [file join $startup_dir wave.txt] [dict create time [dict get $settled time] ti [dict get $settled v]]
+
+case "startup_post with the default kick time" {
+    set figures [expect_figures [run_post startup_post.tcl $startup_dir]]
+    expect_equal "figure names" [dict keys $figures] {t90_ns amp_final_v}
+    set expected [expr {$tau * log(10.0) * 1e9}]
+    expect_near "t90_ns" [dict get $figures t90_ns] $expected [expr {0.02 * $expected}]
+    expect_near "amp_final_v" [dict get $figures amp_final_v] 0.4 4e-3
+}
+
+case "startup_post takes the kick time from TKICK and from its argument" {
+    set ::env(TKICK) 2e-9
+    set from_env [expect_figures [run_post startup_post.tcl $startup_dir]]
+    unset ::env(TKICK)
+    set from_arg [expect_figures [run_post startup_post.tcl $startup_dir 2e-9]]
+    set expected [expr {$tau * log(10.0) * 1e9 - 1.0}]
+    expect_near "t90_ns from TKICK" [dict get $from_env t90_ns] $expected 0.25
+    expect_near "t90_ns from argument" [dict get $from_arg t90_ns] $expected 0.25
+}
+
+case "startup_post fails on an unsettled tank" {
+    set dir [run_dir startup_growing]
+    set wave [sample [list ti [list growing 1e7 1e-9 $f0]] 30e-9 4e-12]
+    write_table [file join $dir wave.txt] $wave
+    expect_post_failure [run_post startup_post.tcl $dir]
+}
+
+case "startup_post fails on a missing wave" {
+    expect_post_failure [run_post startup_post.tcl [run_dir startup_missing]]
+}
+
+case "startup_post fails on a bad kick time" {
+    expect_post_failure [run_post startup_post.tcl $startup_dir soon]
+}
+
+# End to end through ngspice
+
+set deck {* Ideal quadrature sources
+vip ip 0 sin(0.9 0.175 2.44g 0 0 0)
+vin in 0 sin(0.9 0.175 2.44g 0 0 180)
+vqp qp 0 sin(0.9 0.175 2.44g 0 0 -92)
+vqn qn 0 sin(0.9 0.175 2.44g 0 0 88)
+vti tank_i 0 sin(0 0.6 2.44g 0 0 0)
+vtq tank_q 0 sin(0 0.6 2.44g 0 0 -92)
+vsup sup 0 dc 1.8
+rsup sup 0 180
+.control
+set num_threads=1
+tran 2p 12n
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let ti = v(tank_i)
+let tq = v(tank_q)
+let isup = -i(vsup)
+let stress_switch = v(ip) - v(qn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt vi vq ti tq isup stress_switch
+.endc
+.end
+}
+
+case "ngspice wave through lo_post" {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found"
+    }
+    set dir [run_dir ngspice]
+    set handle [open [file join $dir lo.cir] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    set saved [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b -o ngspice.log lo.cir} message]
+    cd $saved
+    if {$status || ![file exists [file join $dir wave.txt]]} {
+        error "ngspice run failed: $message"
+    }
+
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
+    expect_near "phase_error_deg" [dict get $figures phase_error_deg] 2.0 0.05
+    expect_near "swing_mvpp" [dict get $figures swing_mvpp] 700.0 1.0
+    expect_near "i_supply_ma" [dict get $figures i_supply_ma] 10.0 0.01
+}
+
+file delete -force $scratch
+exit [expr {$failures > 0}]

@@ -1,0 +1,511 @@
+# Bias, body and phase noise post script tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches measure.tcl]
+
+source [file join $root tests helpers.tcl]
+set boltzmann 1.380649e-23
+
+# Level that settles from before to after at tstep, as after a start-up transient
+proc step {before after tstep t} {
+    expr {$t < $tstep ? $before : $after}
+}
+
+# Ripple at twice the carrier on a level that settles at 2 ns
+proc ripple {before level amplitude t} {
+    if {$t < 2e-9} {
+        return $before
+    }
+    sine $amplitude [expr {2 * $::f0}] 0 $level $t
+}
+
+# Parallel RLC tank impedance magnitude
+proc lorentzian {resistance quality centre frequency} {
+    expr {$resistance / sqrt(1.0 + (2.0 * $quality * ($frequency - $centre) / $centre) ** 2)}
+}
+
+# Files
+
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Spoil the last number on the fourth line of a file
+proc garble {path} {
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    lset lines 3 [regsub {e([-+][0-9]+)\s*$} [lindex $lines 3] {x\1}]
+    write_text $path [join $lines \n]
+}
+
+# Post scripts
+
+# Measure helpers
+
+case "read_columns takes a frequency axis and read_table still wants time" {
+    set path [file join $scratch frequency_axis.txt]
+    write_table $path [dict create frequency {1e9 2e9 3e9} zmag {10 20 15}]
+    set table [measure::read_columns $path frequency]
+    expect_equal "columns" [dict keys $table] {frequency zmag}
+    expect_equal "zmag" [lmap value [dict get $table zmag] {expr {$value}}] {10.0 20.0 15.0}
+    expect_error "read_table" {measure::read_table $path}
+}
+
+case "read_columns fails on a falling frequency axis" {
+    set path [file join $scratch frequency_falling.txt]
+    write_table $path [dict create frequency {1e9 3e9 2e9} zmag {10 20 15}]
+    expect_error "falling axis" {measure::read_columns $path frequency}
+}
+
+case "minimum keeps to its window" {
+    set wave [sample [list v [list step -1.0 0.5 1e-9]] 3e-9 2e-12]
+    set t [dict get $wave time]
+    expect_near "from 1.5 ns" [measure::minimum $t [dict get $wave v] 1.5e-9] 0.5 1e-12
+    expect_near "whole record" [measure::minimum $t [dict get $wave v] 0] -1.0 1e-12
+}
+
+case "interpolate_log is exact on a power law" {
+    set x [lmap exponent {4 4.3 4.6 5 5.3 5.6 6.2 6.7} {expr {10.0 ** $exponent}}]
+    set y [lmap value $x {expr {3e-23 * (1e6 / $value) ** 0.7}}]
+    expect_near "at 1 MHz" [expr {[measure::interpolate_log $x $y 1e6] / 3e-23}] 1.0 1e-9
+    expect_near "on a sample" [expr {[measure::interpolate_log $x $y 1e5] / [lindex $y 3]}] 1.0 1e-12
+    expect_error "beyond the record" {measure::interpolate_log $x $y 1e7}
+}
+
+case "peak refines a Lorentzian sampled every 70 MHz" {
+    set x {}
+    for {set index 0} {$index <= 20} {incr index} {
+        lappend x [expr {1.8e9 + 70e6 * $index}]
+    }
+    set y [lmap frequency $x {lorentzian 600.0 8.0 $f0 $frequency}]
+    lassign [measure::peak $x $y] centre top
+    expect_near "centre" $centre $f0 2.5e6
+    expect_near "top" $top 600.0 0.6
+    expect_error "peak at the edge" {measure::peak [lrange $x 0 5] [lrange $y 0 5]}
+}
+
+case "band_edges fails when the response stays up on one side" {
+    set x {1e9 2e9 3e9 4e9}
+    expect_error "high side" {measure::band_edges $x {1 3 10 8} 7.07}
+    set edges [measure::band_edges $x {1 3 10 5} 7.0]
+    expect_near "low edge" [lindex $edges 0] 2.571428571e9 1e3
+    expect_near "high edge" [lindex $edges 1] 3.6e9 1e3
+}
+
+case "read_values reads ngspice print lines" {
+    set path [file join $scratch values.txt]
+    write_text $path "amp_v = 9.876543e-01\nf_osc_ghz = 2.41795\n\ntemp_c = -4.000000e+01\n"
+    set values [measure::read_values $path]
+    expect_equal "names" [dict keys $values] {amp_v f_osc_ghz temp_c}
+    expect_near "amp_v" [dict get $values amp_v] 0.9876543 1e-12
+    expect_near "f_osc_ghz" [dict get $values f_osc_ghz] 2.41795 1e-12
+    expect_near "temp_c" [dict get $values temp_c] -40.0 1e-12
+}
+
+foreach name {amp_garbled amp_f_osc_garbled amp_twice amp_not_a_number} {
+    case "read_values fails on $name.txt" {
+        expect_error $name {measure::read_values [file join $cases $name.txt]}
+    }
+}
+
+# LO bias figures
+
+# LO wave with the bias columns, tail and headroom given as {i q} commands
+proc lo_bias_wave {path tails headrooms} {
+    set columns [list \
+        vi [list sine 0.35 $::f0 0 0] \
+        vq [list sine 0.30 $::f0 -87 0] \
+        ti [list sine 0.9 $::f0 10 0] \
+        tq [list sine 1.1 $::f0 -77 0] \
+        isup [list sine 2e-3 [expr {2 * $::f0}] 0 5e-3] \
+        stress_bank [list constant -1.7] \
+        well_i [list step 0.2 0.55 2e-9] \
+        well_q [list ripple 0.1 0.45 0.02] \
+        tail_i [lindex $tails 0] \
+        tail_q [lindex $tails 1] \
+        headroom_i [lindex $headrooms 0] \
+        headroom_q [lindex $headrooms 1]]
+    write_table $path [sample $columns 12e-9 2e-12]
+}
+
+# Tail means 0.30 and 0.27, headroom minima 0.55 and 0.57, each ordered one way and the other
+set lower_tail {constant 0.27}
+set higher_tail {ripple 0.1 0.30 0.05}
+set lower_headroom {ripple 0.1 0.60 0.05}
+set higher_headroom {step 0.2 0.57 2e-9}
+
+case "lo_post prints the bias figures" {
+    set dir [run_dir lo_bias]
+    lo_bias_wave [file join $dir wave.txt] [list $higher_tail $lower_tail] \
+        [list $lower_headroom $higher_headroom]
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_equal "figure names" [dict keys $figures] \
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v stress_peak_v well_above_tail_v tail_v bbgen_headroom_v}
+    expect_near "well_above_tail_v" [dict get $figures well_above_tail_v] 0.5 1e-3
+    expect_near "tail_v" [dict get $figures tail_v] 0.27 1e-4
+    expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
+    expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
+}
+
+case "lo_post picks the lower tail and headroom whichever core has them" {
+    set dir [run_dir lo_bias_swapped]
+    lo_bias_wave [file join $dir wave.txt] [list $lower_tail $higher_tail] \
+        [list $higher_headroom $lower_headroom]
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_near "tail_v" [dict get $figures tail_v] 0.27 1e-4
+    expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
+}
+
+case "lo_post prints no bias figure for a deck without bias columns" {
+    set dir [run_dir lo_old]
+    lo_bias_wave [file join $dir wave.txt] [list $lower_tail $higher_tail] \
+        [list $higher_headroom $lower_headroom]
+    set table [measure::read_table [file join $dir wave.txt]]
+    write_table [file join $dir wave.txt] \
+        [dict remove $table well_i well_q tail_i tail_q headroom_i headroom_q]
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_equal "figure names" [dict keys $figures] \
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v stress_peak_v}
+}
+
+case "lo_post fails on a partial set of bias columns" {
+    set dir [run_dir lo_partial]
+    lo_bias_wave [file join $dir wave.txt] [list $lower_tail $higher_tail] \
+        [list $higher_headroom $lower_headroom]
+    set table [measure::read_table [file join $dir wave.txt]]
+    write_table [file join $dir wave.txt] [dict remove $table headroom_q]
+    expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+# Body figures
+
+# Body wave with the well currents and headrooms given as {i q} commands
+proc body_wave {currents headrooms {duration 12e-9} {tank {sine 0.9 2.44e9 10 0}}} {
+    sample [list \
+        ti $tank \
+        iwell_i [lindex $currents 0] \
+        iwell_q [lindex $currents 1] \
+        well_i [list step 0.2 0.55 2e-9] \
+        well_q [list ripple 0.1 0.45 0.02] \
+        headroom_i [lindex $headrooms 0] \
+        headroom_q [lindex $headrooms 1]] $duration 2e-12
+}
+
+# Well currents, settling from 5 uA at start-up
+proc well_current {microamps} {
+    list ripple 5e-6 [expr {$microamps * 1e-6}] 0.2e-6
+}
+
+proc write_body {name wave} {
+    set dir [run_dir $name]
+    write_table [file join $dir wave.txt] $wave
+    return $dir
+}
+
+set body_good [body_wave [list [well_current 0.4] [well_current 0.4]] \
+    [list $lower_headroom $higher_headroom]]
+
+case "body_post prints every figure" {
+    set figures [expect_figures [run_post body_post.tcl [write_body body_good $body_good]]]
+    expect_equal "figure names" [dict keys $figures] \
+        {i_body_ua i_body_i_ua i_body_q_ua well_above_tail_v bbgen_headroom_v tank_amp_v}
+    expect_near "i_body_ua" [dict get $figures i_body_ua] 0.8 1e-3
+    expect_near "i_body_i_ua" [dict get $figures i_body_i_ua] 0.4 1e-3
+    expect_near "i_body_q_ua" [dict get $figures i_body_q_ua] 0.4 1e-3
+    expect_near "well_above_tail_v" [dict get $figures well_above_tail_v] 0.5 1e-3
+    expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
+    expect_near "tank_amp_v" [dict get $figures tank_amp_v] 0.9 1e-3
+}
+
+foreach {current_i current_q headrooms} [list \
+        0.4 0.3 [list $lower_headroom $higher_headroom] \
+        0.3 0.4 [list $higher_headroom $lower_headroom]] {
+    case "body_post with I at $current_i uA and Q at $current_q uA" {
+        set wave [body_wave [list [well_current $current_i] [well_current $current_q]] $headrooms]
+        set figures [expect_figures [run_post body_post.tcl [write_body body_$current_i $wave]]]
+        expect_near "i_body_ua" [dict get $figures i_body_ua] 0.7 1e-3
+        expect_near "i_body_i_ua" [dict get $figures i_body_i_ua] $current_i 1e-3
+        expect_near "i_body_q_ua" [dict get $figures i_body_q_ua] $current_q 1e-3
+        expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
+    }
+}
+
+case "body_post counts current out of a well as negative" {
+    set wave [body_wave [list [well_current -0.1] [well_current 0.4]] \
+        [list $lower_headroom $higher_headroom]]
+    set figures [expect_figures [run_post body_post.tcl [write_body body_negative $wave]]]
+    expect_near "i_body_ua" [dict get $figures i_body_ua] 0.3 1e-3
+    expect_near "i_body_i_ua" [dict get $figures i_body_i_ua] -0.1 1e-3
+}
+
+case "body_post fails on a missing wave" {
+    expect_post_failure [run_post body_post.tcl [run_dir body_missing]]
+}
+
+foreach name {ti iwell_i iwell_q well_i well_q headroom_i headroom_q} {
+    case "body_post fails without $name" {
+        expect_post_failure [run_post body_post.tcl [write_body body_no_$name [dict remove $body_good $name]]]
+    }
+}
+
+case "body_post fails on a garbled line" {
+    set dir [write_body body_garbled $body_good]
+    garble [file join $dir wave.txt]
+    expect_post_failure [run_post body_post.tcl $dir]
+}
+
+case "body_post fails on 10 cycles" {
+    set wave [body_wave [list [well_current 0.4] [well_current 0.4]] \
+        [list $lower_headroom $higher_headroom] [expr {10.5 / $f0}]]
+    expect_post_failure [run_post body_post.tcl [write_body body_short $wave]]
+}
+
+case "body_post fails without oscillation" {
+    set wave [body_wave [list [well_current 0.4] [well_current 0.4]] \
+        [list $lower_headroom $higher_headroom] 12e-9 {constant 0.0}]
+    expect_post_failure [run_post body_post.tcl [write_body body_flat $wave]]
+}
+
+# Phase noise figures
+
+set rp 600.0
+set quality 8.0
+set room 300.15
+
+# Place the oscillation well below the passive resonance, so a figure taken at f0 shows
+set f_osc 2.3e9
+set read_point [expr {$f_osc + 1e6}]
+set amp_text "amp_v = 1.000000e+00\nf_osc_ghz = 2.300000e+00\ntemp_c = 2.700000e+01\n"
+
+# Frequency points from first to last, log or linear
+proc sweep {spacing first last count} {
+    set frequencies {}
+    for {set index 0} {$index < $count} {incr index} {
+        set share [expr {double($index) / ($count - 1)}]
+        if {$spacing eq "log"} {
+            lappend frequencies [expr {$first * ($last / $first) ** $share}]
+        } else {
+            lappend frequencies [expr {$first + ($last - $first) * $share}]
+        }
+    }
+    return $frequencies
+}
+
+# Tank impedance on frequency points from first to last
+proc tank_table {spacing first last count {resistance 600.0}} {
+    set frequencies [sweep $spacing $first $last $count]
+    dict create frequency $frequencies \
+        zmag [lmap frequency $frequencies {lorentzian $resistance $::quality $::f0 $frequency}]
+}
+
+# Device noise around the carrier, falling as f^-0.7 through density at f_osc + 1 MHz
+# The 10 MHz grid misses that point, and the slope moves the density by 4 % between
+# f_osc + 1 MHz and f0 + 1 MHz.
+proc noise_table {density {first 1.8e9} {last 3.2e9} {count 141}} {
+    set frequencies [sweep linear $first $last $count]
+    dict create frequency $frequencies \
+        sdiff [lmap frequency $frequencies {expr {$density * ($::read_point / $frequency) ** 0.7}}]
+}
+
+# Density that gives a noise factor F at 27 C against the 600 ohm tank
+proc density_for {factor} {
+    expr {($factor - 1.0) * 4.0 * $::boltzmann * $::room / $::rp}
+}
+
+proc write_pnoise {name tank noise {amp default}} {
+    set dir [run_dir $name]
+    if {$amp eq "default"} {
+        set amp $::amp_text
+    }
+    if {$tank ne ""} {
+        write_table [file join $dir tank.txt] $tank
+    }
+    if {$noise ne ""} {
+        write_table [file join $dir noise.txt] $noise
+    }
+    if {$amp ne ""} {
+        write_text [file join $dir amp.txt] $amp
+    }
+    return $dir
+}
+
+# Leeson's formula worked out from its parts
+proc leeson_by_hand {factor resistance quality amplitude kelvin carrier offset} {
+    set thermal [expr {$::boltzmann * $kelvin}]
+    set signal_power [expr {$amplitude * $amplitude / 2.0 / $resistance}]
+    set half_bandwidth [expr {$carrier / $quality / 2.0}]
+    expr {10.0 * log10(2.0 * $factor * $thermal / $signal_power)
+        + 20.0 * log10($half_bandwidth / $offset)}
+}
+
+set log_tank [tank_table log 1.6e9 3.6e9 301]
+set noise_f2 [noise_table [density_for 2.0]]
+
+foreach {spacing tank} [list log $log_tank linear [tank_table linear 1.8e9 3.2e9 281]] {
+    case "pnoise_post recovers a Lorentzian tank on $spacing points" {
+        set figures [expect_figures [run_post pnoise_post.tcl [write_pnoise tank_$spacing $tank $noise_f2]]]
+        expect_equal "figure names" [dict keys $figures] \
+            {l_1mhz_dbc tank_q tank_rp_ohm noise_factor f0_ghz f_osc_ghz}
+        expect_near "tank_q" [dict get $figures tank_q] 8.0 0.16
+        expect_near "tank_rp_ohm" [dict get $figures tank_rp_ohm] 600.0 6.0
+        expect_near "f0_ghz" [dict get $figures f0_ghz] 2.44 2.44e-3
+        expect_near "f_osc_ghz" [dict get $figures f_osc_ghz] 2.3 1e-6
+    }
+}
+
+case "pnoise_post matches Leeson worked by hand at f_osc for F = 2" {
+    set figures [expect_figures [run_post pnoise_post.tcl [write_pnoise leeson $log_tank $noise_f2]]]
+    set expected [leeson_by_hand 2.0 600.0 8.0 1.0 $room $f_osc 1e6]
+    expect_near "expected" $expected -123.86 0.05
+    expect_near "l_1mhz_dbc" [dict get $figures l_1mhz_dbc] $expected 0.1
+    expect_near "noise_factor" [dict get $figures noise_factor] 2.0 0.01
+}
+
+# Make the floor give F = 2 only at f_osc + 1 MHz, with flicker noise far above it at 1 MHz
+# Reading the density at 1 MHz, at f_osc or at f0 + 1 MHz gives F = 50 or 1.5 instead.
+case "pnoise_post reads sdiff at f_osc + 1 MHz" {
+    set frequencies [list 1e5 1e6 1e7 1e8 1.8e9 $f_osc $read_point [expr {$f_osc + 2e6}] 3.2e9]
+    set factors {400 50 10 3 1.5 1.5 2.0 1.5 1.5}
+    set noise [dict create frequency $frequencies \
+        sdiff [lmap factor $factors {density_for $factor}]]
+    set figures [expect_figures [run_post pnoise_post.tcl [write_pnoise read_point $log_tank $noise]]]
+    expect_near "noise_factor" [dict get $figures noise_factor] 2.0 1e-3
+    expect_near "l_1mhz_dbc" [dict get $figures l_1mhz_dbc] \
+        [leeson_by_hand 2.0 600.0 8.0 1.0 $room $f_osc 1e6] 0.1
+}
+
+case "pnoise_post rises 1.76 dB when the device noise doubles" {
+    set single [expect_figures [run_post pnoise_post.tcl [write_pnoise single $log_tank $noise_f2]]]
+    set double [expect_figures [run_post pnoise_post.tcl \
+        [write_pnoise double $log_tank [noise_table [density_for 3.0]]]]]
+    expect_near "noise_factor" [dict get $double noise_factor] 3.0 0.015
+    expect_near "rise" [expr {[dict get $double l_1mhz_dbc] - [dict get $single l_1mhz_dbc]}] \
+        [expr {10.0 * log10(1.5)}] 0.02
+}
+
+case "pnoise_post falls 6 dB when the amplitude doubles" {
+    set single [expect_figures [run_post pnoise_post.tcl [write_pnoise amp_1v $log_tank $noise_f2]]]
+    set double [expect_figures [run_post pnoise_post.tcl [write_pnoise amp_2v $log_tank $noise_f2 \
+        "amp_v = 2.0\nf_osc_ghz = 2.3\ntemp_c = 27\n"]]]
+    expect_near "fall" [expr {[dict get $single l_1mhz_dbc] - [dict get $double l_1mhz_dbc]}] \
+        [expr {20.0 * log10(2.0)}] 0.01
+}
+
+case "pnoise_post labels its figure as a Leeson estimate" {
+    lassign [run_post pnoise_post.tcl [write_pnoise label $log_tank $noise_f2]] status figures output errors
+    if {![string match "*Leeson estimate*" $errors]} {
+        error "no Leeson estimate note on stderr"
+    }
+}
+
+# Build a device noise sweep on decades up to 20 MHz, which stops far below the carrier
+set offset_noise [dict create frequency [sweep log 1e4 2e7 13]]
+dict set offset_noise sdiff [lmap frequency [dict get $offset_noise frequency] {density_for 2.0}]
+
+foreach {name tank noise amp} [list \
+        no_tank "" $noise_f2 $amp_text \
+        no_noise $log_tank "" $amp_text \
+        no_amp $log_tank $noise_f2 "" \
+        no_zmag [dict remove $log_tank zmag] $noise_f2 $amp_text \
+        no_sdiff $log_tank [dict remove $noise_f2 sdiff] $amp_text \
+        time_axis [dict create time [dict get $log_tank frequency] zmag [dict get $log_tank zmag]] \
+            $noise_f2 $amp_text \
+        high_side_cut [tank_table log 1.6e9 2.5e9 201] $noise_f2 $amp_text \
+        low_side_cut [tank_table log 2.4e9 3.6e9 201] $noise_f2 $amp_text \
+        noise_at_offset_only $log_tank $offset_noise $amp_text \
+        noise_below_read_point $log_tank [noise_table [density_for 2.0] 1.8e9 $f_osc 51] $amp_text \
+        noise_above_read_point $log_tank [noise_table [density_for 2.0] 2.302e9 3.2e9 51] $amp_text \
+        f_osc_in_hertz $log_tank $noise_f2 "amp_v = 1.0\nf_osc_ghz = 2.3e9\ntemp_c = 27\n" \
+        zero_f_osc $log_tank $noise_f2 "amp_v = 1.0\nf_osc_ghz = 0\ntemp_c = 27\n" \
+        zero_amp $log_tank $noise_f2 "amp_v = 0\nf_osc_ghz = 2.3\ntemp_c = 27\n"] {
+    case "pnoise_post fails on $name" {
+        expect_post_failure [run_post pnoise_post.tcl [write_pnoise pnoise_$name $tank $noise $amp]]
+    }
+}
+
+foreach {name pattern} {
+        amp_garbled "*line 3*"
+        amp_no_temp "*no temp_c*"
+        amp_no_f_osc "*no f_osc_ghz*"
+        amp_f_osc_garbled "*line 2*"
+        amp_twice "*twice*"
+        amp_not_a_number "*line 1*"} {
+    case "pnoise_post fails on $name.txt" {
+        set dir [write_pnoise pnoise_$name $log_tank $noise_f2 ""]
+        file copy [file join $cases $name.txt] [file join $dir amp.txt]
+        expect_post_failure [run_post pnoise_post.tcl $dir] $pattern
+    }
+}
+
+foreach file {tank noise} {
+    case "pnoise_post fails on a garbled line in $file.txt" {
+        set dir [write_pnoise garbled_$file $log_tank $noise_f2]
+        garble [file join $dir $file.txt]
+        expect_post_failure [run_post pnoise_post.tcl $dir]
+    }
+}
+
+# End to end through ngspice
+
+# A 600 ohm, Q 8 tank whose own resistor is the only noise, so F is 2
+set pnoise_deck {* Noisy parallel RLC tank
+iin 0 t dc 0 ac 1
+rp t 0 600
+lp t 0 4.8923n
+cp t 0 0.86956p
+.control
+set num_threads=1
+ac lin 401 1.8g 3.2g
+let zmag = mag(v(t))
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tank.txt zmag
+noise v(t) iin lin 141 1.8g 3.2g
+setplot noise1
+let sdiff = inoise_spectrum^2
+wrdata noise.txt sdiff
+let amp_v = 1.0
+let f_osc_ghz = 2.3
+let temp_c = 27
+print amp_v > amp.txt
+print f_osc_ghz >> amp.txt
+print temp_c >> amp.txt
+.endc
+.end
+}
+
+case "ngspice tank and noise through pnoise_post" {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found"
+    }
+    set dir [run_dir ngspice_pnoise]
+    write_text [file join $dir tank.cir] $pnoise_deck
+
+    set saved [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b -o ngspice.log tank.cir} message]
+    cd $saved
+    foreach file {tank.txt noise.txt amp.txt} {
+        if {$status || ![file exists [file join $dir $file]]} {
+            error "ngspice run failed: $message"
+        }
+    }
+
+    set figures [expect_figures [run_post pnoise_post.tcl $dir]]
+    expect_near "f0_ghz" [dict get $figures f0_ghz] 2.44 2.44e-3
+    expect_near "tank_q" [dict get $figures tank_q] 8.0 0.08
+    expect_near "tank_rp_ohm" [dict get $figures tank_rp_ohm] 600.0 1.0
+    expect_near "noise_factor" [dict get $figures noise_factor] 2.0 0.01
+    expect_near "f_osc_ghz" [dict get $figures f_osc_ghz] 2.3 1e-6
+    expect_near "l_1mhz_dbc" [dict get $figures l_1mhz_dbc] \
+        [leeson_by_hand 2.0 600.0 8.0 1.0 $room $f_osc 1e6] 0.1
+}
+
+file delete -force $scratch
+exit [expr {$failures > 0}]
