@@ -7,6 +7,17 @@ set window_cycles 20
 
 proc fail {message} {measure::fail lo_post $message}
 
+# Optional early window, given as two times in seconds, for the tank lag while a bench
+# forces the rotation
+set forced {}
+if {[llength $argv] > 0} {
+    if {[llength $argv] != 2 || ![string is double -strict [lindex $argv 0]] \
+            || ![string is double -strict [lindex $argv 1]]} {
+        fail "arguments must be the start and end of the forced window in seconds"
+    }
+    set forced $argv
+}
+
 set wave [measure::run_file lo_post wave.txt]
 
 # Measure everything before printing, so a failure leaves no figure behind
@@ -42,6 +53,13 @@ if {[catch {
     set stress [dict create]
     foreach name [dict keys $table stress_*] {
         dict set stress $name [measure::max_abs $time [dict get $table $name] $tstart $tstop]
+    }
+
+    # Tank lag in the forced window
+    if {[llength $forced] == 2} {
+        lassign [measure::slice $time $ti {*}$forced] forced_time forced_ti
+        lassign [measure::slice $time $tq {*}$forced] forced_time forced_tq
+        set forced_lag [measure::lag_deg $forced_time $forced_ti $forced_tq [lindex $forced 0]]
     }
 
     set figures [list \
@@ -83,6 +101,9 @@ if {[catch {
             bbgen_headroom_v [lindex $headroom 1]
     } elseif {[llength $missing] < [llength $bias_names]} {
         error "bias columns incomplete, no [join $missing {, }]"
+    }
+    if {[llength $forced] == 2} {
+        lappend figures forced_lag_deg $forced_lag
     }
 } message]} {
     fail $message

@@ -55,8 +55,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 8
      - The reverse mode (Q leading) can be stable at the planned lag, and a bench that starts from rest never shows it.
      - high
-     - To be raised only if a corner holds the reverse mode: a longer injection lag.
-     - ``reverse`` forces Q leading at full amplitude for 30 ns, releases it, and row ``reverse_recovery`` requires I leading at the end, at every corner.
+     - A longer injection lag, if a corner holds the reverse mode. None did in simulation at tt, ss_cold or ff_hot, so the lag was kept.
+     - ``reverse`` forces Q leading at full amplitude for 30 ns and releases it. Row ``reverse_forced`` requires the forced lag to read 265 to 275 degrees, and row ``reverse_recovery`` requires I leading at the end, at every corner.
    * - 9
      - A band-select search at mid tune that keeps the largest code at or above the target can leave the target out of reach of fine tune.
      - medium

@@ -507,5 +507,52 @@ case "ngspice tank and noise through pnoise_post" {
         [leeson_by_hand 2.0 600.0 8.0 1.0 $room $f_osc 1e6] 0.1
 }
 
+# Forced window of the reverse bench
+
+# Q leading I by 90 before tflip and lagging by 90 after it
+proc flipped {amplitude tflip t} {
+    set phase [expr {$t < $tflip ? 90 : -90}]
+    sine $amplitude $::f0 $phase 0 $t
+}
+
+proc reverse_wave {path} {
+    write_table $path [sample [list \
+        vi [list sine 0.35 $::f0 0 0] \
+        vq [list flipped 0.35 4e-9] \
+        ti [list sine 0.9 $::f0 0 0] \
+        tq [list flipped 0.9 4e-9] \
+        isup [list constant 8e-3]] 14e-9 2e-12]
+}
+
+case "lo_post reads the forced window apart from the end" {
+    set dir [run_dir forced]
+    reverse_wave [file join $dir wave.txt]
+    set figures [expect_figures [run_post lo_post.tcl $dir 0.5e-9 3.5e-9]]
+    expect_near "forced_lag_deg" [dict get $figures forced_lag_deg] 270.0 1.0
+    expect_near "lag_deg" [dict get $figures lag_deg] 90.0 1.0
+    expect_near "phase_error_deg" [dict get $figures phase_error_deg] 0.0 1.0
+}
+
+case "lo_post prints no forced lag without a window" {
+    set dir [run_dir unforced]
+    reverse_wave [file join $dir wave.txt]
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    if {[dict exists $figures forced_lag_deg]} {
+        error "forced_lag_deg printed without a window"
+    }
+}
+
+foreach {label arguments} {
+    one_time {0.5e-9}
+    not_a_time {0.5e-9 soon}
+    three_times {0.5e-9 1e-9 2e-9}
+} {
+    case "lo_post fails on a forced window given as $label" {
+        set dir [run_dir forced_$label]
+        reverse_wave [file join $dir wave.txt]
+        expect_post_failure [run_post lo_post.tcl $dir {*}$arguments]
+    }
+}
+
 file delete -force $scratch
 exit [expr {$failures > 0}]

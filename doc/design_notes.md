@@ -26,6 +26,12 @@ In `pnoise`, a `noise` analysis that ran after `save` found no data, and the noi
 ## Vector names that shadow nodes
 In `body`, `let well_i = v(well_i)-v(tail_i)` made every later `v(well_i)` read the difference, so the headroom came out wrong. Differences now get their own names before the columns are written.
 
+## Reverse-rotation bench forced at the wrong frequency
+The first `reverse` bench forced Q to lead at a fixed 2.42 GHz. At ss_cold, where code 8 runs at 2.29 GHz, the forced tanks reached only 0.59 V differential peak against 0.91 V free-running, so the bench did not start from full amplitude. The forcing frequency now follows the corner (2.29, 2.41 and 2.55 GHz, picked by the supply), and the forced tanks reach 0.98 to 1.24 V. `lo_post.tcl` also measures the tank lag in the forced window (20 to 30 ns) as `forced_lag_deg`, and the row `reverse_forced` requires 265 to 275 degrees, so a bench that fails to reverse the rotation fails its row instead of passing `reverse_recovery` trivially. In every corner the Q-leading tanks fell to 0.4 to 0.5 V in the 8 ns after the release and turned to I leading 18 to 23 ns after it, so the planned lag was kept.
+
+## Rotation with the kick on tank Q
+`make rotation` ran code 8 at mid tune at tt with the kick on tank Q and of the opposite sign. It gave `lag_deg` = 89.998 and 2.4137 GHz, the same rotation and frequency as the kick on tank I (89.998 and 2.4137 GHz).
+
 ## Budgets still open
 These miss a budget of the plan but no row. The differential tank amplitude runs from 0.65 V (ss_cold, code 15) to 1.40 V (ff_hot, code 0) against the planned 0.5 to 0.9 V, because 2.8 mA into about 600 Ohm of differential tank resistance gives more than the plan assumed. Start-up at ss_cold, code 15 and maximum tune takes 35.9 ns against the 30 ns budget (the row allows 100 ns). Both figures are from the full sign-off run.
 
