@@ -28,7 +28,7 @@ xci2 xin injn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xri1 vg xip vss sky130_fd_pr__res_high_po w=0.35 l=20
 xri2 vg xin vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* Injection lag, about 30 degrees against the injection gate capacitance
+* Injection lag, about 30 degrees by hand: 3.7 kOhm against about 11 fF of gate
 xrl1 xip gip vss sky130_fd_pr__res_high_po w=0.35 l=3
 xrl2 xin gin vss sky130_fd_pr__res_high_po w=0.35 l=3
 

@@ -16,7 +16,7 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-Every figure below comes from one full sign-off run of this revision (`signoff run signoff/insphase.toml`, verdict SIGNOFF OPEN), simulated on the schematic. None comes from an extracted layout or from the model yet.
+Every figure below comes from one full sign-off run of this revision (`signoff run signoff/insphase.toml` inside `make test` on a clean clone, verdict SIGNOFF OPEN), simulated on the schematic. None comes from an extracted layout or from the model yet.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -38,7 +38,8 @@ The project adds rows of its own for faults found in the design review.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| reverse_recovery (forced start with Q leading) | at most 3 deg | 0.003 deg | ff_hot |
+| reverse_forced (tank lag while Q is forced to lead) | 265 to 275 deg | 270 deg | every corner |
+| reverse_recovery (after the forced start) | at most 3 deg | 0.003 deg | ff_hot |
 | well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.603 to 0.637 V | ss_cold |
 | well_bias_hot | at most 0.5 V | 0.255 V | ff_hot |
 | device_stress (bank switch or varactor) | at most 2.0 V | 1.67 V | ff_hot, code 0, maximum tune |

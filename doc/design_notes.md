@@ -36,4 +36,4 @@ The first `reverse` bench forced Q to lead at a fixed 2.42 GHz. At ss_cold, wher
 These miss a budget of the plan but no row. The differential tank amplitude runs from 0.65 V (ss_cold, code 15) to 1.40 V (ff_hot, code 0) against the planned 0.5 to 0.9 V, because 2.8 mA into about 600 Ohm of differential tank resistance gives more than the plan assumed. Start-up at ss_cold, code 15 and maximum tune takes 35.9 ns against the 30 ns budget (the row allows 100 ns). Both figures are from the full sign-off run.
 
 ## Run times
-One `lo` run (60 ns, one ngspice thread) takes 47 to 50 s of wall time on this machine (`signoff sim signoff/insphase.toml lo --corner tt --samples 0 --at code=8 --at tune=0.5`). The whole `signoff run signoff/insphase.toml` took 9 min 58 s of wall time and 76 min of CPU time on 8 cores.
+One `lo` run (60 ns, one ngspice thread) takes 47 to 50 s of wall time on this machine (`signoff sim signoff/insphase.toml lo --corner tt --samples 0 --at code=8 --at tune=0.5`). The whole `signoff run signoff/insphase.toml` took 9 min 58 s of wall time and 76 min of CPU time on 8 cores. The whole CI (`bash .ci/run` in a clean clone with an empty HOME, 117 passed and 0 failed) took 8 min 54 s of wall time and 68 min of CPU time on 8 cores.
