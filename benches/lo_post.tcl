@@ -58,7 +58,7 @@ if {[catch {
     # Tank lag in the forced window
     if {[llength $forced] == 2} {
         lassign [measure::slice $time $ti {*}$forced] forced_time forced_ti
-        lassign [measure::slice $time $tq {*}$forced] forced_time forced_tq
+        lassign [measure::slice $time $tq {*}$forced] - forced_tq
         set forced_lag [measure::lag_deg $forced_time $forced_ti $forced_tq [lindex $forced 0]]
     }
 
