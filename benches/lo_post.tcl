@@ -55,13 +55,6 @@ if {[catch {
         dict set stress $name [measure::max_abs $time [dict get $table $name] $tstart $tstop]
     }
 
-    # Tank lag in the forced window
-    if {[llength $forced] == 2} {
-        lassign [measure::slice $time $ti {*}$forced] forced_time forced_ti
-        lassign [measure::slice $time $tq {*}$forced] - forced_tq
-        set forced_lag [measure::lag_deg $forced_time $forced_ti $forced_tq [lindex $forced 0]]
-    }
-
     set figures [list \
         f_ghz $f_ghz \
         phase_error_deg $phase_error \
@@ -102,8 +95,13 @@ if {[catch {
     } elseif {[llength $missing] < [llength $bias_names]} {
         error "bias columns incomplete, no [join $missing {, }]"
     }
+
+    # Add the tank lag in the forced window
     if {[llength $forced] == 2} {
-        lappend figures forced_lag_deg $forced_lag
+        lassign [measure::slice $time $ti {*}$forced] forced_time forced_ti
+        lassign [measure::slice $time $tq {*}$forced] - forced_tq
+        lappend figures forced_lag_deg \
+            [measure::lag_deg $forced_time $forced_ti $forced_tq [lindex $forced 0]]
     }
 } message]} {
     fail $message
