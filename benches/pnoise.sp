@@ -20,7 +20,7 @@ iac xdut.ti_n xdut.ti_p dc 0 ac 1
 * Noise copy: the core, tails and bias with every tank node held at vdd through a
 * noiseless 1 Ohm sense resistor, so each volt of noise is an ampere into the tank
 xncore sp sn sqp sqn ntail_i ntail_q nwell_i nwell_q nvg nvmid nvsd nvon vtune
-+ code0 code1 code2 code3 0 qvco_core
++ code0 code1 code2 code3 vdd 0 qvco_core
 xnti ntail_i nvbn nvcasc 0 tail
 xntq ntail_q nvbn nvcasc 0 tail
 xnbias nref nvbn nvcasc nvg nvbg nvmid nvsd nvon nibb vdd 0 bias

@@ -12,11 +12,11 @@ iref 0 irefs 50u
 rrefs irefs 0 1meg
 vref irefs iref 0
 
-* Code pins, 1 kOhm and 100 ps edges
-vc0 c0s 0 pulse(0 {bit0*vdd} 0 100p 100p 1 2)
-vc1 c1s 0 pulse(0 {bit1*vdd} 0 100p 100p 1 2)
-vc2 c2s 0 pulse(0 {bit2*vdd} 0 100p 100p 1 2)
-vc3 c3s 0 pulse(0 {bit3*vdd} 0 100p 100p 1 2)
+* Code pins through 1 kOhm, held from the operating point
+vc0 c0s 0 {bit0*vdd}
+vc1 c1s 0 {bit1*vdd}
+vc2 c2s 0 {bit2*vdd}
+vc3 c3s 0 {bit3*vdd}
 rc0 c0s code0 1k
 rc1 c1s code1 1k
 rc2 c2s code2 1k

@@ -1,36 +1,46 @@
 * Binary capacitor bank
 
 * One LSB cell
-.subckt cap_bank_unit p n code vmid von vss
+.subckt cap_bank_unit p n code vmid von vdd vss
 xcp p a sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ 52 fF, gives a 45 fF step per side once the off-state residue is taken off
 xcn n b sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ same plate as xcp so p and n match
 xsw a code b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ about 80 Ohm on, enough for a code-15 Q near 40 without more off-state capacitance. Odd nf keeps a and b symmetric
 xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm. Longer gains little, because a long poly line is itself lossy at 2.4 GHz
 xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ same as xra
+
+* On-state level
 xbn bias code von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel to keep vmid leakage low when hot
-xbp bias code vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds a and b at vmid against leakage
+
+* Off-state level
+* A low-threshold nfet, because a plain pfet or nfet with its source near vdd/2 sees
+* less than its threshold at ss_cold and leaves the nodes low for about 100 us.
+xbu bias codeb vmid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Code inverter
+xinvn codeb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp codeb code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends cap_bank_unit
 
 * Four bits, weights 1, 2, 4 and 8
 * The on-state level von sits about 0.18 V above ground, so the on switch keeps its gate
 * below 2.0 V against its drain while the bank nodes ripple with the tank's common mode.
-.subckt cap_bank p n code0 code1 code2 code3 vmid von vss
-xbit0 p n code0 vmid von vss cap_bank_unit
+.subckt cap_bank p n code0 code1 code2 code3 vmid von vdd vss
+xbit0 p n code0 vmid von vdd vss cap_bank_unit
 
-xbit1a p n code1 vmid von vss cap_bank_unit
-xbit1b p n code1 vmid von vss cap_bank_unit
+xbit1a p n code1 vmid von vdd vss cap_bank_unit
+xbit1b p n code1 vmid von vdd vss cap_bank_unit
 
-xbit2a p n code2 vmid von vss cap_bank_unit
-xbit2b p n code2 vmid von vss cap_bank_unit
-xbit2c p n code2 vmid von vss cap_bank_unit
-xbit2d p n code2 vmid von vss cap_bank_unit
+xbit2a p n code2 vmid von vdd vss cap_bank_unit
+xbit2b p n code2 vmid von vdd vss cap_bank_unit
+xbit2c p n code2 vmid von vdd vss cap_bank_unit
+xbit2d p n code2 vmid von vdd vss cap_bank_unit
 
-xbit3a p n code3 vmid von vss cap_bank_unit
-xbit3b p n code3 vmid von vss cap_bank_unit
-xbit3c p n code3 vmid von vss cap_bank_unit
-xbit3d p n code3 vmid von vss cap_bank_unit
-xbit3e p n code3 vmid von vss cap_bank_unit
-xbit3f p n code3 vmid von vss cap_bank_unit
-xbit3g p n code3 vmid von vss cap_bank_unit
-xbit3h p n code3 vmid von vss cap_bank_unit
+xbit3a p n code3 vmid von vdd vss cap_bank_unit
+xbit3b p n code3 vmid von vdd vss cap_bank_unit
+xbit3c p n code3 vmid von vdd vss cap_bank_unit
+xbit3d p n code3 vmid von vdd vss cap_bank_unit
+xbit3e p n code3 vmid von vdd vss cap_bank_unit
+xbit3f p n code3 vmid von vdd vss cap_bank_unit
+xbit3g p n code3 vmid von vdd vss cap_bank_unit
+xbit3h p n code3 vmid von vdd vss cap_bank_unit
 .ends cap_bank

@@ -31,7 +31,7 @@ xli ti_p ti_n vdd tank_ind
 xlq tq_p tq_n vdd tank_ind
 
 xcore ti_p ti_n tq_p tq_n tail_i tail_q well_i well_q vg vmid vsd von vtune
-+ code0 code1 code2 code3 vss qvco_core
++ code0 code1 code2 code3 vdd vss qvco_core
 
 * Tails, bias and body bias
 xti tail_i vbn vcasc vss tail
