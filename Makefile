@@ -1,30 +1,73 @@
 # Insphase
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/insphase.toml
 SWEEP_OUT := build/sweep
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS ?= 8
 
-.PHONY: lo test measure-tests signoff rotation crossings clean
+.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch clean
 
 # Whole circuit at typical, at the bench's five points
-lo:
+lo: layout
 	$(SIGNOFF) sim $(CONFIG) lo --corner tt --samples 0 --out $(SWEEP_OUT)/lo
 
-# Measurement tests, the whole sign-off and the pending list
-test:
+# Measurement tests, the drawn core, every sign-off configuration and the pending list
+test: layout
 	tclsh tests/all.tcl
 
 measure-tests:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/qvco_core.toml
+
+# Drawn core from the kit's device generators
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl </dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/qvco_core.gds doc/layout.png
 
 # Kick on tank Q with the other sign; lag_deg must stay near 90 (I leading Q).
 # The rows of the other points read as missed at this one point, so the status is ignored.
-rotation:
+rotation: layout
 	-$(SIGNOFF) sim $(CONFIG) lo --corner tt --samples 0 --at code=8 --at tune=0.5 \
 		--at kick_tank=1 --at kick_sign=-1 --out $(SWEEP_OUT)/rotation
+
+# Start-up and lo at the slow corners, wells forward-biased and tied to vss.
+# Single points miss the rows of other points, so each run's status is ignored and the
+# table fails instead on any figure that is missing.
+fbb-compare: layout
+	rm -rf $(SWEEP_OUT)/fbb
+	mkdir -p $(SWEEP_OUT)/fbb
+	for corner in ss_cold ss_hot; do \
+		for bias in fbb vss; do \
+			tied=$$( [ $$bias = vss ] && echo 1 || echo 0 ); \
+			for bench in lo startup; do \
+				$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
+					--at code=15 --at tune=1 --at wells_tied=$$tied \
+					--out $(SWEEP_OUT)/fbb/$${bench}_$${corner}_$$bias \
+					> $(SWEEP_OUT)/fbb.$${bench}_$${corner}_$$bias.log 2>&1 & \
+			done; \
+		done; \
+	done; wait
+	tclsh scripts/fbb_compare.tcl $(SWEEP_OUT)/fbb
+
+# Corners that CI leaves out, each block's shortest bench once
+crossings: layout
+	mkdir -p $(SWEEP_OUT)
+	-$(SIGNOFF) sim sweeps/crossings.toml lo startup body -j $(JOBS) --out $(SWEEP_OUT)/crossings \
+		2>&1 | tee $(SWEEP_OUT)/crossings.log
+
+# 48 mismatch seeds at typical on the extracted core
+mismatch: layout
+	mkdir -p $(SWEEP_OUT)
+	-$(SIGNOFF) sim sweeps/mismatch.toml lo -j $(JOBS) --out $(SWEEP_OUT)/mismatch \
+		2>&1 | tee $(SWEEP_OUT)/mismatch.log
 
 clean:
 	rm -rf build

@@ -16,3 +16,9 @@ ckip kip1 xdut.ti_p 5f
 ckin kin1 xdut.ti_n 5f
 ckqp kqp1 xdut.tq_p 5f
 ckqn kqn1 xdut.tq_n 5f
+
+* Wells tied to vss instead of forward-biased, for the comparison that make fbb-compare
+* runs (wells_tied=1). Open by default.
+.param wells_tied=0
+rtie_i xdut.well_i 0 {wells_tied > 0 ? 1 : 1e15}
+rtie_q xdut.well_q 0 {wells_tied > 0 ? 1 : 1e15}

@@ -27,6 +27,10 @@ vtune vts 0 {0.2+tune*(vdd-0.4)}
 rtune vts vtune 10k
 
 * Mixer load bias, from its own sources
-vmgb mgb 0 1.0
+* A replica switch from the source level sets the gates about 0.15 V above threshold
+* at every corner, so the switches conduct over part of the cycle.
 vmsrc msrc 0 0.4
 vmdrn mdrn 0 {vdd-0.3}
+imgb 0 mgb 400u
+xmgb mgb mgb msrc 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+cmgb mgb 0 10p

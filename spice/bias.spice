@@ -16,29 +16,26 @@ xmn2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* Cascode gate, a quarter-strength diode at 25 uA gives about two overdrives
+* Cascode gate
 xmp1 vcasc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmcb vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Pair gate bias, about 33 uA into 34 kOhm for 1.13 V; res_high_po rises when slow and cold
-xmp2 vg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrg vg vss vss sky130_fd_pr__res_high_po w=0.35 l=36
-xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmcb vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 nf=1
++ ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * Body-bias reference, one 25 uA finger sunk from bbgen
 xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Ladder for the buffer gate, bank off-state, varactor and bank on-state levels
-* (3/4, 1/2, 1/4 and 1/10 of vdd)
-xl1 vdd vbg vss sky130_fd_pr__res_high_po w=0.35 l=26
+* Ladder for the pair gates, buffer gates, bank off-state, varactor and bank on-state
+* levels (0.78, 0.75, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
+* rises and the gate-drain voltage falls at the high supply.
+xl0 vdd vg vss sky130_fd_pr__res_high_po w=0.35 l=22.66
+xl1 vg vbg vss sky130_fd_pr__res_high_po w=0.35 l=3.34
 xl2 vbg vmid vss sky130_fd_pr__res_high_po w=0.35 l=26
 xl3 vmid vsd vss sky130_fd_pr__res_high_po w=0.35 l=26
-xl4 vsd von vss sky130_fd_pr__res_high_po w=0.35 l=15
-xl5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xl4 vsd von vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+xl5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=15.5
+xcl0 vg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl1 vbg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl3 vsd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

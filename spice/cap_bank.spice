@@ -2,8 +2,8 @@
 
 * One LSB cell
 .subckt cap_bank_unit p n code vmid von vdd vss
-xcp p a sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ 52 fF, gives a 45 fF step per side once the off-state residue is taken off
-xcn n b sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ same plate as xcp so p and n match
+xcp p a sky130_fd_pr__cap_mim_m3_1 w=5.45 l=5.45 $ 63 fF, a step of about 54 fF per side once the off-state residue is taken off
+xcn n b sky130_fd_pr__cap_mim_m3_1 w=5.45 l=5.45 $ same plate as xcp so p and n match
 xsw a code b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ about 80 Ohm on, enough for a code-15 Q near 40 without more off-state capacitance. Odd nf keeps a and b symmetric
 xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kOhm. Longer gains little, because a long poly line is itself lossy at 2.4 GHz
 xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ same as xra
@@ -22,8 +22,9 @@ xinvp codeb code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 .ends cap_bank_unit
 
 * Four bits, weights 1, 2, 4 and 8
-* The on-state level von sits about 0.18 V above ground, so the on switch keeps its gate
-* below 2.0 V against its drain while the bank nodes ripple with the tank's common mode.
+* The on-state level von sits at 0.15 vdd, so an on switch keeps its gate at least
+* 0.1 V under 2.0 V against its drain while the bank nodes ripple with the tank's
+* common mode at ff and 1.98 V.
 .subckt cap_bank p n code0 code1 code2 code3 vmid von vdd vss
 xbit0 p n code0 vmid von vdd vss cap_bank_unit
 

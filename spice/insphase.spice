@@ -1,24 +1,32 @@
 * Insphase quadrature LO
 
+* Emitter area of 10 um2, as five 2 um2 devices
+.subckt npn_10um2 well tail sub
+xq1 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xq2 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xq3 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xq4 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xq5 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+.ends npn_10um2
+
 * Well parasitics, kept at this level so that they stay when the core is extracted.
 * The n+ sources, p-well and deep n-well form an npn, diode-connected because the deep
-* n-well is tied to the well. One 1x1 um device per square micron of source area
-* (2 x 4.64 + 2 x 2.32 = 13.9 um2 a core).
+* n-well is tied to the well. Its emitter is every n+ region on the tail in the well:
+* the pairs' sources (13.9 um2) and the replica junction (100 um2), 114 um2 in all.
 .subckt well_parasitics well tail sub
-xnpn1 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn2 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn3 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn4 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn5 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn6 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn7 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn8 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn9 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn10 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn11 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn12 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn13 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
-xnpn14 well well tail sub sky130_fd_pr__npn_05v5_W1p00L1p00
+xe1 well tail sub npn_10um2
+xe2 well tail sub npn_10um2
+xe3 well tail sub npn_10um2
+xe4 well tail sub npn_10um2
+xe5 well tail sub npn_10um2
+xe6 well tail sub npn_10um2
+xe7 well tail sub npn_10um2
+xe8 well tail sub npn_10um2
+xe9 well tail sub npn_10um2
+xe10 well tail sub npn_10um2
+xe11 well tail sub npn_10um2
+xe12 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xe13 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
 
 * Deep n-well to substrate, about 30 x 30 um
 xdnw sub well sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120

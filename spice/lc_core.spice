@@ -34,15 +34,17 @@ xrl2 xin gin vss sky130_fd_pr__res_high_po w=0.35 l=3
 
 * Fixed tank capacitance, about 1.1 pF a side, that centres code 8 at mid tune.
 * Two plates in opposite directions keep p and n alike.
-xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
-xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43
+xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
+xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
 
-* Replica n+/p-well junction: the source and drain of a gate-off nfet, 100 um2 against the
-* pairs' 14 um2 of sources, so it carries most of the well current and sets the well voltage.
+* Replica n+/p-well junction: source and drain of a gate-off nfet, tied to the tail, with
+* 50 um2 of n+ on each side against the pairs' 14 um2 of sources, so it carries most of the
+* well current and the well sits one junction voltage above the tail.
 * The kit's diode_pw2nd_05v5 gives currents quantised to 2^-16 A in ngspice, so it cannot serve.
 xmrep tail tail tail well sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
 + ad=50 as=50 pd=30 ps=30
 
-* Well bypass to its own tail
-xcw well tail sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* Well bypass to its own tail, large against the deep n-well's own capacitance, so the
+* well follows the tail when the oscillation lifts it and the junction recovers little
+xcw well tail sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends lc_core

@@ -30,6 +30,6 @@ xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.6
 * Same 4/0.5 unit as the bias block reference (25 uA a finger). That reference
 * runs its diode at about 0.12 V drain, while this tail sits near 0.45 V and
 * gains about a quarter per finger, so 50 fingers give 1.6 mA at tt.
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=50 ad=29.0 as=30.16 pd=214.5 ps=223.08
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 
 .ends lo_buf

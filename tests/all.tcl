@@ -43,15 +43,20 @@ if {$status != 0 && $failed == 0} {
     incr failed
 }
 
-# Run the whole sign-off; an open verdict passes because every miss is on the pending list
-puts "== signoff run signoff/insphase.toml"
-lassign [stream [list signoff run signoff/insphase.toml]] status last
-if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]} {
-    puts "PASS signoff: $last"
-    incr passed
-} else {
-    puts "FAIL signoff: exit status $status, last line: $last"
-    incr failed
+# Run every sign-off configuration whole; an open verdict passes because every miss is on the pending list
+foreach config [lsort [glob signoff/*.toml]] {
+    if {[string match *.limits.toml $config]} {
+        continue
+    }
+    puts "== signoff run $config"
+    lassign [stream [list signoff run $config]] status last
+    if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]} {
+        puts "PASS signoff $config: $last"
+        incr passed
+    } else {
+        puts "FAIL signoff $config: exit status $status, last line: $last"
+        incr failed
+    }
 }
 
 # Print what stays open
