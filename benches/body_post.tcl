@@ -30,13 +30,19 @@ if {[catch {
 
     set tank [expr {[measure::pp $time $ti $tstart $tstop] / 2.0}]
 
+    # Check the tank envelope and the well bias are flat across the window
+    set envelope_drift [lindex [measure::check_envelope $table {ti} $tstart $tstop] 1]
+    set well_drift [lindex [measure::check_wells $table {well_i well_q} $ti $tstart $tstop] 1]
+
     set figures [list \
         i_body_ua [expr {$current_i + $current_q}] \
         i_body_i_ua $current_i \
         i_body_q_ua $current_q \
         well_above_tail_v $well \
         bbgen_headroom_v [lindex $headroom 1] \
-        tank_amp_v $tank]
+        tank_amp_v $tank \
+        envelope_drift_pct $envelope_drift \
+        well_drift_mv $well_drift]
 } message]} {
     fail $message
 }

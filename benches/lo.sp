@@ -21,11 +21,10 @@ vkqn kqn 0 pwl(0 0 1n 0 1.1n {-kick_sign*kq})
 .control
 set num_threads=1
 save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) i(vref)
-+ code0 code3 xdut.vsd xdut.vcasc xdut.xti.mid xdut.xtq.mid
++ code0 xdut.vsd xdut.vcasc xdut.xti.mid xdut.xtq.mid
 + xdut.xcore.xci.gp xdut.xcore.xci.gn xdut.xcore.xci.gip xdut.xcore.xci.gin
 + xdut.xcore.xcq.gp xdut.xcore.xcq.gn xdut.xcore.xcq.gip xdut.xcore.xcq.gin
 + xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.tail xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.tail
-+ xdut.xcore.xbi.xbit0.a xdut.xcore.xbi.xbit0.b xdut.xcore.xbi.xbit3a.a xdut.xcore.xbi.xbit3a.b
 + xdut.xcore.xvi.gp xdut.xcore.xvi.gn xdut.xcore.xvq.gp xdut.xcore.xvq.gn
 + xdut.tail_i xdut.well_i xdut.tail_q xdut.well_q
 + @m.xdut.xti.xmbot.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xti.xmbot.msky130_fd_pr__nfet_01v8[vdsat]
@@ -41,7 +40,7 @@ save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) 
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbb.xmpi.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbb.xmpi.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbb.xmpq.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbb.xmpq.msky130_fd_pr__pfet_01v8[vdsat]
-tran 2p 60n 0 2p
+tran 2p 50n 0 2p
 
 * Differential outputs and tanks
 let vi = v(loi_p)-v(loi_n)
@@ -101,13 +100,10 @@ let stress_buf = (stress_buf+abs(v(xdut.xbufq.gn)-v(loq_p))+abs(stress_buf-abs(v
 let stress_buf = (stress_buf+abs(v(loq_p)-v(xdut.xbufq.tail))+abs(stress_buf-abs(v(loq_p)-v(xdut.xbufq.tail))))/2
 let stress_buf = (stress_buf+abs(v(xdut.xbufq.gn)-v(xdut.xbufq.tail))+abs(stress_buf-abs(v(xdut.xbufq.gn)-v(xdut.xbufq.tail))))/2
 
-* Bank switches of bits 0 and 3
+* Bank switch of bit 0, alike in every unit, on at code 15 and off at code 0
 let stress_bank = abs(v(xdut.xcore.xbi.xbit0.a)-v(xdut.xcore.xbi.xbit0.b))
 let stress_bank = (stress_bank+abs(v(code0)-v(xdut.xcore.xbi.xbit0.a))+abs(stress_bank-abs(v(code0)-v(xdut.xcore.xbi.xbit0.a))))/2
 let stress_bank = (stress_bank+abs(v(code0)-v(xdut.xcore.xbi.xbit0.b))+abs(stress_bank-abs(v(code0)-v(xdut.xcore.xbi.xbit0.b))))/2
-let stress_bank = (stress_bank+abs(v(xdut.xcore.xbi.xbit3a.a)-v(xdut.xcore.xbi.xbit3a.b))+abs(stress_bank-abs(v(xdut.xcore.xbi.xbit3a.a)-v(xdut.xcore.xbi.xbit3a.b))))/2
-let stress_bank = (stress_bank+abs(v(code3)-v(xdut.xcore.xbi.xbit3a.a))+abs(stress_bank-abs(v(code3)-v(xdut.xcore.xbi.xbit3a.a))))/2
-let stress_bank = (stress_bank+abs(v(code3)-v(xdut.xcore.xbi.xbit3a.b))+abs(stress_bank-abs(v(code3)-v(xdut.xcore.xbi.xbit3a.b))))/2
 
 * Varactor gates
 let stress_var = abs(v(xdut.xcore.xvi.gp)-v(xdut.vsd))

@@ -48,6 +48,9 @@ if {[catch {
 
     set supply [expr {[measure::mean $time $isup $tstart $tstop] * 1e3}]
 
+    # Check the tank envelope is flat across the window
+    set envelope_drift [lindex [measure::check_envelope $table {ti tq} $tstart $tstop] 1]
+
     # Device stress over the window
     # The start-up transient is left out because its shape depends on the bench's initial conditions.
     set stress [dict create]
@@ -64,9 +67,29 @@ if {[catch {
         swing_i_mvpp $swing_i \
         swing_q_mvpp $swing_q \
         tank_amp_v $tank_least \
-        tank_amp_max_v $tank_most]
+        tank_amp_max_v $tank_most \
+        envelope_drift_pct $envelope_drift]
     if {[dict size $stress] > 0} {
         lappend figures stress_peak_v [lindex [measure::most $stress] 1]
+        dict for {name peak} $stress {
+            lappend figures ${name}_v $peak
+        }
+    }
+
+    # Add the saturation margins of mirror and cascode devices when the deck writes them
+    # The window mean is taken, because the margin that sets a mirror ratio is the DC one.
+    set saturation [dict create]
+    foreach name [dict keys $table sat_*] {
+        dict set saturation $name [measure::mean $time [dict get $table $name] $tstart $tstop]
+    }
+    if {[dict size $saturation] > 0} {
+        set cascodes [dict filter $saturation key sat_tail_cas_*]
+        if {[dict size $cascodes] == 0} {
+            error "saturation columns without a tail cascode (sat_tail_cas_*)"
+        }
+        lappend figures \
+            mirror_margin_v [lindex [measure::least $saturation] 1] \
+            cascode_margin_v [lindex [measure::least $cascodes] 1]
     }
 
     # Add the well bias figures when the deck writes them
@@ -82,6 +105,10 @@ if {[catch {
         }
         set well [expr {([measure::mean $time $well_i $tstart $tstop] \
             + [measure::mean $time $well_q $tstart $tstop]) / 2.0}]
+
+        # Check the well bias is flat across the window
+        set well_drift [lindex [measure::check_wells $table {well_i well_q} $vi $tstart $tstop] 1]
+
         set tail [measure::least [dict create \
             i [measure::mean $time $tail_i $tstart $tstop] \
             q [measure::mean $time $tail_q $tstart $tstop]]]
@@ -91,9 +118,12 @@ if {[catch {
         lappend figures \
             well_above_tail_v $well \
             tail_v [lindex $tail 1] \
-            bbgen_headroom_v [lindex $headroom 1]
+            bbgen_headroom_v [lindex $headroom 1] \
+            well_drift_mv $well_drift
     } elseif {[llength $missing] < [llength $bias_names]} {
         error "bias columns incomplete, no [join $missing {, }]"
+    } else {
+        puts stderr "lo_post: no bias columns, so the well drift is not checked"
     }
 
     # Add the tank lag in the forced window

@@ -8,6 +8,13 @@ namespace eval measure {
     variable tail_fraction 0.2
     variable settle_tolerance 0.03
 
+    # Largest change across a measurement window, and largest bend off its fitted line,
+    # before the window counts as unsettled
+    # Across 20 cycles (about 8 ns), 2 mV leaves a well that recovers with a time constant
+    # of 45 ns about 10 mV short of its final value. A slower recovery passes with a larger error.
+    variable envelope_drift_limit_pct 1.0
+    variable well_drift_limit_mv 2.0
+
     # Least mean vector length of the per-cycle lags before Q counts as unlocked
     variable min_lag_coherence 0.9
 
@@ -304,6 +311,120 @@ proc measure::frequency {t v tstart} {
     return [expr {$cycles / ([lindex $rising end] - [lindex $rising 0])}]
 }
 
+# Frequency of every whole cycle between rising crossings in [tstart, tstop], as {time frequency}
+proc measure::cycle_frequencies {t v tstart tstop} {
+    set rising [lmap time [crossings_after $t $v $tstart] {
+        if {$time > $tstop} break
+        set time
+    }]
+    count_cycles $rising "cycle frequencies"
+    return [lmap start [lrange $rising 0 end-1] stop [lrange $rising 1 end] {
+        list [expr {($start + $stop) / 2.0}] [expr {1.0 / ($stop - $start)}]
+    }]
+}
+
+# Seconds from tstep until {time value} points stay within band of final
+# The crossing of the band edge is interpolated between the last point outside and the next.
+proc measure::settle_time {points final band tstep} {
+    set outside -1
+    set index 0
+    foreach point $points {
+        if {abs([lindex $point 1] - $final) > $band} {
+            set outside $index
+        }
+        incr index
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    if {$outside == [llength $points] - 1} {
+        error "settle time: still outside the band at the last point"
+    }
+    lassign [lindex $points $outside] time_out value_out
+    lassign [lindex $points [expr {$outside + 1}]] time_in value_in
+    set error_out [expr {abs($value_out - $final)}]
+    set error_in [expr {abs($value_in - $final)}]
+    set crossing [expr {$time_out + ($time_in - $time_out) \
+        * ($error_out - $band) / ($error_out - $error_in)}]
+    return [expr {max($crossing - $tstep, 0.0)}]
+}
+
+# Code changes
+
+# Steps of a code column that rests on whole numbers between edges, as a list of {time from to}
+# A level counts only once the code has rested on it for dwell seconds, because a fast edge
+# over several codes passes close to the whole numbers in between. The step time is where
+# the code passes halfway between the two levels.
+proc measure::code_steps {t code {dwell 0.5e-9} {tolerance 0.1}} {
+    check_lengths $t $code
+
+    # Runs of samples resting on one level, as {level first last}
+    set runs {}
+    set index 0
+    set current {}
+    foreach value $code {
+        set nearest [expr {round($value)}]
+        if {abs($value - $nearest) > $tolerance} {
+            set nearest {}
+        }
+        if {$nearest ne "" && $current ne "" && $nearest == [lindex $current 0]} {
+            lset current 2 $index
+        } else {
+            if {$current ne ""} {
+                lappend runs $current
+            }
+            set current {}
+            if {$nearest ne ""} {
+                set current [list $nearest $index $index]
+            }
+        }
+        incr index
+    }
+    if {$current ne ""} {
+        lappend runs $current
+    }
+    set last [expr {[llength $code] - 1}]
+    set runs [lmap run $runs {
+        lassign $run level first final
+        if {[lindex $t $final] - [lindex $t $first] < $dwell && $first > 0 && $final < $last} continue
+        set run
+    }]
+
+    if {[llength $runs] == 0 || [lindex $runs 0 1] != 0} {
+        error "code starts at [lindex $code 0], between levels"
+    }
+    if {[lindex $runs end 2] != $last} {
+        error "code ends at [lindex $code end], between levels"
+    }
+
+    # Place each change of level at its halfway crossing
+    set steps {}
+    foreach previous [lrange $runs 0 end-1] next [lrange $runs 1 end] {
+        set from [lindex $previous 0]
+        set to [lindex $next 0]
+        if {$from == $to} {
+            continue
+        }
+        set half [expr {($from + $to) / 2.0}]
+        set crossing {}
+        for {set k [lindex $previous 2]} {$k < [lindex $next 1]} {incr k} {
+            set v0 [expr {[lindex $code $k] - $half}]
+            set v1 [expr {[lindex $code [expr {$k + 1}]] - $half}]
+            if {$v0 * $v1 <= 0 && $v0 != $v1} {
+                set t0 [lindex $t $k]
+                set t1 [lindex $t [expr {$k + 1}]]
+                set crossing [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+                break
+            }
+        }
+        if {$crossing eq ""} {
+            error "code goes from $from to $to without passing halfway"
+        }
+        lappend steps [list $crossing $from $to]
+    }
+    return $steps
+}
+
 # Phase
 
 # Lag of vq behind vi in degrees, averaged on the circle, in [0, 360)
@@ -367,9 +488,19 @@ proc measure::phase_error_deg {t vi vq tstart} {
 # Amplitude
 
 # Peak-to-peak as the mean over whole cycles of each cycle's own peak-to-peak
-# Cycles are cut at crossings of the window's mid level, so a DC offset is allowed.
 # The per-cycle mean is used instead of the raw max-min to keep one odd cycle from setting the figure.
 proc measure::pp {t v tstart {tstop {}}} {
+    set cycles [cycle_pp $t $v $tstart $tstop]
+    set total 0.0
+    foreach point $cycles {
+        set total [expr {$total + [lindex $point 1]}]
+    }
+    return [expr {$total / [llength $cycles]}]
+}
+
+# Peak-to-peak of every whole cycle as a list of {time pp}, time being the cycle's middle
+# Cycles are cut at crossings of the window's mid level, so a DC offset is allowed.
+proc measure::cycle_pp {t v tstart {tstop {}}} {
     lassign [slice $t $v $tstart $tstop] times values
     set high [tcl::mathfunc::max {*}$values]
     set low [tcl::mathfunc::min {*}$values]
@@ -380,18 +511,19 @@ proc measure::pp {t v tstart {tstop {}}} {
     set centred [lmap value $values {expr {$value - $mid}}]
 
     set points [crossing_points $times $centred rising]
-    set cycles [count_cycles $points pp]
+    count_cycles $points pp
 
-    # Average each cycle's refined peaks
-    set total 0.0
+    # Refine each cycle's peaks
+    set result {}
     foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
         set cycle [lrange $centred [lindex $first 0] [expr {[lindex $second 0] - 1}]]
         set top [expr {[lindex $first 0] + [lsearch -exact -real $cycle [tcl::mathfunc::max {*}$cycle]]}]
         set bottom [expr {[lindex $first 0] + [lsearch -exact -real $cycle [tcl::mathfunc::min {*}$cycle]]}]
-        set total [expr {$total + [lindex [vertex $times $centred $top] 1] \
+        set swing [expr {[lindex [vertex $times $centred $top] 1] \
             - [lindex [vertex $times $centred $bottom] 1]}]
+        lappend result [list [expr {([lindex $first 1] + [lindex $second 1]) / 2.0}] $swing]
     }
-    return [expr {$total / $cycles}]
+    return $result
 }
 
 proc measure::max_abs {t v tstart {tstop {}}} {
@@ -413,6 +545,149 @@ proc measure::mean {t v tstart {tstop {}}} {
         set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
     return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# Settled windows
+
+# Mean of a slow level over each cycle between successive edges, as a list of {time mean}
+# Whole cycles of the carrier cancel the ripple that the tank puts on bias nodes.
+proc measure::cycle_means {t v edges} {
+    variable min_cycles
+    if {[llength $edges] < $min_cycles + 1} {
+        error "cycle means: [expr {max([llength $edges] - 1, 0)}] whole cycles, need at least $min_cycles"
+    }
+    lassign [slice $t $v [lindex $edges 0] [lindex $edges end]] times values
+    set result {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lappend result [list [expr {($start + $stop) / 2.0}] [mean $times $values $start $stop]]
+    }
+    return $result
+}
+
+# Least-squares line through {time value} points, as {slope mean largest_residual}
+proc measure::fit_line {points} {
+    variable min_cycles
+    set count [llength $points]
+    if {$count < $min_cycles} {
+        error "line fit: $count points, need at least $min_cycles"
+    }
+    set time_sum 0.0
+    set value_sum 0.0
+    foreach point $points {
+        lassign $point time value
+        set time_sum [expr {$time_sum + $time}]
+        set value_sum [expr {$value_sum + $value}]
+    }
+    set time_mean [expr {$time_sum / $count}]
+    set value_mean [expr {$value_sum / $count}]
+
+    set moment 0.0
+    set spread 0.0
+    foreach point $points {
+        lassign $point time value
+        set moment [expr {$moment + ($time - $time_mean) * ($value - $value_mean)}]
+        set spread [expr {$spread + ($time - $time_mean) ** 2}]
+    }
+    if {$spread <= 0} {
+        error "line fit: points have no spread in time"
+    }
+    set slope [expr {$moment / $spread}]
+
+    set residual 0.0
+    foreach point $points {
+        lassign $point time value
+        set residual [expr {max($residual, abs($value - $value_mean - $slope * ($time - $time_mean)))}]
+    }
+    return [list $slope $value_mean $residual]
+}
+
+# Change of {time value} points across span seconds, from their fitted line
+proc measure::drift {points span} {
+    return [expr {[lindex [fit_line $points] 0] * $span}]
+}
+
+# Change of the per-cycle peak-to-peak across the window, in percent of its mean
+proc measure::envelope_drift_pct {t v tstart tstop} {
+    lassign [fit_line [cycle_pp $t $v $tstart $tstop]] slope level
+    return [expr {100.0 * $slope * ($tstop - $tstart) / $level}]
+}
+
+# Largest distance of the per-cycle peak-to-peak from its fitted line, in percent of its mean
+# A window centred on an overshoot of the envelope has no slope, so its bend is checked too.
+proc measure::envelope_bend_pct {t v tstart tstop} {
+    lassign [fit_line [cycle_pp $t $v $tstart $tstop]] slope level residual
+    return [expr {100.0 * $residual / $level}]
+}
+
+# Edges of a reference's rising crossings over a window given by two of them
+proc measure::window_edges {t reference tstart tstop} {
+    set slack [expr {($tstop - $tstart) * 1e-6}]
+    return [lmap time [crossings_after $t $reference $tstart] {
+        if {$time > $tstop + $slack} break
+        set time
+    }]
+}
+
+# Change of a level across the window, from its mean over each cycle of a reference
+proc measure::level_drift {t v reference tstart tstop} {
+    set points [cycle_means $t $v [window_edges $t $reference $tstart $tstop]]
+    return [drift $points [expr {$tstop - $tstart}]]
+}
+
+# Largest distance of a level's per-cycle means from their fitted line
+proc measure::level_bend {t v reference tstart tstop} {
+    set points [cycle_means $t $v [window_edges $t $reference $tstart $tstop]]
+    return [lindex [fit_line $points] 2]
+}
+
+# Worst envelope drift of tank columns as {name percent}, failing on an unsettled window
+proc measure::check_envelope {table names tstart tstop} {
+    variable envelope_drift_limit_pct
+    set t [column $table time]
+    set drifts [dict create]
+    foreach name $names {
+        set v [column $table $name]
+        set drift [envelope_drift_pct $t $v $tstart $tstop]
+        set bend [envelope_bend_pct $t $v $tstart $tstop]
+        if {abs($drift) > $envelope_drift_limit_pct} {
+            error [format "window not settled: envelope of %s drifts by %+.3g%%, limit %g%%" \
+                $name $drift $envelope_drift_limit_pct]
+        }
+        if {$bend > $envelope_drift_limit_pct} {
+            error [format "window not settled: envelope of %s bends %.3g%% off a straight line, limit %g%%" \
+                $name $bend $envelope_drift_limit_pct]
+        }
+        dict set drifts $name $drift
+    }
+    return [largest_magnitude $drifts]
+}
+
+# Worst drift of well columns in mV as {name millivolts}, failing on an unsettled window
+proc measure::check_wells {table names reference tstart tstop} {
+    variable well_drift_limit_mv
+    set t [column $table time]
+    set drifts [dict create]
+    foreach name $names {
+        set v [column $table $name]
+        set drift [expr {[level_drift $t $v $reference $tstart $tstop] * 1e3}]
+        set bend [expr {[level_bend $t $v $reference $tstart $tstop] * 1e3}]
+        if {abs($drift) > $well_drift_limit_mv} {
+            error [format "window not settled: %s drifts by %+.3g mV, limit %g mV" \
+                $name $drift $well_drift_limit_mv]
+        }
+        if {$bend > $well_drift_limit_mv} {
+            error [format "window not settled: %s bends %.3g mV off a straight line, limit %g mV" \
+                $name $bend $well_drift_limit_mv]
+        }
+        dict set drifts $name $drift
+    }
+    return [largest_magnitude $drifts]
+}
+
+# Entry of a dict of signed values with the largest magnitude, as {name value}
+proc measure::largest_magnitude {values} {
+    set name [lindex [most [dict map {key value} $values {expr {abs($value)}}]] 0]
+    return [list $name [dict get $values $name]]
 }
 
 # Spectra

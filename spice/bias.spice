@@ -27,14 +27,16 @@ xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Ladder for the pair gates, buffer gates, bank off-state, varactor and bank on-state
-* levels (0.78, 0.75, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
+* levels (0.78, 0.74, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
 * rises and the gate-drain voltage falls at the high supply.
-xl0 vdd vg vss sky130_fd_pr__res_high_po w=0.35 l=22.66
-xl1 vg vbg vss sky130_fd_pr__res_high_po w=0.35 l=3.34
-xl2 vbg vmid vss sky130_fd_pr__res_high_po w=0.35 l=26
-xl3 vmid vsd vss sky130_fd_pr__res_high_po w=0.35 l=26
-xl4 vsd von vss sky130_fd_pr__res_high_po w=0.35 l=9.5
-xl5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=15.5
+* About 6.6 kOhm in all (0.27 mA), because a full-scale code step draws about 1.4 pC
+* from vmid or von, which must recover within a few ns to hold the frequency.
+xl0 vdd vg vss sky130_fd_pr__res_high_po w=2.85 l=11.33
+xl1 vg vbg vss sky130_fd_pr__res_high_po w=2.85 l=1.67
+xl2 vbg vmid vss sky130_fd_pr__res_high_po w=2.85 l=13
+xl3 vmid vsd vss sky130_fd_pr__res_high_po w=2.85 l=13
+xl4 vsd von vss sky130_fd_pr__res_high_po w=2.85 l=4.75
+xl5 von vss vss sky130_fd_pr__res_high_po w=2.85 l=7.75
 xcl0 vg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl1 vbg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -34,6 +34,23 @@ proc growing {slope tkick frequency t} {
     expr {$slope * $elapsed * sin(2.0 * $::pi * $frequency * $elapsed)}
 }
 
+# Sine whose amplitude changes linearly, by growth times its value at tzero over span seconds
+proc growing_sine {amplitude frequency phase_deg growth tzero span t} {
+    set scale [expr {1.0 + $growth * ($t - $tzero) / $span}]
+    sine [expr {$amplitude * $scale}] $frequency $phase_deg 0 $t
+}
+
+# Sine whose amplitude bows up by bow at half a span either side of tcentre
+proc bowed_sine {amplitude frequency bow tcentre halfspan t} {
+    set scale [expr {1.0 + $bow * (($t - $tcentre) / $halfspan) ** 2}]
+    sine [expr {$amplitude * $scale}] $frequency 0 0 $t
+}
+
+# Level that changes by change over span seconds from tzero, with ripple at twice the carrier
+proc drifting_level {level change tzero span t} {
+    expr {$level + $change * ($t - $tzero) / $span + 0.02 * sin(4.0 * $::pi * $::f0 * $t)}
+}
+
 # Waveform files
 
 
@@ -205,6 +222,97 @@ case "mean of a ramp from mid-sample" {
         0.575e-3 1e-12
 }
 
+# Settled windows
+
+# Window of 20 cycles from the 9th to the 29th rising crossing of a sine of phase 0
+set window_start [expr {9.0 / $f0}]
+set window_stop [expr {29.0 / $f0}]
+set window_span [expr {$window_stop - $window_start}]
+
+foreach {growth expected} {0.0 0.0 0.03 2.9557 -0.03 -3.0457 0.005 0.4988} {
+    case "envelope_drift_pct of a sine growing by [expr {$growth * 100}]% across the window" {
+        set wave [sample [list v [list growing_sine 0.5 $f0 10 $growth $window_start $window_span]] 12e-9 2e-12]
+        set drift [measure::envelope_drift_pct [dict get $wave time] [dict get $wave v] \
+            $window_start $window_stop]
+        expect_near "drift" $drift $expected 0.01
+    }
+}
+
+foreach change {0.0 0.010 -0.001} {
+    case "level_drift of a well moving by [expr {$change * 1e3}] mV under ripple" {
+        set wave [sample [list \
+            vi [list sine 0.35 $f0 0 0] \
+            well [list drifting_level 0.6 $change $window_start $window_span]] 12e-9 2e-12]
+        set t [dict get $wave time]
+        set drift [measure::level_drift $t [dict get $wave well] [dict get $wave vi] \
+            $window_start $window_stop]
+        expect_near "drift" [expr {$drift * 1e3}] [expr {$change * 1e3}] 0.02
+    }
+}
+
+# The window reaches a quarter cycle past the 9th and 29th crossings, so that its 20 cycle
+# middles sit at x = -0.95 to 0.95 of the half window. There x squared averages 0.3325, so
+# a bow b leaves the ends 0.57 b off the flat fitted line.
+foreach bow {0.03 -0.03} {
+    case "envelope_bend_pct of a sine bowed by [expr {$bow * 100}]% is 0.57 of the bow" {
+        set wave [sample [list v [list bowed_sine 0.5 $f0 $bow [expr {19.0 / $f0}] [expr {10.0 / $f0}]]] 12e-9 2e-12]
+        set t [dict get $wave time]
+        set v [dict get $wave v]
+        set start [expr {8.75 / $f0}]
+        set stop [expr {29.25 / $f0}]
+        expect_near "bend" [measure::envelope_bend_pct $t $v $start $stop] \
+            [expr {100.0 * 0.57 * abs($bow) / (1.0 + 0.3325 * $bow)}] 0.01
+        expect_near "drift" [measure::envelope_drift_pct $t $v $start $stop] 0.0 0.01
+    }
+}
+
+proc bowed_level {level bow tcentre halfspan t} {
+    expr {$level + $bow * (($t - $tcentre) / $halfspan) ** 2}
+}
+
+case "level_bend of a well bowed by 10 mV is 5.7 mV and of a ramp is zero" {
+    set wave [sample [list \
+        vi [list sine 0.35 $f0 0 0] \
+        bowed [list bowed_level 0.6 0.010 [expr {19.0 / $f0}] [expr {10.0 / $f0}]] \
+        ramp [list drifting_level 0.6 0.010 $window_start $window_span]] 12e-9 2e-12]
+    set t [dict get $wave time]
+    set vi [dict get $wave vi]
+    set start [expr {8.75 / $f0}]
+    set stop [expr {29.25 / $f0}]
+    expect_near "bowed bend" [expr {[measure::level_bend $t [dict get $wave bowed] $vi $start $stop] * 1e3}] \
+        5.7 0.02
+    expect_near "ramp bend" [expr {[measure::level_bend $t [dict get $wave ramp] $vi $start $stop] * 1e3}] \
+        0.0 0.02
+}
+
+case "cycle_means averages out the ripple on each cycle" {
+    set wave [sample [list vi [list sine 0.35 $f0 0 0] well [list drifting_level 0.6 0.0 0 1]] 6e-9 1e-12]
+    set t [dict get $wave time]
+    set edges [measure::crossings $t [dict get $wave vi]]
+    set means [measure::cycle_means $t [dict get $wave well] $edges]
+    expect_equal "cycles" [llength $means] [expr {[llength $edges] - 1}]
+    foreach point $means {
+        expect_near "cycle mean" [lindex $point 1] 0.6 1e-4
+    }
+    expect_near "first middle" [lindex $means 0 0] [expr {1.5 / $f0}] 1e-13
+}
+
+case "drift and cycle_means fail on too few cycles" {
+    expect_error "two points" {measure::drift {{0 1.0} {1e-9 2.0}} 1e-9}
+    expect_error "equal times" {measure::drift {{1e-9 1.0} {1e-9 2.0} {1e-9 3.0}} 1e-9}
+    set t [dict get $quadrature time]
+    expect_error "two edges" {measure::cycle_means $t [dict get $quadrature vi] [list 1e-9 2e-9]}
+    expect_error "short window" {measure::level_drift $t [dict get $quadrature vq] \
+        [dict get $quadrature vi] 1e-9 2e-9}
+}
+
+case "largest_magnitude picks by size, keeps the sign, in both orders" {
+    expect_equal "negative first" [measure::largest_magnitude {ti -0.6 tq 0.4}] {ti -0.6}
+    expect_equal "negative last" [measure::largest_magnitude {ti 0.4 tq -0.6}] {tq -0.6}
+    expect_equal "positive last" [measure::largest_magnitude {ti -0.2 tq 0.5}] {tq 0.5}
+    expect_error "empty" {measure::largest_magnitude {}}
+}
+
 # Start-up
 
 set tau 5e-9
@@ -258,7 +366,7 @@ case "lo_post prints every figure" {
     lo_wave [file join $dir wave.txt] 12e-9
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v stress_peak_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v stress_varactor_v}
     expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
     expect_near "phase_error_deg" [dict get $figures phase_error_deg] 3.0 0.05
     expect_near "lag_deg" [dict get $figures lag_deg] 87.0 0.05
@@ -269,6 +377,7 @@ case "lo_post prints every figure" {
     expect_near "tank_amp_v" [dict get $figures tank_amp_v] 0.9 1e-3
     expect_near "tank_amp_max_v" [dict get $figures tank_amp_max_v] 1.1 1e-3
     expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.7 1e-6
+    expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] 0.0 0.01
 }
 
 case "lo_post leaves out stress_peak_v without stress columns" {

@@ -116,8 +116,9 @@ foreach name {amp_garbled amp_f_osc_garbled amp_twice amp_not_a_number} {
 # LO bias figures
 
 # LO wave with the bias columns, tail and headroom given as {i q} commands
-proc lo_bias_wave {path tails headrooms} {
-    set columns [list \
+# Any column can be replaced by a {name command} pair in changes.
+proc lo_bias_wave {path tails headrooms {changes {}}} {
+    set columns [dict create \
         vi [list sine 0.35 $::f0 0 0] \
         vq [list sine 0.30 $::f0 -87 0] \
         ti [list sine 0.9 $::f0 10 0] \
@@ -130,7 +131,7 @@ proc lo_bias_wave {path tails headrooms} {
         tail_q [lindex $tails 1] \
         headroom_i [lindex $headrooms 0] \
         headroom_q [lindex $headrooms 1]]
-    write_table $path [sample $columns 12e-9 2e-12]
+    write_table $path [sample [dict merge $columns $changes] 12e-9 2e-12]
 }
 
 # Tail means 0.30 and 0.27, headroom minima 0.55 and 0.57, each ordered one way and the other
@@ -145,11 +146,13 @@ case "lo_post prints the bias figures" {
         [list $lower_headroom $higher_headroom]
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v stress_peak_v well_above_tail_v tail_v bbgen_headroom_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v well_above_tail_v tail_v bbgen_headroom_v well_drift_mv}
     expect_near "well_above_tail_v" [dict get $figures well_above_tail_v] 0.5 1e-3
     expect_near "tail_v" [dict get $figures tail_v] 0.27 1e-4
     expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
     expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
+    expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] 0.0 0.01
+    expect_near "well_drift_mv" [dict get $figures well_drift_mv] 0.0 0.05
 }
 
 case "lo_post picks the lower tail and headroom whichever core has them" {
@@ -170,7 +173,7 @@ case "lo_post prints no bias figure for a deck without bias columns" {
         [dict remove $table well_i well_q tail_i tail_q headroom_i headroom_q]
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v stress_peak_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v}
 }
 
 case "lo_post fails on a partial set of bias columns" {
@@ -180,6 +183,148 @@ case "lo_post fails on a partial set of bias columns" {
     set table [measure::read_table [file join $dir wave.txt]]
     write_table [file join $dir wave.txt] [dict remove $table headroom_q]
     expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+# Saturation margins of lo_post
+
+# LO wave with saturation columns, each given as a command
+proc lo_saturation_wave {path columns} {
+    set base [dict create \
+        vi [list sine 0.35 $::f0 0 0] \
+        vq [list sine 0.30 $::f0 -87 0] \
+        ti [list sine 0.9 $::f0 10 0] \
+        tq [list sine 1.1 $::f0 -77 0] \
+        isup [list constant 5e-3] \
+        stress_sw [list sine 1.2 $::f0 0 0.3] \
+        stress_bank [list constant -1.7]]
+    write_table $path [sample [dict merge $base $columns] 12e-9 2e-12]
+}
+
+foreach {label columns mirror cascode} {
+    "a cascode lowest" {sat_ref {constant 0.05} sat_tail_cas_i {constant 0.02} sat_tail_cas_q {ripple 0.1 0.03 0.01}} 0.02 0.02
+    "a reference lowest" {sat_ref {constant 0.01} sat_tail_cas_i {constant 0.08} sat_tail_cas_q {ripple 0.1 0.06 0.01}} 0.01 0.06
+    "a mirror in triode" {sat_ref {ripple 0.1 -0.03 0.01} sat_tail_cas_i {constant 0.08} sat_tail_cas_q {constant 0.07}} -0.03 0.07
+} {
+    case "lo_post reads the saturation margins with $label" {
+        set dir [run_dir lo_saturation]
+        lo_saturation_wave [file join $dir wave.txt] $columns
+        set figures [expect_figures [run_post lo_post.tcl $dir]]
+        expect_near "mirror_margin_v" [dict get $figures mirror_margin_v] $mirror 1e-4
+        expect_near "cascode_margin_v" [dict get $figures cascode_margin_v] $cascode 1e-4
+    }
+}
+
+case "lo_post prints each stress group's peak" {
+    set dir [run_dir lo_stress_groups]
+    lo_saturation_wave [file join $dir wave.txt] {sat_tail_cas_i {constant 0.1}}
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_near "stress_sw_v" [dict get $figures stress_sw_v] 1.5 2e-3
+    expect_near "stress_bank_v" [dict get $figures stress_bank_v] 1.7 1e-6
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.7 1e-6
+}
+
+case "lo_post fails on saturation columns without a tail cascode" {
+    set dir [run_dir lo_no_cascode]
+    lo_saturation_wave [file join $dir wave.txt] {sat_ref {constant 0.05}}
+    expect_post_failure [run_post lo_post.tcl $dir]
+}
+
+# Settled windows of lo_post
+
+# The lo window runs over the 9th to the 29th rising crossing of vi, the body window over
+# those of ti, whose phase of 10 degrees moves them 1/36 of a cycle earlier.
+set lo_window [list [expr {9.0 / $f0}] [expr {20.0 / $f0}]]
+set body_window [list [expr {(9.0 - 1.0 / 36) / $f0}] [expr {20.0 / $f0}]]
+
+# Sine whose amplitude changes linearly, by growth times its value at the window start
+proc growing_tank {amplitude phase_deg growth window t} {
+    lassign $window tzero span
+    sine [expr {$amplitude * (1.0 + $growth * ($t - $tzero) / $span)}] $::f0 $phase_deg 0 $t
+}
+
+# Well level that moves by change across the window, with ripple at twice the carrier
+proc drifting_well {level change window t} {
+    lassign $window tzero span
+    expr {$level + $change * ($t - $tzero) / $span + 0.02 * sin(4.0 * $::pi * $::f0 * $t)}
+}
+
+proc settle_case {name changes} {
+    set dir [run_dir $name]
+    lo_bias_wave [file join $dir wave.txt] [list $::lower_tail $::higher_tail] \
+        [list $::higher_headroom $::lower_headroom] $changes
+    return $dir
+}
+
+# The larger change wins, taken against the window mean, so 0.5% growth reads 0.5 / 1.0025
+# and 0.5% decay reads -0.5 / 0.9975.
+foreach {growth_i growth_q expected} {0.005 -0.002 0.49875 0.002 -0.005 -0.50125} {
+    case "lo_post reads the larger envelope drift, ti $growth_i and tq $growth_q" {
+        set dir [settle_case lo_envelope_$growth_i [list \
+            ti [list growing_tank 0.9 10 $growth_i $lo_window] \
+            tq [list growing_tank 1.1 -77 $growth_q $lo_window]]]
+        set figures [expect_figures [run_post lo_post.tcl $dir]]
+        expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] $expected 0.005
+        expect_near "well_drift_mv" [dict get $figures well_drift_mv] 0.0 0.05
+    }
+}
+
+foreach {well_i_change well_q_change expected} {0.0015 -0.001 1.5 0.001 -0.0015 -1.5} {
+    case "lo_post reads the larger well drift, well_i $well_i_change V and well_q $well_q_change V" {
+        set dir [settle_case lo_well_$well_i_change [list \
+            well_i [list drifting_well 0.55 $well_i_change $lo_window] \
+            well_q [list drifting_well 0.45 $well_q_change $lo_window]]]
+        set figures [expect_figures [run_post lo_post.tcl $dir]]
+        expect_near "well_drift_mv" [dict get $figures well_drift_mv] $expected 0.02
+        expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] 0.0 0.01
+    }
+}
+
+foreach {name changes pattern} [list \
+        ti_growing [list ti [list growing_tank 0.9 10 0.03 $lo_window]] "*envelope of ti*" \
+        tq_falling [list tq [list growing_tank 1.1 -77 -0.03 $lo_window]] "*envelope of tq*" \
+        well_i_rising [list well_i [list drifting_well 0.55 0.010 $lo_window]] "*well_i drifts*" \
+        well_q_falling [list well_q [list drifting_well 0.45 -0.010 $lo_window]] "*well_q drifts*"] {
+    case "lo_post fails on $name across the window" {
+        expect_post_failure [run_post lo_post.tcl [settle_case lo_$name $changes]] $pattern
+    }
+}
+
+# A bow of 3% or 10 mV about the window middle has no slope but bends the ends off the line
+proc bowed_tank {amplitude phase_deg bow window t} {
+    lassign $window tzero span
+    set x [expr {2.0 * ($t - $tzero) / $span - 1.0}]
+    sine [expr {$amplitude * (1.0 + $bow * $x * $x)}] $::f0 $phase_deg 0 $t
+}
+
+proc bowed_well {level bow window t} {
+    lassign $window tzero span
+    set x [expr {2.0 * ($t - $tzero) / $span - 1.0}]
+    expr {$level + $bow * $x * $x}
+}
+
+foreach {name changes pattern} [list \
+        tq_bowed [list tq [list bowed_tank 1.1 -77 0.03 $lo_window]] "*envelope of tq bends*" \
+        well_i_bowed [list well_i [list bowed_well 0.55 0.010 $lo_window]] "*well_i bends*"] {
+    case "lo_post fails on $name across the window" {
+        expect_post_failure [run_post lo_post.tcl [settle_case lo_$name $changes]] $pattern
+    }
+}
+
+case "lo_post checks the envelope of a deck without bias columns" {
+    set dir [settle_case lo_old_growing [list ti [list growing_tank 0.9 10 0.03 $lo_window]]]
+    set table [measure::read_table [file join $dir wave.txt]]
+    write_table [file join $dir wave.txt] \
+        [dict remove $table well_i well_q tail_i tail_q headroom_i headroom_q]
+    expect_post_failure [run_post lo_post.tcl $dir] "*envelope of ti*"
+}
+
+foreach name {ti tq} {
+    case "lo_post fails without $name" {
+        set dir [settle_case lo_no_$name {}]
+        set table [measure::read_table [file join $dir wave.txt]]
+        write_table [file join $dir wave.txt] [dict remove $table $name]
+        expect_post_failure [run_post lo_post.tcl $dir] "*no column $name*"
+    }
 }
 
 # Body figures
@@ -213,13 +358,15 @@ set body_good [body_wave [list [well_current 0.4] [well_current 0.4]] \
 case "body_post prints every figure" {
     set figures [expect_figures [run_post body_post.tcl [write_body body_good $body_good]]]
     expect_equal "figure names" [dict keys $figures] \
-        {i_body_ua i_body_i_ua i_body_q_ua well_above_tail_v bbgen_headroom_v tank_amp_v}
+        {i_body_ua i_body_i_ua i_body_q_ua well_above_tail_v bbgen_headroom_v tank_amp_v envelope_drift_pct well_drift_mv}
     expect_near "i_body_ua" [dict get $figures i_body_ua] 0.8 1e-3
     expect_near "i_body_i_ua" [dict get $figures i_body_i_ua] 0.4 1e-3
     expect_near "i_body_q_ua" [dict get $figures i_body_q_ua] 0.4 1e-3
     expect_near "well_above_tail_v" [dict get $figures well_above_tail_v] 0.5 1e-3
     expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
     expect_near "tank_amp_v" [dict get $figures tank_amp_v] 0.9 1e-3
+    expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] 0.0 0.01
+    expect_near "well_drift_mv" [dict get $figures well_drift_mv] 0.0 0.05
 }
 
 foreach {current_i current_q headrooms} [list \
@@ -241,6 +388,27 @@ case "body_post counts current out of a well as negative" {
     set figures [expect_figures [run_post body_post.tcl [write_body body_negative $wave]]]
     expect_near "i_body_ua" [dict get $figures i_body_ua] 0.3 1e-3
     expect_near "i_body_i_ua" [dict get $figures i_body_i_ua] -0.1 1e-3
+}
+
+case "body_post reads a small envelope and well drift" {
+    set wave [dict merge $body_good [sample [list \
+        ti [list growing_tank 0.9 10 0.005 $body_window] \
+        well_q [list drifting_well 0.45 -0.0015 $body_window]] 12e-9 2e-12]]
+    set figures [expect_figures [run_post body_post.tcl [write_body body_small_drift $wave]]]
+    expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] 0.49875 0.005
+    expect_near "well_drift_mv" [dict get $figures well_drift_mv] -1.5 0.02
+}
+
+foreach {name column command pattern} [list \
+        growing ti [list growing_tank 0.9 10 0.03 $body_window] "*envelope of ti*" \
+        bowed ti [list bowed_tank 0.9 10 -0.03 $body_window] "*envelope of ti bends*" \
+        well_q_bowed well_q [list bowed_well 0.45 -0.010 $body_window] "*well_q bends*" \
+        well_i well_i [list drifting_well 0.55 0.010 $body_window] "*well_i drifts*" \
+        well_q well_q [list drifting_well 0.45 -0.010 $body_window] "*well_q drifts*"] {
+    case "body_post fails on $name drifting across the window" {
+        set wave [dict merge $body_good [sample [list $column $command] 12e-9 2e-12]]
+        expect_post_failure [run_post body_post.tcl [write_body body_drift_$name $wave]] $pattern
+    }
 }
 
 case "body_post fails on a missing wave" {
