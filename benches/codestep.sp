@@ -44,13 +44,13 @@ vkqn kqn 0 0
 .options reltol=1e-4 method=gear
 .control
 set num_threads=1
-save vdd loi_p loi_n loq_p loq_n code0 code1 code2 code3 xdut.xcore.xbi.xbit0.a
+save vdd loi_p loi_n loq_p loq_n code0 code1 code2 code3 xdut.xcore.xbi_xbit0_a
 tran 2p 140n 0 2p
 
 let vi = v(loi_p)-v(loi_n)
 let vq = v(loq_p)-v(loq_n)
 let code = (v(code0)+2*v(code1)+4*v(code2)+8*v(code3))/v(vdd)
-let bank_bit0 = v(xdut.xcore.xbi.xbit0.a)
+let bank_bit0 = v(xdut.xcore.xbi_xbit0_a)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -17,15 +17,18 @@ vkin kin 0 pwl(0 0 1n 0 1.1n {-kick_sign*ki})
 vkqp kqp 0 pwl(0 0 1n 0 1.1n {kick_sign*kq})
 vkqn kqn 0 pwl(0 0 1n 0 1.1n {-kick_sign*kq})
 
+* Inner nets of the drawn core carry the names that Magic gives them when it flattens
+* the layout (xci_gp for xci/gp), because the extracted core replaces the schematic.
 .options reltol=1e-4 method=gear
 .control
 set num_threads=1
 save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) i(vref)
 + code0 xdut.vsd xdut.vcasc xdut.xti.mid xdut.xtq.mid
-+ xdut.xcore.xci.gp xdut.xcore.xci.gn xdut.xcore.xci.gip xdut.xcore.xci.gin
-+ xdut.xcore.xcq.gp xdut.xcore.xcq.gn xdut.xcore.xcq.gip xdut.xcore.xcq.gin
++ xdut.xcore.xci_gp xdut.xcore.xci_gn xdut.xcore.xci_gip xdut.xcore.xci_gin
++ xdut.xcore.xcq_gp xdut.xcore.xcq_gn xdut.xcore.xcq_gip xdut.xcore.xcq_gin
 + xdut.xbufi.gp xdut.xbufi.gn xdut.xbufi.tail xdut.xbufq.gp xdut.xbufq.gn xdut.xbufq.tail
-+ xdut.xcore.xvi.gp xdut.xcore.xvi.gn xdut.xcore.xvq.gp xdut.xcore.xvq.gn
++ xdut.xcore.xbi_xbit0_a xdut.xcore.xbi_xbit0_b
++ xdut.xcore.xvi_gp xdut.xcore.xvi_gn xdut.xcore.xvq_gp xdut.xcore.xvq_gn
 + xdut.tail_i xdut.well_i xdut.tail_q xdut.well_q
 + @m.xdut.xti.xmbot.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xti.xmbot.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xti.xmcas.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xti.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
@@ -51,32 +54,32 @@ let isup = -i(vdd)+i(vref)
 
 * Peak voltage across each thin-oxide group, every terminal pair, both halves
 * Switching pairs
-let stress_sw = abs(v(xdut.xcore.xci.gp)-v(xdut.ti_p))
+let stress_sw = abs(v(xdut.xcore.xci_gp)-v(xdut.ti_p))
 let stress_sw = (stress_sw+abs(v(xdut.ti_p)-v(xdut.tail_i))+abs(stress_sw-abs(v(xdut.ti_p)-v(xdut.tail_i))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xci.gp)-v(xdut.tail_i))+abs(stress_sw-abs(v(xdut.xcore.xci.gp)-v(xdut.tail_i))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xci.gn)-v(xdut.ti_n))+abs(stress_sw-abs(v(xdut.xcore.xci.gn)-v(xdut.ti_n))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xci_gp)-v(xdut.tail_i))+abs(stress_sw-abs(v(xdut.xcore.xci_gp)-v(xdut.tail_i))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xci_gn)-v(xdut.ti_n))+abs(stress_sw-abs(v(xdut.xcore.xci_gn)-v(xdut.ti_n))))/2
 let stress_sw = (stress_sw+abs(v(xdut.ti_n)-v(xdut.tail_i))+abs(stress_sw-abs(v(xdut.ti_n)-v(xdut.tail_i))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xci.gn)-v(xdut.tail_i))+abs(stress_sw-abs(v(xdut.xcore.xci.gn)-v(xdut.tail_i))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq.gp)-v(xdut.tq_p))+abs(stress_sw-abs(v(xdut.xcore.xcq.gp)-v(xdut.tq_p))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xci_gn)-v(xdut.tail_i))+abs(stress_sw-abs(v(xdut.xcore.xci_gn)-v(xdut.tail_i))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq_gp)-v(xdut.tq_p))+abs(stress_sw-abs(v(xdut.xcore.xcq_gp)-v(xdut.tq_p))))/2
 let stress_sw = (stress_sw+abs(v(xdut.tq_p)-v(xdut.tail_q))+abs(stress_sw-abs(v(xdut.tq_p)-v(xdut.tail_q))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq.gp)-v(xdut.tail_q))+abs(stress_sw-abs(v(xdut.xcore.xcq.gp)-v(xdut.tail_q))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq.gn)-v(xdut.tq_n))+abs(stress_sw-abs(v(xdut.xcore.xcq.gn)-v(xdut.tq_n))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq_gp)-v(xdut.tail_q))+abs(stress_sw-abs(v(xdut.xcore.xcq_gp)-v(xdut.tail_q))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq_gn)-v(xdut.tq_n))+abs(stress_sw-abs(v(xdut.xcore.xcq_gn)-v(xdut.tq_n))))/2
 let stress_sw = (stress_sw+abs(v(xdut.tq_n)-v(xdut.tail_q))+abs(stress_sw-abs(v(xdut.tq_n)-v(xdut.tail_q))))/2
-let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq.gn)-v(xdut.tail_q))+abs(stress_sw-abs(v(xdut.xcore.xcq.gn)-v(xdut.tail_q))))/2
+let stress_sw = (stress_sw+abs(v(xdut.xcore.xcq_gn)-v(xdut.tail_q))+abs(stress_sw-abs(v(xdut.xcore.xcq_gn)-v(xdut.tail_q))))/2
 
 * Injection pairs
-let stress_inj = abs(v(xdut.xcore.xci.gip)-v(xdut.ti_p))
+let stress_inj = abs(v(xdut.xcore.xci_gip)-v(xdut.ti_p))
 let stress_inj = (stress_inj+abs(v(xdut.ti_p)-v(xdut.tail_i))+abs(stress_inj-abs(v(xdut.ti_p)-v(xdut.tail_i))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xci.gip)-v(xdut.tail_i))+abs(stress_inj-abs(v(xdut.xcore.xci.gip)-v(xdut.tail_i))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xci.gin)-v(xdut.ti_n))+abs(stress_inj-abs(v(xdut.xcore.xci.gin)-v(xdut.ti_n))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xci_gip)-v(xdut.tail_i))+abs(stress_inj-abs(v(xdut.xcore.xci_gip)-v(xdut.tail_i))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xci_gin)-v(xdut.ti_n))+abs(stress_inj-abs(v(xdut.xcore.xci_gin)-v(xdut.ti_n))))/2
 let stress_inj = (stress_inj+abs(v(xdut.ti_n)-v(xdut.tail_i))+abs(stress_inj-abs(v(xdut.ti_n)-v(xdut.tail_i))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xci.gin)-v(xdut.tail_i))+abs(stress_inj-abs(v(xdut.xcore.xci.gin)-v(xdut.tail_i))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq.gip)-v(xdut.tq_p))+abs(stress_inj-abs(v(xdut.xcore.xcq.gip)-v(xdut.tq_p))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xci_gin)-v(xdut.tail_i))+abs(stress_inj-abs(v(xdut.xcore.xci_gin)-v(xdut.tail_i))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq_gip)-v(xdut.tq_p))+abs(stress_inj-abs(v(xdut.xcore.xcq_gip)-v(xdut.tq_p))))/2
 let stress_inj = (stress_inj+abs(v(xdut.tq_p)-v(xdut.tail_q))+abs(stress_inj-abs(v(xdut.tq_p)-v(xdut.tail_q))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq.gip)-v(xdut.tail_q))+abs(stress_inj-abs(v(xdut.xcore.xcq.gip)-v(xdut.tail_q))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq.gin)-v(xdut.tq_n))+abs(stress_inj-abs(v(xdut.xcore.xcq.gin)-v(xdut.tq_n))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq_gip)-v(xdut.tail_q))+abs(stress_inj-abs(v(xdut.xcore.xcq_gip)-v(xdut.tail_q))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq_gin)-v(xdut.tq_n))+abs(stress_inj-abs(v(xdut.xcore.xcq_gin)-v(xdut.tq_n))))/2
 let stress_inj = (stress_inj+abs(v(xdut.tq_n)-v(xdut.tail_q))+abs(stress_inj-abs(v(xdut.tq_n)-v(xdut.tail_q))))/2
-let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq.gin)-v(xdut.tail_q))+abs(stress_inj-abs(v(xdut.xcore.xcq.gin)-v(xdut.tail_q))))/2
+let stress_inj = (stress_inj+abs(v(xdut.xcore.xcq_gin)-v(xdut.tail_q))+abs(stress_inj-abs(v(xdut.xcore.xcq_gin)-v(xdut.tail_q))))/2
 
 * Tail cascodes
 let stress_cas = abs(v(xdut.tail_i)-v(xdut.xti.mid))
@@ -101,15 +104,15 @@ let stress_buf = (stress_buf+abs(v(loq_p)-v(xdut.xbufq.tail))+abs(stress_buf-abs
 let stress_buf = (stress_buf+abs(v(xdut.xbufq.gn)-v(xdut.xbufq.tail))+abs(stress_buf-abs(v(xdut.xbufq.gn)-v(xdut.xbufq.tail))))/2
 
 * Bank switch of bit 0, alike in every unit, on at code 15 and off at code 0
-let stress_bank = abs(v(xdut.xcore.xbi.xbit0.a)-v(xdut.xcore.xbi.xbit0.b))
-let stress_bank = (stress_bank+abs(v(code0)-v(xdut.xcore.xbi.xbit0.a))+abs(stress_bank-abs(v(code0)-v(xdut.xcore.xbi.xbit0.a))))/2
-let stress_bank = (stress_bank+abs(v(code0)-v(xdut.xcore.xbi.xbit0.b))+abs(stress_bank-abs(v(code0)-v(xdut.xcore.xbi.xbit0.b))))/2
+let stress_bank = abs(v(xdut.xcore.xbi_xbit0_a)-v(xdut.xcore.xbi_xbit0_b))
+let stress_bank = (stress_bank+abs(v(code0)-v(xdut.xcore.xbi_xbit0_a))+abs(stress_bank-abs(v(code0)-v(xdut.xcore.xbi_xbit0_a))))/2
+let stress_bank = (stress_bank+abs(v(code0)-v(xdut.xcore.xbi_xbit0_b))+abs(stress_bank-abs(v(code0)-v(xdut.xcore.xbi_xbit0_b))))/2
 
 * Varactor gates
-let stress_var = abs(v(xdut.xcore.xvi.gp)-v(xdut.vsd))
-let stress_var = (stress_var+abs(v(xdut.xcore.xvi.gn)-v(xdut.vsd))+abs(stress_var-abs(v(xdut.xcore.xvi.gn)-v(xdut.vsd))))/2
-let stress_var = (stress_var+abs(v(xdut.xcore.xvq.gp)-v(xdut.vsd))+abs(stress_var-abs(v(xdut.xcore.xvq.gp)-v(xdut.vsd))))/2
-let stress_var = (stress_var+abs(v(xdut.xcore.xvq.gn)-v(xdut.vsd))+abs(stress_var-abs(v(xdut.xcore.xvq.gn)-v(xdut.vsd))))/2
+let stress_var = abs(v(xdut.xcore.xvi_gp)-v(xdut.vsd))
+let stress_var = (stress_var+abs(v(xdut.xcore.xvi_gn)-v(xdut.vsd))+abs(stress_var-abs(v(xdut.xcore.xvi_gn)-v(xdut.vsd))))/2
+let stress_var = (stress_var+abs(v(xdut.xcore.xvq_gp)-v(xdut.vsd))+abs(stress_var-abs(v(xdut.xcore.xvq_gp)-v(xdut.vsd))))/2
+let stress_var = (stress_var+abs(v(xdut.xcore.xvq_gn)-v(xdut.vsd))+abs(stress_var-abs(v(xdut.xcore.xvq_gn)-v(xdut.vsd))))/2
 * Well bias, oscillating
 let well_i = v(xdut.well_i)-v(xdut.tail_i)
 let well_q = v(xdut.well_q)-v(xdut.tail_q)

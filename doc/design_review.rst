@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,60 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - Rows that must hold on extracted transistors are judged on the schematic, so a drawn core with more capacitance than estimated can miss ``f_top`` while the row passes.
      - high
      - A configuration of kind analog for ``qvco_core``, whose extracted netlist the ``lo`` and ``model`` benches use inside ``insphase`` for ``f_bottom``, ``f_top`` and ``model_agreement``.
-     - *pending*: the core is not drawn yet.
+     - ``signoff/qvco_core.toml`` (kind analog) checks DRC in Magic and KLayout, LVS in netgen and row ``core_f_top`` on the extracted core. ``signoff/insphase.toml`` gives ``qvco_core`` its layout, so every row of the whole circuit runs on the extracted core.
    * - 11
      - Well parasitics placed inside ``qvco_core`` would vanish when its extracted netlist replaces the schematic.
      - medium
      - The npn_05v5 and the deep n-well diode sit in ``insphase`` (subcircuit ``well_parasitics``), on the well, tail and substrate nets of ``qvco_core``.
-     - ``body`` and every ``lo`` run use them. The extracted run is pending with the layout.
+     - ``body`` and every ``lo`` run use them, with the extracted core in place of the schematic.
+   * - 12
+     - The switching pair's gate-drain voltage reached 2.22 V at ff_hot and 2.30 V at ff, 1.98 V, -40 C, and the stress row looked only at bank switches and varactors.
+     - high
+     - The pair gates take 0.78 vdd from the bias ladder, so they rise with the supply, and the tail carries 2.4 mA instead of 2.8 mA. The bank's on-state level rose from 0.1 to 0.15 vdd.
+     - Row ``device_stress`` takes the peak over every terminal pair of the switching and injection pairs, tail cascodes, buffer pairs, bank switch and varactors, at all five corners. ``lo`` prints each group's peak (``stress_sw_v`` and so on).
+   * - 13
+     - Every bench stepped the code at t=0, so the bank's bias nodes were still settling when the kick came, and ``lo`` could measure an oscillation still growing.
+     - high
+     - Every bench but ``codestep`` takes the code as a DC value, so the operating point holds it.
+     - ``codestep`` steps the code while the LO runs (1 to 0, 0 to 15, 15 to 0) through 1 kOhm with 100 ps edges. Row ``code_settling`` at ss_cold. ``lo_post`` and ``body_post`` fail on an unsettled window (row 19).
+   * - 14
+     - An off bank bit recovered to vdd/2 in about 100 us at ss_cold, because its pfet pull-up saw less than its threshold.
+     - high
+     - The pull-up is a low-threshold nfet driven from a code inverter in each unit. The bias resistors fell from 100 to 28 kOhm, and the bias ladder from 94 to 6.6 kOhm, because a full-scale step draws about 1.4 pC from vmid.
+     - ``codestep`` at ss_cold prints the bank node's offset from vdd/2 at the end of each step and the settling time.
+   * - 15
+     - Forward body bias bought almost nothing at the first design point.
+     - medium-high
+     - The tail fell from 2.8 to 2.4 mA with the cascode biased for saturation, which needs the tail headroom that forward bias gives.
+     - ``make fbb-compare`` (README and design notes).
+   * - 16
+     - The bias cascode left its bottom devices in triode, so every mirror ran about 30% over its ratio.
+     - medium
+     - ``xmcb`` is a 2.6/2 diode, which puts vcasc at 1.03 to 1.11 V. The tail cascode runs at half the bottom's current density.
+     - ``lo`` prints ``mirror_margin_v`` (least Vds - Vdsat over every mirror and cascode device, from the simulator's own device values) and ``cascode_margin_v``. Row ``mirror_saturation`` at every corner.
+   * - 17
+     - The mixer load's gates sat below threshold, so the swing rows were judged into too small a load.
+     - medium
+     - A replica switch fed with 400 uA from the load's own source sets the gates 0.15 to 0.17 V above threshold at every corner.
+     - Rows ``swing``, re-run at every corner.
+   * - 18
+     - Slow and hot at low supply, and fast and cold at high supply, were not corners.
+     - medium
+     - Both are corners of the lock.
+     - Every row at five corners. ``make crossings`` runs the other crossings (``doc/crossings.md``).
+   * - 19
+     - The well bias recovers slowly after start-up, so figures read low in short runs.
+     - low-medium
+     - The well bypass grew to a 30 um MIM, so the well follows the tail, and bbgen gives 0.6 uA a well.
+     - ``lo_post`` and ``body_post`` fail when the well moves more than 2 mV or the envelope more than 1% across the window, with tests.
+   * - 20
+     - Quadrature error over 48 seeds at tt, code 0, had an RMS of 0.86 degrees and a worst of 2.34 degrees.
+     - low-medium
+     - See the design notes for the dominant mismatch.
+     - ``make mismatch``, 48 seeds on the extracted core, recorded in the design notes.
+   * - 21
+     - The replica's n+ was left out of the npn's emitter, and size comments disagreed with the operating point.
+     - low
+     - ``well_parasitics`` carries the emitter area of the sources and the replica. Comments were checked against operating-point figures.
+     - Reading the netlists.
+

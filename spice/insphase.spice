@@ -12,21 +12,12 @@ xq5 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
 * Well parasitics, kept at this level so that they stay when the core is extracted.
 * The n+ sources, p-well and deep n-well form an npn, diode-connected because the deep
 * n-well is tied to the well. Its emitter is every n+ region on the tail in the well:
-* the pairs' sources (13.9 um2) and the replica junction (100 um2), 114 um2 in all.
+* the pairs' sources (19.1 um2) and the replica junction (5.8 um2), about 24 um2 in all.
 .subckt well_parasitics well tail sub
 xe1 well tail sub npn_10um2
 xe2 well tail sub npn_10um2
-xe3 well tail sub npn_10um2
-xe4 well tail sub npn_10um2
-xe5 well tail sub npn_10um2
-xe6 well tail sub npn_10um2
-xe7 well tail sub npn_10um2
-xe8 well tail sub npn_10um2
-xe9 well tail sub npn_10um2
-xe10 well tail sub npn_10um2
-xe11 well tail sub npn_10um2
-xe12 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
-xe13 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xe3 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
+xe4 well well tail sub sky130_fd_pr__npn_05v5_W1p00L2p00
 
 * Deep n-well to substrate, about 30 x 30 um
 xdnw sub well sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first transistor-level circuit was brought up, with its cause and fix. Figures name the run that gave them; all runs are `signoff sim signoff/insphase.toml BENCH --corner CORNER --samples 0` on the schematic unless stated.
+Each entry is a failure met while the circuit was brought up, with its cause and fix. Figures name the run that gave them. Runs are `signoff sim signoff/insphase.toml BENCH --corner CORNER --samples 0` at the point given. The entries up to the rotation check are from the first circuit, on the schematic. The later ones are from the five-corner repairs and the drawn core, and say whether the core was schematic or extracted.
 
 ## Replica junction from the kit's n+/p-well diode
 The first operating point put the well 0.23 V below the tail, and a current source into a lone `diode_pw2nd_05v5` stalled ngspice for ten minutes. A DC sweep of that diode (100 um2) read exactly 0 A from -0.5 V to 0.5 V and 2^-16 A at 0.6 V, so its current is quantised in ngspice 45 and it cannot set a well voltage at 0.4 uA. The replica junction is now the source and drain of a gate-off `nfet_01v8` (100 um2 of n+ in the same p-well), whose BSIM4 junction model is smooth. It is the same junction as the pair's sources, which suits a replica. The well then settles 0.60 to 0.64 V above the tail at ss_cold and 0.23 to 0.27 V at ff_hot (`lo` and `body` runs).
@@ -31,6 +31,36 @@ The first `reverse` bench forced Q to lead at a fixed 2.42 GHz. At ss_cold, wher
 
 ## Rotation with the kick on tank Q
 `make rotation` ran code 8 at mid tune at tt with the kick on tank Q and of the opposite sign. It gave `lag_deg` = 89.998 and 2.4137 GHz, the same rotation and frequency as the kick on tank I (89.998 and 2.4137 GHz).
+
+## Pair gate bias from a current into poly
+The pair gates were biased by a pfet current into a res_high_po, so the gate fell at the fast corners, where the resistor is low, just where the gate-drain voltage is highest (2.22 V at ff_hot, 2.30 V at ff_cold). The gates now take 0.78 vdd from the bias ladder (1.26 V at 1.62 V, 1.55 V at 1.98 V). On the schematic at all five corners (`lo`, 25 points, `--samples 0`) the switching pair then peaked at 1.55 V and the worst device at 1.90 V (a bank switch, below).
+
+## Bias cascode in triode
+The cascode diode `xmcb` (4/2) put vcasc at 0.92 V, so `xmr` and the tail bottoms ran at Vds 0.09 to 0.12 V against Vdsat 0.12 to 0.15 V at the operating point, and `xmn2` carried 64 uA instead of 50 uA. A 2.6/2 diode gives 1.03 to 1.11 V. At ss_hot, where the forward bias is only 0.26 to 0.29 V, the tail cascode was then still in triode at the operating point (Vds 0.17 V against Vdsat 0.19 V) and 0.016 V above saturation when oscillating, so the cascode now runs at half the bottom's current density (192 fingers) and the pair gates were raised. Every mirror and cascode device is now at least 0.02 V above saturation at every corner (`mirror_margin_v`, full sign-off run).
+
+## Stress of an on bank switch
+With the extended stress row, the worst device at ff_cold, code 8, was the on switch of bit 3, 1.90 V gate to drain, because its gate sits at 1.98 V and its nodes at von (0.1 vdd) ripple with the tank's common mode. von is now 0.15 vdd.
+
+## Mixer load below threshold
+The mixer switches' gates sat at 1.0 V, below threshold. A replica switch from the load's source level, fed with 400 uA, now sets them 0.15 V (tt), 0.15 V (ss_cold) and 0.17 V (ff_hot) above threshold (operating points of the replica, `--schematic` scratch deck).
+
+## Band after the wire loads came off
+Removing the estimated wire loads from `qvco_core` and lowering the tail current left code 15 at maximum tune at 2.3502 GHz at ff_hot (limit 2.35) while code 8 ran at 2.417 GHz at tt: the ratio between the two was too small for both rows. The bank unit grew from 4.95 to 5.45 um (step about 54 fF) and the varactor from 48 to 58 um, with a smaller trim capacitor. On the schematic the ends were then 2.335 GHz (ff_hot) and 2.752 GHz (ss_cold), with code 8 at 2.455 GHz (tt).
+
+## Extracted core 7 to 9% low in frequency
+The first extracted run put code 8 at 2.283 GHz (tt), code 0 at minimum tune at 2.504 GHz (ss_cold, below the 2.53 GHz of `f_top`) and code 15 at 2.175 GHz (ff_hot). Magic found about 267 fF on each tank node, ten times the old wire-load estimate: the spines, the cross-coupling and injection wires with their shields, and the MIMs' bottom plates. The trim capacitor fell from 10.55 to 9.05 um a plate.
+
+## Well bias of the extracted core at ss_cold
+On the extracted core the well sat 0.41 V above the tail at ss_cold (0.62 V on the schematic). Magic gives the tail-shorted dummies and the replica, whose source and drain are one net, the whole diffusion on one terminal and `as=0 ps=0` on the other. The kit's BSIM4 cards use `permod=1`, which takes the gate width off the perimeter, so these junctions get a negative sidewall perimeter. Setting only those `as=0 ps=0` entries to one finger's area and perimeter, in a scratch copy of the extracted netlist, put the well back at 0.67 V above the tail at the operating point (ss_cold, code 0, scratch `op` deck). The first drawn replica, widened to 53 um2 a side, made it worse. The replica is now the generator's own 10/0.15 device.
+
+## Start-up of the extracted core at ss_hot
+At ss_hot, code 15 and maximum tune, the extracted core grew only by 1.4 times every 5 ns from the kick and had not settled at 50 ns, because the extra tank capacitance lowers the frequency and with it the inductor's parallel resistance. The switching pair grew from 24 to 33 um and the injection pair from 8 to 11 um, at the same tail current.
+
+## Off bank bit at ss_cold
+With the low-threshold pull-up (0.42/0.5) and 100 kOhm bias resistors, an off bit's node at ss_cold was still 0.28 V below vdd/2 110 ns after the bit turned off, and the frequency was 0.11 step from its final value 21 ns after a full-scale step (`codestep`, schematic). Two causes were found. The node is pumped below ground by the tank swing through its capacitor, and 100 kOhm recharges it slowly, and a full-scale step draws about 1.4 pC from vmid, whose 94 kOhm ladder recovers in tens of ns. The bias resistors are now 28 kOhm, the pull-up 1/0.5 and the ladder 6.6 kOhm in all (0.27 mA).
+
+## Mismatch: which devices dominate
+Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.23, -2.62, -2.10 and 0.69 degrees from 90 (RMS 1.61 degrees). Rerunning the same seeds with one group of devices made nominal (by `mult=1e12` on their instances in a scratch copy, which removes only their mismatch term) gave an RMS of 1.20 degrees with the core pairs nominal, 1.25 with the buffers nominal, 1.38 with every MIM nominal, 1.47 with the core's resistors nominal and 1.58 with the bank switches and varactor gates nominal. The pairs and the buffers dominate. Doubling the buffer pair's width left the five lags within 0.1 degree of their values, so the buffer's share is not its input pair, and the change was undone. Widening the switching and injection pairs (24 and 8 um to 33 and 11 um) was kept for start-up.
 
 ## Budgets still open
 These miss a budget of the plan but no row. The differential tank amplitude runs from 0.65 V (ss_cold, code 15) to 1.40 V (ff_hot, code 0) against the planned 0.5 to 0.9 V, because 2.8 mA into about 600 Ohm of differential tank resistance gives more than the plan assumed. Start-up at ss_cold, code 15 and maximum tune takes 35.9 ns against the 30 ns budget (the row allows 100 ns). Both figures are from the full sign-off run.
