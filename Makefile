@@ -62,12 +62,15 @@ crossings: layout
 	mkdir -p $(SWEEP_OUT)
 	-$(SIGNOFF) sim sweeps/crossings.toml lo startup body -j $(JOBS) --out $(SWEEP_OUT)/crossings \
 		2>&1 | tee $(SWEEP_OUT)/crossings.log
+	tclsh scripts/crossings_doc.tcl $(SWEEP_OUT)/crossings.log $(SWEEP_OUT)/crossings/spec/table.md \
+		doc/crossings.md
 
 # 48 mismatch seeds at typical on the extracted core
 mismatch: layout
 	mkdir -p $(SWEEP_OUT)
 	-$(SIGNOFF) sim sweeps/mismatch.toml lo -j $(JOBS) --out $(SWEEP_OUT)/mismatch \
 		2>&1 | tee $(SWEEP_OUT)/mismatch.log
+	tclsh scripts/mismatch_stats.tcl $(SWEEP_OUT)/mismatch/spec/lo
 
 clean:
 	rm -rf build

@@ -65,6 +65,7 @@ foreach {subckt first second} {
     lc_core xmsw1 xmsw2   lc_core xminj1 xminj2   lc_core xcc1 xcc2
     lc_core xci1 xci2     lc_core xrb1 xrb2       lc_core xri1 xri2
     lc_core xrl1 xrl2     lc_core xtrim1 xtrim2
+    lc_core xdumo1 xdumo2 lc_core xdumi1 xdumi2
     cap_bank_unit xcp xcn cap_bank_unit xra xrb
     varactor xcp xcn      varactor xrp xrn        varactor xvp xvn
 } {
@@ -80,6 +81,12 @@ set finger_w [expr {[size lc_core xmsw1 w] / [size lc_core xmsw1 nf]}]
 if {abs([size lc_core xminj1 w] / [size lc_core xminj1 nf] - $finger_w) > 1e-6
     || [size lc_core xminj1 l] != [size lc_core xmsw1 l]} {
     error "switching and injection pairs share one row, so they need one finger width and length"
+}
+foreach device {xdumo1 xdumi1} {
+    if {abs([size lc_core $device w] - $finger_w) > 1e-6 || [size lc_core $device nf] != 1
+        || [size lc_core $device l] != [size lc_core xmsw1 l]} {
+        error "the dummy $device is one finger of the core row, w=$finger_w l=[size lc_core xmsw1 l]"
+    }
 }
 if {$finger_w < 4.0 || $finger_w > 6.0} {
     error "the core row's bars are drawn for fingers of 4 to 6 um, not $finger_w"
@@ -487,7 +494,7 @@ place sky130_fd_pr__nfet_01v8 xmrow 0 $row_y 0 w $finger_w l $row_l nf $row_nf
 # Finger pairs left to right: dummy, A B A Ip In B A B, dummy (A = xmsw1, B = xmsw2)
 set groups {dummy sw1 sw2 sw1 inj1 inj2 sw2 sw1 sw2 dummy}
 set gate_net {dummy tail sw1 gp sw2 gn inj1 gip inj2 gin}
-set drain_net {dummy tail sw1 p sw2 n inj1 p inj2 n}
+set drain_net {dummy {} sw1 p sw2 n inj1 p inj2 n}
 proc strip_x {j} { global row_nf row_pitch; return [expr {($j - $row_nf/2.0)*$row_pitch}] }
 proc gate_x {i} { global row_nf row_pitch; return [expr {($i - ($row_nf-1)/2.0)*$row_pitch}] }
 
@@ -502,12 +509,13 @@ foreach net {gp gn gip gin} step {0 1 2 3} {
 # Each gate net leaves the row on the side of its cross-coupling MIM and bias resistor
 set link_x [dict create tail 6.2 gp 7.1 gn -7.1 gip -8.0 gin 8.0]
 
-# Draw the drain and source bars
+# Draw the drain and source bars. The end strips and the dummies' middle strips
+# float, so that no finger has its source and drain on one net.
 hwire m2 -$spine_x [strip_x $row_nf] [dict get $bar_y p] 0.5
 hwire m2 [strip_x 0] $spine_x [dict get $bar_y n] 0.5
 hwire m2 -6.2 6.2 [dict get $bar_y tail_top] 0.5
 hwire m2 -6.2 6.2 [dict get $bar_y tail_bottom] 0.5
-for {set j 0} {$j <= $row_nf} {incr j 2} {
+for {set j 2} {$j < $row_nf} {incr j 2} {
     via 1 [strip_x $j] [dict get $bar_y tail_top]
     via 1 [strip_x $j] [dict get $bar_y tail_bottom]
 }
@@ -515,12 +523,7 @@ set k 0
 foreach group $groups {
     set x [strip_x [expr {2*$k+1}]]
     set net [dict get $drain_net $group]
-    if {$net eq "tail"} {
-        via 1 $x [dict get $bar_y tail_top]
-        via 1 $x [dict get $bar_y tail_bottom]
-    } else {
-        via 1 $x [dict get $bar_y $net]
-    }
+    if {$net ne ""} { via 1 $x [dict get $bar_y $net] }
     incr k
 }
 
@@ -532,10 +535,15 @@ foreach group $groups {
     set xt [gate_x [expr {2*$k+1}]]
     set yb [expr {$row_y - $half_w - 0.275}]
     set yt [expr {$row_y + $half_w + 0.275}]
-    if {$net eq "tail"} {
-        # Dummy gates tie to their outer source strip
-        rect m1 [expr {$xb-0.355}] [expr {$yb-0.115}] [expr {$xb-0.02}] [expr {$row_y-$half_w+0.1}]
+    if {$net eq "tail" && $k == 0} {
+        # Tie the inner dummy gate to the tail strip, link the outer one in poly
         rect m1 [expr {$xt+0.02}] [expr {$row_y+$half_w-0.1}] [expr {$xt+0.355}] [expr {$yt+0.115}]
+        rect poly [expr {$xb-0.165}] [expr {$yb-0.165}] [expr {$xt+0.075}] [expr {$row_y-$half_w-0.11}]
+        rect m1 [expr {$xb-0.145}] [expr {$yb-0.34}] [expr {$xb+0.145}] [expr {$yb+0.115}]
+    } elseif {$net eq "tail"} {
+        rect m1 [expr {$xb-0.355}] [expr {$yb-0.115}] [expr {$xb-0.02}] [expr {$row_y-$half_w+0.1}]
+        rect poly [expr {$xb-0.075}] [expr {$row_y+$half_w+0.11}] [expr {$xt+0.165}] [expr {$yt+0.165}]
+        rect m1 [expr {$xt-0.145}] [expr {$yt-0.115}] [expr {$xt+0.145}] [expr {$yt+0.34}]
     } else {
         set y1 [dict get $track_top $net]
         set y0 [dict get $track_bottom $net]
@@ -566,7 +574,8 @@ foreach side {-1 1} {
 }
 hwire m3 -6.2 6.2 $tail_y 0.5
 
-# Widen the replica's diffusion to the schematic's junction area
+# Widen the replica's diffusion to the schematic's junction areas, beyond the
+# 0.29 um that the generator draws on each side
 set rep_w [size lc_core xmrep w]
 if {$rep_w != 10 || [size lc_core xmrep nf] != 1} {
     error "the replica junction is drawn for w=10 and nf=1"
@@ -574,12 +583,21 @@ if {$rep_w != 10 || [size lc_core xmrep nf] != 1} {
 set rep_half [expr {$rep_w/2.0}]
 set rep_y [expr {$tail_y - 0.4 - $rep_half}]
 place sky130_fd_pr__nfet_01v8 xmrep 0 $rep_y 0 w $rep_w l [size lc_core xmrep l] guard 0
-set rep_source [expr {[size lc_core xmrep as] / $rep_w}]
-set rep_drain [expr {[size lc_core xmrep ad] / $rep_w}]
-rect ndiffusion [expr {-0.365-$rep_source}] [expr {$rep_y-$rep_half}] -0.365 [expr {$rep_y+$rep_half}]
-rect ndiffusion 0.365 [expr {$rep_y-$rep_half}] [expr {0.365+$rep_drain}] [expr {$rep_y+$rep_half}]
-rect m1 -0.335 [expr {$rep_y+$rep_half-0.1}] 0.335 [expr {$rep_y+$rep_half+0.39}]
-rect m1 -0.335 [expr {$rep_y-$rep_half-0.39}] 0.335 [expr {$rep_y-$rep_half+0.1}]
+set rep_source [expr {[size lc_core xmrep as] / $rep_w - 0.29}]
+set rep_drain [expr {[size lc_core xmrep ad] / $rep_w - 0.29}]
+if {$rep_source < -1e-6 || $rep_drain < -1e-6} {
+    error "xmrep needs as and ad of at least [expr {0.29*$rep_w}], what the generator draws"
+}
+if {$rep_source > 1e-6} {
+    rect ndiffusion [expr {-0.365-$rep_source}] [expr {$rep_y-$rep_half}] -0.365 [expr {$rep_y+$rep_half}]
+}
+if {$rep_drain > 1e-6} {
+    rect ndiffusion 0.365 [expr {$rep_y-$rep_half}] [expr {0.365+$rep_drain}] [expr {$rep_y+$rep_half}]
+}
+
+# Tie the replica's gate to its source, leaving the drain floating
+rect m1 -0.335 [expr {$rep_y+$rep_half-0.1}] -0.105 [expr {$rep_y+$rep_half+0.39}]
+rect m1 -0.335 [expr {$rep_y-$rep_half-0.39}] -0.105 [expr {$rep_y-$rep_half+0.1}]
 stack 0 $tail_y 1 3 h
 
 # Draw the deep n-well and tie its n-well ring to the p-well ring (the well node).

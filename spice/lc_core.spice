@@ -37,13 +37,26 @@ xrl2 xin gin vss sky130_fd_pr__res_high_po w=0.35 l=3
 xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
 xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
 
-* Replica n+/p-well junction: source and drain of a gate-off nfet, tied to the tail, so
-* the well sits one junction voltage above the tail at bbgen's fixed current. Its n+ is
-* only what the generator draws (about 6 um2), because a replica widened to 100 um2
-* held the extracted well 0.2 V low at ss_cold.
+* Replica n+/p-well junction: a gate-off nfet with source and gate on the tail, so the
+* well sits one junction voltage above the tail at bbgen's fixed current. Only the source
+* junction carries that current. Its n+ stays near 6 um2, because a replica widened to
+* 100 um2 held the extracted well 0.2 V low at ss_cold. The drain (repd) is a floating n+
+* island, because Magic extracts a device with source and drain on one net with as=0 ps=0
+* on one side, and the kit's permod=1 cards make that a faulty junction.
 * The kit's diode_pw2nd_05v5 gives currents quantised to 2^-16 A in ngspice, so it cannot serve.
-xmrep tail tail tail well sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
-+ ad=2.9 as=2.9 pd=10.58 ps=10.58
+xmrep repd tail tail well sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
++ ad=5.8 as=5.8 pd=21.16 ps=21.16
+
+* Row-end dummies, an outer (xdumo) and an inner (xdumi) finger at each end with gates on
+* the tail. The end strip and the middle strip float for the same reason as repd.
+xdumo1 endp tail midp well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
++ ad=1.705 as=0.9075 pd=11.62 ps=5.83
+xdumo2 endn tail midn well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
++ ad=1.705 as=0.9075 pd=11.62 ps=5.83
+xdumi1 midp tail tail well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
++ ad=0.9075 as=0.9075 pd=5.83 ps=5.83
+xdumi2 midn tail tail well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
++ ad=0.9075 as=0.9075 pd=5.83 ps=5.83
 
 * Well bypass to its own tail, large against the deep n-well's own capacitance, so the
 * well follows the tail when the oscillation lifts it and the junction recovers little

@@ -48,37 +48,46 @@ Everything not met or not built yet is listed, with its reason, in `signoff/pend
 
 ## Tools
 
-You need `signoff`, the project's sign-off command, together with ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Tcl 8.6 and GNU Make. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need `signoff`, the project's sign-off command, together with ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Magic 8.3 with the PDK's magicrc, Tcl 8.6, GNU Make, and for the layout picture only, Python with the `klayout` module (`$PYTHON_EXE`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
-Run the whole circuit at typical on its defaults (the lo bench's five points of code and tune), which prints frequency, phase error, swing and supply current for each point:
+Build the drawn core and run the whole circuit at typical on its defaults (the lo bench's five points of code and tune, with the extracted core), which prints frequency, phase error, swing, supply current, stress and saturation margins for each point:
 
 ```
 make lo
 ```
 
-Run the tests (the measurement tests, then the whole sign-off, then the pending list):
+Run the tests (the measurement tests, the drawn core, both sign-off configurations, then the pending list):
 
 ```
 make test
 ```
 
-`make rotation` repeats code 8 at mid tune with the kick on tank Q and of the other sign. `lag_deg` must still read about 90, which means I leads Q.
+Other targets, outside CI:
+
+| Target | What it runs | Where its figures are kept |
+|---|---|---|
+| `make layout` | `layout/qvco_core.tcl` in Magic, into `build/layout/` | |
+| `make layout-png` | the layout picture, `doc/layout.png` | |
+| `make rotation` | code 8 at mid tune with the kick on tank Q and of the other sign; `lag_deg` must still read about 90 | design notes |
+| `make fbb-compare` | `startup` and `lo` at ss_cold and ss_hot, code 15, maximum tune, with the wells forward-biased and tied to vss | above, and design notes |
+| `make crossings` | `lo`, `startup` and `body` at the seven corners that CI leaves out (`sweeps/crossings.toml`), on the schematic | `doc/crossings.md` |
+| `make mismatch` | 48 seeds at tt, codes 0 and 15, mid tune, on the extracted core (`sweeps/mismatch.toml`) | design notes |
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire the leaves. `qvco_core` holds the estimated wire loads of the core, and `insphase` holds the well parasitics (`well_parasitics`: npn_05v5 with the sources' emitter area and the deep n-well diode), so that they remain when an extracted core replaces the schematic.
+Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire the leaves. `qvco_core` is drawn by `layout/qvco_core.tcl` from the PDK's device generators, and every sign-off row simulates its extracted netlist. `insphase` holds the well parasitics (`well_parasitics`: npn_05v5 with the emitter area of the sources and the replica, and the deep n-well diode), which extraction does not give.
 
 | Block | Function |
 |---|---|
-| `lc_core` | Switching pair (24 um) and injection pair (8 um), MIM-coupled gates, injection lag resistor, trim MIM, replica n+/p-well junction, well bypass |
-| `cap_bank` | 4-bit binary bank of 15 identical 45 fF units, off-state nodes at vdd/2, on-state nodes at vdd/10 |
+| `lc_core` | Switching pair (33 um) and injection pair (11 um) in a deep n-well p-well, MIM-coupled gates, injection lag resistor, trim MIM, replica n+/p-well junction, 1.8 pF well bypass to the tail |
+| `cap_bank` | 4-bit binary bank of 15 identical units (about 54 fF step), off-state nodes pulled to vdd/2 by a low-threshold nfet, on-state nodes at 0.15 vdd |
 | `varactor` | MIM-coupled inversion-mode nfet_01v8 gate capacitors, source and drain at vdd/4 |
 | `tank_ind` | 2.5 nH a side with series loss for a Q of 8 at 2.44 GHz, the only ideal part |
-| `tail` | Cascoded tail mirror, 2.8 mA |
-| `bias` | Reference mirror, cascode and pair-gate bias, ladder for vdd/4, vdd/2, 3vdd/4 and vdd/10 |
-| `bbgen` | 0.4 uA into each well node |
+| `tail` | Cascoded tail mirror, 2.4 mA, cascode at half density |
+| `bias` | Reference mirror with cascode, cascode bias, and a 6.6 kOhm ladder for the pair gates (0.78 vdd), buffer gates (0.74 vdd), vdd/2, vdd/4 and 0.15 vdd |
+| `bbgen` | 0.6 uA into each well node |
 | `lo_buf` | CML buffer, 1.6 mA, res_high_po loads |
 
 ## Ports of `insphase`
@@ -95,14 +104,15 @@ Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lo` | `insphase` with mixer loads, a 10 mV kick on tank I, 60 ns, last 20 cycles | `f_ghz`, `phase_error_deg`, `swing_mvpp`, `i_supply_ma`, and the tank amplitude, stress, tail and well voltages |
-| `startup` | the same, 100 ns, envelope of tank I | `t90_ns` |
+| `lo` | `insphase` with mixer loads, code held from the operating point, a 10 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg`, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
+| `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2 |
+| `startup` | the same as `lo`, 100 ns, envelope of tank I | `t90_ns` |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |
-| `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `phase_error_deg` at the end |
+| `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
 | `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient | `l_1mhz_dbc`, a Leeson estimate |
 
-The Tcl scripts in `benches/` measure the waveforms that the decks write. Their tests are in `tests/`.
+The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`) and a bank unit without its code via (caught by LVS).
 
 ## Documents
 
-`doc/design_review.rst` keeps the faults found in the plan and what covers each. `doc/design_notes.md` keeps each design failure met so far, with its cause and fix, and the run times.
+`doc/design_review.rst` keeps the faults found in the plan and in the first circuit, and what covers each. `doc/design_notes.md` keeps each design failure met so far, with its cause and fix, the mismatch and forward-bias results, and the run times. `doc/crossings.md` keeps the crossings run.

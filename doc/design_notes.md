@@ -51,7 +51,7 @@ Removing the estimated wire loads from `qvco_core` and lowering the tail current
 The first extracted run put code 8 at 2.283 GHz (tt), code 0 at minimum tune at 2.504 GHz (ss_cold, below the 2.53 GHz of `f_top`) and code 15 at 2.175 GHz (ff_hot). Magic found about 267 fF on each tank node, ten times the old wire-load estimate: the spines, the cross-coupling and injection wires with their shields, and the MIMs' bottom plates. The trim capacitor fell from 10.55 to 9.05 um a plate.
 
 ## Well bias of the extracted core at ss_cold
-On the extracted core the well sat 0.41 V above the tail at ss_cold (0.62 V on the schematic). Magic gives the tail-shorted dummies and the replica, whose source and drain are one net, the whole diffusion on one terminal and `as=0 ps=0` on the other. The kit's BSIM4 cards use `permod=1`, which takes the gate width off the perimeter, so these junctions get a negative sidewall perimeter. Setting only those `as=0 ps=0` entries to one finger's area and perimeter, in a scratch copy of the extracted netlist, put the well back at 0.67 V above the tail at the operating point (ss_cold, code 0, scratch `op` deck). The first drawn replica, widened to 53 um2 a side, made it worse. The replica is now the generator's own 10/0.15 device.
+On the extracted core the well sat 0.41 V above the tail at ss_cold (0.62 V on the schematic). Magic gives a device whose source and drain are one net (the row-end dummies and the replica, all on the tail) the net's whole diffusion on one terminal and `as=0 ps=0` on the other. The PDK's BSIM4 cards use `permod=1`, which takes the gate width off the perimeter, so these junctions get a negative sidewall perimeter. Setting only those entries to one finger's area and perimeter, in a scratch copy of the extracted netlist, put the well back at 0.67 V above the tail at the operating point (ss_cold, code 0, scratch `op` deck). The replica's drain is now a floating n+ island and the dummies' outer strips float too, so no device in the wells has its source and drain on one net. An operating point at ss_cold with 1 uA into the well then gave 0.71 V above the tail on the extracted core against 0.70 V on the schematic. The varactors keep shared source and drain nets (`as=0 ps=0` on 116 extracted fingers), with their junctions reverse-biased to vss.
 
 ## Start-up of the extracted core at ss_hot
 At ss_hot, code 15 and maximum tune, the extracted core grew only by 1.4 times every 5 ns from the kick and had not settled at 50 ns, because the extra tank capacitance lowers the frequency and with it the inductor's parallel resistance. The switching pair grew from 24 to 33 um and the injection pair from 8 to 11 um, at the same tail current.
