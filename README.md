@@ -1,6 +1,6 @@
 # Insphase
 
-Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path selects the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail, so the pairs keep their gm at the slow, cold corner.
+Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path selects the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail, so the cascoded tail keeps its headroom at the slow corners. The core (both LC cores, banks and varactors) is drawn by a Magic script from the PDK's device generators, and every row is judged with its extracted netlist.
 
 ```
                  vdd                                 vdd
@@ -16,35 +16,52 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-Every figure below comes from one full sign-off run of this revision (`signoff run signoff/insphase.toml` inside `make test` on a clean clone, verdict SIGNOFF OPEN), simulated on the schematic. None comes from an extracted layout or from the model yet.
+The figures below are on the extracted core. Those of the lo rows come from the full sign-off run of the revision before the last change (`signoff run signoff/insphase.toml`, stopped after its 25 lo points; the last change lowered the bank's bias resistors from 28 to 19 kOhm, which acts on off bits only). The others come from single `signoff sim` runs of the present revision at the row's own corner and points. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.332 GHz | ff_hot |
-| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.580 GHz | ss_cold |
-| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.414 GHz | tt |
-| quad_centre | at most 3 deg | 0.002 deg | tt |
-| quad_error | at most 3 deg | 0.001 deg | ss_cold, code 15, maximum tune |
-| quad_error_mismatch (8 seeds a code) | at most 3 deg | 2.34 deg | tt, code 0, sample 1 |
-| swing | at least 400 mVpp | 662 mVpp | ff_hot, code 0, maximum tune |
-| startup | at most 100 ns | 35.9 ns | ss_cold, code 15, maximum tune |
-| body_current | at most 2 uA | 1.05 uA | ff_hot, code 15 |
-| supply_current | at most 14 mA | 8.93 mA | tt, code 0, minimum tune |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -113.3 dBc/Hz | ff_hot |
+| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.288 GHz | ff_cold |
+| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.742 GHz | ss_hot |
+| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.436 GHz | tt |
+| quad_centre | at most 3 deg | 0.005 deg | ss_cold |
+| quad_error | at most 3 deg | 0.007 deg | ff_cold, code 0, minimum tune |
+| quad_error_mismatch (8 seeds a code) | at most 3 deg | 1.16 deg, six seeds of code 0 | tt, code 0, sample 6 (the run was stopped before the rest) |
+| swing | at least 400 mVpp | 600 mVpp | ss_hot, code 15, maximum tune |
+| startup | at most 100 ns | 10.9 ns | ss_cold, code 15, maximum tune |
+| body_current | at most 2 uA | 1.40 uA | ff_hot (schematic core, earlier revision) |
+| supply_current | at most 14 mA | 8.80 mA | tt, code 0, minimum tune |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -113.2 dBc/Hz | tt (schematic core, earlier revision) |
+| core_f_top (`signoff/qvco_core.toml`) | at least 2.53 GHz | 2.744 GHz | ss_cold (the same lo run as f_top) |
 | fine_overlap, model_agreement | | not measured | the model is not built |
 | bandsel_bench, bandsel_reset, flow_setup, flow_hold, flow_drc | | not measured | the band-select logic is not built |
 
-The project adds rows of its own for faults found in the design review.
+The project adds rows of its own for faults found in the design reviews.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| reverse_forced (tank lag while Q is forced to lead) | 265 to 275 deg | 270 deg | every corner |
-| reverse_recovery (after the forced start) | at most 3 deg | 0.003 deg | ff_hot |
-| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.603 to 0.637 V | ss_cold |
-| well_bias_hot | at most 0.5 V | 0.255 V | ff_hot |
-| device_stress (bank switch or varactor) | at most 2.0 V | 1.67 V | ff_hot, code 0, maximum tune |
+| device_stress (every thin-oxide device on the tank or buffer swing) | at most 2.0 V | 1.73 V | ff_cold, code 15, minimum tune |
+| mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.021 V | ss_cold |
+| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.3 ns, missed, pending | ss_cold, 15 to 0 |
+| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.680 to 0.694 V | ss_cold |
+| well_bias_hot | at most 0.5 V | 0.36 V | ff_hot (from the lo runs) |
+| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270 deg, 0.003 deg | ff_cold (schematic core, earlier revision) |
 
-Everything not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+The drawn core passes DRC in Magic and KLayout and LVS in netgen (326 devices, 19 ports), 133.6 um by 342 um.
+
+![qvco_core layout](doc/layout.png)
+
+### Forward body bias
+
+`make fbb-compare` at code 15 and maximum tune, extracted core:
+
+| Corner | Wells | t90 (ns) | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|
+| ss_cold | forward-biased | 10.9 | 805 | 0.609 | 0.346 |
+| ss_cold | tied to vss | 9.2 | 808 | 0.377 | 0.114 |
+| ss_hot | forward-biased | 24.8 | 600 | 0.520 | 0.123 |
+| ss_hot | tied to vss | 21.6 | 622 | 0.393 | -0.006 |
+
+Forward bias lifts the tail by 0.13 to 0.23 V, and at ss_hot that keeps the cascoded tail in saturation, which it loses with the wells tied to vss. It does not speed up start-up or add swing in this design: with the wells tied to vss, start-up is 2 to 3 ns faster and the swing up to 4% larger. The design notes give the whole table.
 
 ## Tools
 

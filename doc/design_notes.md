@@ -57,13 +57,34 @@ On the extracted core the well sat 0.41 V above the tail at ss_cold (0.62 V on t
 At ss_hot, code 15 and maximum tune, the extracted core grew only by 1.4 times every 5 ns from the kick and had not settled at 50 ns, because the extra tank capacitance lowers the frequency and with it the inductor's parallel resistance. The switching pair grew from 24 to 33 um and the injection pair from 8 to 11 um, at the same tail current.
 
 ## Off bank bit at ss_cold
-With the low-threshold pull-up (0.42/0.5) and 100 kOhm bias resistors, an off bit's node at ss_cold was still 0.28 V below vdd/2 110 ns after the bit turned off, and the frequency was 0.11 step from its final value 21 ns after a full-scale step (`codestep`, schematic). Two causes were found. The node is pumped below ground by the tank swing through its capacitor, and 100 kOhm recharges it slowly, and a full-scale step draws about 1.4 pC from vmid, whose 94 kOhm ladder recovers in tens of ns. The bias resistors are now 28 kOhm, the pull-up 1/0.5 and the ladder 6.6 kOhm in all (0.27 mA).
+The row `code_settling` (at most 25 ns at ss_cold) is still missed after four recorded attempts. Each was a `codestep` run at ss_cold, mid tune.
+
+| Attempt | Bank and bias | Result |
+|---|---|---|
+| 1 | low-threshold pull-up 0.42/0.5, 100 kOhm bias resistors, 94 kOhm ladder (schematic) | frequency 0.11 step from its final value 21 ns after 15 to 0 (30 ns windows), an off node still 0.28 V below vdd/2 at 110 ns |
+| 2 | pull-up 1/0.5, 28 kOhm bias resistors (schematic) | 0.106 step off at 21 ns after 15 to 0 |
+| 3 | ladder cut to 6.6 kOhm, windows 40 ns | 26.4 ns on the schematic, 26.8 ns on the extracted core |
+| 4 | bias resistors 19 kOhm (extracted core) | 26.3 ns on 15 to 0, 19.8 ns on 0 to 15, 0 ns on 1 to 0 |
+
+Two causes were found. An off node is pumped below ground by the tank swing through its capacitor, which forward-biases the switch's junction until the bias resistor has recharged it, and a full-scale step draws about 1.4 pC from vmid, which the ladder must restore. The slowest case is the full-scale step to code 0, when all fifteen units turn off at once. The band-select search will wait at least this time after each code change. The row stays in `signoff/pending` with its best figure.
 
 ## Mismatch: which devices dominate
 Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.23, -2.62, -2.10 and 0.69 degrees from 90 (RMS 1.61 degrees). Rerunning the same seeds with one group of devices made nominal (by `mult=1e12` on their instances in a scratch copy, which removes only their mismatch term) gave an RMS of 1.20 degrees with the core pairs nominal, 1.25 with the buffers nominal, 1.38 with every MIM nominal, 1.47 with the core's resistors nominal and 1.58 with the bank switches and varactor gates nominal. The pairs and the buffers dominate. Doubling the buffer pair's width left the five lags within 0.1 degree of their values, so the buffer's share is not its input pair, and the change was undone. Widening the switching and injection pairs (24 and 8 um to 33 and 11 um) was kept for start-up.
 
+## Forward bias compared with wells tied to vss
+`make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core, with the design's well bias and with each well tied to vss through 1 Ohm in the bench. The `lo` runs were made before the bank's bias resistors fell from 28 to 19 kOhm, which matters little at code 15, where every bit is on. The `startup` runs are of the present revision.
+
+| Corner | Wells | t90 (ns) | Swing (mVpp) | Tank amplitude (V) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | forward-biased | 10.9 | 805 | 0.478 | 0.609 | 0.346 |
+| ss_cold | tied to vss | 9.2 | 808 | 0.497 | 0.377 | 0.114 |
+| ss_hot | forward-biased | 24.8 | 600 | 0.339 | 0.520 | 0.123 |
+| ss_hot | tied to vss | 21.6 | 622 | 0.356 | 0.393 | -0.006 |
+
+Forward bias lifts the tail by 0.23 V at ss_cold and 0.13 V at ss_hot. At ss_hot that is what keeps the tail cascode in saturation: with the wells tied to vss it sits 6 mV into triode, so the mirror ratio is lost and the row `mirror_saturation` would fail. The design spends this headroom on a properly biased cascoded tail at 2.4 mA instead of the first circuit's 2.8 mA with its bottom devices in triode. Forward bias does not speed up start-up here: with the wells tied to vss, start-up is 1.7 to 3.1 ns faster and the tank amplitude 4 to 5% higher. Why was not looked into.
+
 ## Budgets still open
-These miss a budget of the plan but no row. The differential tank amplitude runs from 0.65 V (ss_cold, code 15) to 1.40 V (ff_hot, code 0) against the planned 0.5 to 0.9 V, because 2.8 mA into about 600 Ohm of differential tank resistance gives more than the plan assumed. Start-up at ss_cold, code 15 and maximum tune takes 35.9 ns against the 30 ns budget (the row allows 100 ns). Both figures are from the full sign-off run.
+These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
 
 ## Run times
 One `lo` run (60 ns, one ngspice thread) takes 47 to 50 s of wall time on this machine (`signoff sim signoff/insphase.toml lo --corner tt --samples 0 --at code=8 --at tune=0.5`). The whole `signoff run signoff/insphase.toml` took 9 min 58 s of wall time and 76 min of CPU time on 8 cores. The whole CI (`bash .ci/run` in a clean clone with an empty HOME, 117 passed and 0 failed) took 8 min 54 s of wall time and 68 min of CPU time on 8 cores.
