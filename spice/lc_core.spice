@@ -2,7 +2,8 @@
 
 .subckt lc_core p n injp injn tail well vg vss
 
-* Switching pair, 24 um in 4 um fingers: about 14 mS at 1 mA a side for gm Rp well above 2.5
+* Switching pair, 33 um in 5.5 um fingers at 1.2 mA a side. Widened from 24 um because the
+* extracted tank starts slowly at ss_hot, code 15, where its parallel resistance is least.
 xmsw1 p gp tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
 + ad=4.785 as=6.38 pd=34.74 ps=46.32
 xmsw2 n gn tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
@@ -14,7 +15,7 @@ xminj1 p gip tail well sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2
 xminj2 n gin tail well sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2
 + ad=1.595 as=3.19 pd=11.58 ps=23.16
 
-* Cross coupling, about ten times the gate capacitance
+* Cross coupling, 12 x 12 um (about 290 fF), several times the pair's gate capacitance
 xcc1 gp n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcc2 gn p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -28,11 +29,12 @@ xci2 xin injn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xri1 vg xip vss sky130_fd_pr__res_high_po w=0.35 l=20
 xri2 vg xin vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* Injection lag, about 30 degrees by hand: 3.7 kOhm against about 11 fF of gate
+* Injection lag, about 40 degrees by hand: 3.8 kOhm against about 15 fF of gate
 xrl1 xip gip vss sky130_fd_pr__res_high_po w=0.35 l=3
 xrl2 xin gin vss sky130_fd_pr__res_high_po w=0.35 l=3
 
-* Fixed tank capacitance, about 1.1 pF a side, that centres code 8 at mid tune.
+* Fixed tank capacitance, about 0.65 pF a side, that centres code 8 at mid tune on the
+* extracted core.
 * Two plates in opposite directions keep p and n alike.
 xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
 xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05

@@ -3,8 +3,8 @@
 .subckt lo_buf inp inn outp outn vbn vbg vdd vss
 
 * Input coupling
-* 6 x 6 MIM (76 fF) against about 38 fF at the gate: about 25 fF a side on
-* the tank and 0.7 of the tank swing at the gate.
+* 6 x 6 MIM (72 fF) against about 18 fF at the gate: about 0.8 of the tank
+* swing reaches the gate.
 xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
@@ -16,7 +16,8 @@ xrbn gn vbg vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * Differential pair
 * 24 um switches fully at 0.3 V a side on the tank and leaves the tail about
-* 0.3 V at ss_cold. Wider only adds input capacitance.
+* 0.26 V at ss_cold. Wider only adds input capacitance; doubling it left the
+* mismatch quadrature error unchanged.
 xm1 outn gp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 xm2 outp gn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
@@ -27,9 +28,7 @@ xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=2.6
 xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=2.6
 
 * Tail source
-* Same 4/0.5 unit as the bias block reference (25 uA a finger). That reference
-* runs its diode at about 0.12 V drain, while this tail sits near 0.45 V and
-* gains about a quarter per finger, so 50 fingers give 1.6 mA at tt.
+* 64 fingers of the bias block's 4/0.5 reference finger (25 uA) for 1.6 mA
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 
 .ends lo_buf

@@ -2,7 +2,7 @@
 
 .subckt varactor p n vtune vsd vss
 * Coupling caps
-xcp p gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ about five times the peak gate capacitance, so most of the gate span reaches the tank
+xcp p gp sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ about four times the peak gate capacitance, so most of the gate span reaches the tank
 xcn n gn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ same as xcp
 
 * Gate bias from vtune
