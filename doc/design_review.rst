@@ -115,8 +115,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 20
      - Quadrature error over 48 seeds at tt, code 0, had an RMS of 0.86 degrees and a worst of 2.34 degrees.
      - low-medium
-     - See the design notes for the dominant mismatch.
-     - ``make mismatch``, 48 seeds on the extracted core, recorded in the design notes.
+     - Five seeds with one device group made nominal at a time showed the core pairs and the buffers dominating (design notes). Doubling the buffer pair changed nothing and was undone.
+     - Row ``quad_error_mismatch`` (8 seeds a code) on the extracted core. ``make mismatch`` (48 seeds) is *pending*: it has not run yet.
    * - 21
      - The replica's n+ was left out of the npn's emitter, and size comments disagreed with the operating point.
      - low
