@@ -16,22 +16,22 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-The figures below are on the extracted core. Those of the lo rows come from the full sign-off run of the revision before the last change (`signoff run signoff/insphase.toml`, stopped after its 25 lo points; the last change lowered the bank's bias resistors from 28 to 19 kOhm, which acts on off bits only). The others come from single `signoff sim` runs of the present revision at the row's own corner and points. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
+The figures below are on the extracted core. The lo, body_current and mismatch rows come from the sign-off run inside `bash .ci/run` on a clean clone of this revision, whose later commits changed only comments, documents and an install check in CI, read from its run folders before that run had finished. The start-up, reverse, codestep and forward-bias figures come from single `signoff sim` runs of this revision at the row's own corner and points, and the phase noise from an earlier revision on the schematic core. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.288 GHz | ff_cold |
-| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.742 GHz | ss_hot |
+| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.287 GHz | ff_cold |
+| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.743 GHz | ss_hot |
 | centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.436 GHz | tt |
 | quad_centre | at most 3 deg | 0.005 deg | ss_cold |
-| quad_error | at most 3 deg | 0.007 deg | ff_cold, code 0, minimum tune |
-| quad_error_mismatch (8 seeds a code) | at most 3 deg | 1.16 deg, six seeds of code 0 | tt, code 0, sample 6 (the run was stopped before the rest) |
-| swing | at least 400 mVpp | 600 mVpp | ss_hot, code 15, maximum tune |
+| quad_error | at most 3 deg | 0.006 deg | ss_cold, code 15, minimum tune |
+| quad_error_mismatch (8 seeds a code) | at most 3 deg | 1.93 deg (sigma 0.87 and 0.91 deg at codes 0 and 15) | tt, code 0, sample 8 |
+| swing | at least 400 mVpp | 599 mVpp | ss_hot, code 15, maximum tune |
 | startup | at most 100 ns | 10.9 ns | ss_cold, code 15, maximum tune |
-| body_current | at most 2 uA | 1.40 uA | ff_hot (schematic core, earlier revision) |
+| body_current | at most 2 uA | 1.41 uA | ff_hot, code 15 |
 | supply_current | at most 14 mA | 8.80 mA | tt, code 0, minimum tune |
 | phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -113.2 dBc/Hz | tt (schematic core, earlier revision) |
-| core_f_top (`signoff/qvco_core.toml`) | at least 2.53 GHz | 2.744 GHz | ss_cold (the same lo run as f_top) |
+| core_f_top (`signoff/qvco_core.toml`) | at least 2.53 GHz | 2.746 GHz | ss_cold (the insphase lo run at the same point; the core configuration runs the same deck) |
 | fine_overlap, model_agreement | | not measured | the model is not built |
 | bandsel_bench, bandsel_reset, flow_setup, flow_hold, flow_drc | | not measured | the band-select logic is not built |
 
@@ -39,11 +39,11 @@ The project adds rows of its own for faults found in the design reviews.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| device_stress (every thin-oxide device on the tank or buffer swing) | at most 2.0 V | 1.73 V | ff_cold, code 15, minimum tune |
+| device_stress (every thin-oxide device on the tank or buffer swing) | at most 2.0 V | 1.72 V | ff_cold, code 15, minimum tune |
 | mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.021 V | ss_cold |
 | code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.3 ns, missed, pending | ss_cold, 15 to 0 |
-| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.680 to 0.694 V | ss_cold |
-| well_bias_hot | at most 0.5 V | 0.36 V | ff_hot (from the lo runs) |
+| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.680 to 0.694 V | ss_cold (single body run) |
+| well_bias_hot | at most 0.5 V | 0.36 V | ff_hot, code 15 |
 | reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270 deg, 0.003 deg | ff_cold (schematic core, earlier revision) |
 
 The drawn core passes DRC in Magic and KLayout and LVS in netgen (326 devices, 19 ports), 133.6 um by 342 um.

@@ -87,4 +87,4 @@ Forward bias lifts the tail by 0.23 V at ss_cold and 0.13 V at ss_hot. At ss_hot
 These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
 
 ## Run times
-With the extracted core, one `lo` run (50 ns, one ngspice thread) took about 5 min of wall time while 8 to 11 simulations shared the machine's 8 cores (the single-point runs of the start-up and band checks above), and about 8 min with 11 to 19 sharing them. The full sign-off run of the revision before the last (`signoff run signoff/insphase.toml`) had finished its 25 corner points and 13 of its 16 mismatch samples after 52 min with the crossings and forward-bias runs beside it, and was stopped there. The first circuit's figures were 47 to 50 s for a 60 ns schematic `lo` run and 8 min 54 s for the whole CI. The CI run time of this revision is given in the closing record of the work (not measured on an idle machine here).
+With the extracted core, one `lo` run (50 ns, one ngspice thread) took about 5 min of wall time while 8 to 11 simulations shared the machine's 8 cores (the single-point runs of the start-up and band checks above), and about 8 min with 11 to 19 sharing them. The full sign-off run of the revision before the last (`signoff run signoff/insphase.toml`) had finished its 25 corner points and 13 of its 16 mismatch samples after 52 min with the crossings and forward-bias runs beside it, and was stopped there. The first circuit's figures were 47 to 50 s for a 60 ns schematic `lo` run and 8 min 54 s for the whole CI. A clean-clone run of `bash .ci/run` with an empty HOME passed its 197 measurement tests in about a minute and had not finished its sign-off after 50 min, with the 100 ns benches on the extracted core taking 10 to 12 min each, so CI now runs well over its 30 minute aim.
