@@ -1,17 +1,9 @@
 # Crossings record
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
 namespace eval crossings {
     variable benches {lo startup body}
-}
-
-proc crossings::read_file {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Runs of a signoff sim log as a list of {bench where result}
@@ -60,8 +52,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     lassign $argv log_path table_path output
-    if {[catch {crossings::document [crossings::read_file $log_path] \
-            [crossings::read_file $table_path]} text]} {
+    if {[catch {crossings::document [measure::read_text $log_path] \
+            [measure::read_text $table_path]} text]} {
         puts stderr "crossings_doc: $text"
         exit 1
     }

@@ -45,7 +45,7 @@ case "crossings record fails on a table without its header" {
 }
 
 case "crossings record fails on a missing file" {
-    expect_error "missing file" {crossings::read_file [file join $scratch no_such.log]}
+    expect_error "missing file" {measure::read_text [file join $scratch no_such.log]}
 }
 
 file delete -force $scratch
