@@ -16,7 +16,7 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-The figures below are on the extracted core. The lo, body_current and mismatch rows come from the sign-off run inside `bash .ci/run` on a clean clone of this revision, whose later commits changed only comments, documents and an install check in CI, read from its run folders before that run had finished. The start-up, reverse, codestep and forward-bias figures come from single `signoff sim` runs of this revision at the row's own corner and points, and the phase noise from an earlier revision on the schematic core. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
+The figures below are on the extracted core. The lo, body_current and mismatch rows come from the sign-off run inside `bash .ci/run` on a clean clone of this revision, whose later commits changed only comments, documents and an install check in CI, read from its run folders before that run had finished. The start-up, reverse, codestep and forward-bias figures come from single `signoff sim` runs of this revision at the row's own corner and points,, and the phase noise from the same clean-clone run. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -30,7 +30,7 @@ The figures below are on the extracted core. The lo, body_current and mismatch r
 | startup | at most 100 ns | 10.9 ns | ss_cold, code 15, maximum tune |
 | body_current | at most 2 uA | 1.41 uA | ff_hot, code 15 |
 | supply_current | at most 14 mA | 8.80 mA | tt, code 0, minimum tune |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -113.2 dBc/Hz | tt (schematic core, earlier revision) |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.6 dBc/Hz, missed (a stretch row gates nothing) | ss_hot (-112.9 at tt) |
 | core_f_top (`signoff/qvco_core.toml`) | at least 2.53 GHz | 2.746 GHz | ss_cold (the insphase lo run at the same point; the core configuration runs the same deck) |
 | fine_overlap, model_agreement | | not measured | the model is not built |
 | bandsel_bench, bandsel_reset, flow_setup, flow_hold, flow_drc | | not measured | the band-select logic is not built |
