@@ -16,7 +16,7 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-The figures below are on the extracted core. The lo, body_current and mismatch rows come from the sign-off run inside `bash .ci/run` on a clean clone of this revision, whose later commits changed only comments, documents and an install check in CI, read from its run folders before that run had finished. The start-up, reverse, codestep and forward-bias figures come from single `signoff sim` runs of this revision at the row's own corner and points,, and the phase noise from the same clean-clone run. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
+The figures below are on the extracted core. The lo, body_current and mismatch rows come from the sign-off run inside `bash .ci/run` on a clean clone of this revision, whose later commits changed only comments, documents and an install check in CI, read from its run folders before that run had finished. The start-up, codestep and forward-bias figures come from single `signoff sim` runs of this revision at the row's own corner and points, the reverse figures from an earlier revision on the schematic core, and the phase noise from the same clean-clone run. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
