@@ -640,48 +640,52 @@ proc measure::level_bend {t v reference tstart tstop} {
     return [lindex [fit_line $points] 2]
 }
 
-# Worst envelope drift of tank columns as {name percent}, failing on an unsettled window
-proc measure::check_envelope {table names tstart tstop} {
-    variable envelope_drift_limit_pct
+# Worst drift of columns as {name drift}, failing when a drift or a bend passes the limit
+# Each measure is a command prefix called with the column's time and values appended.
+proc measure::check_flat {table names prefix drift_measure bend_measure limit unit} {
     set t [column $table time]
     set drifts [dict create]
     foreach name $names {
         set v [column $table $name]
-        set drift [envelope_drift_pct $t $v $tstart $tstop]
-        set bend [envelope_bend_pct $t $v $tstart $tstop]
-        if {abs($drift) > $envelope_drift_limit_pct} {
-            error [format "window not settled: envelope of %s drifts by %+.3g%%, limit %g%%" \
-                $name $drift $envelope_drift_limit_pct]
+        set drift [{*}$drift_measure $t $v]
+        set bend [{*}$bend_measure $t $v]
+        if {abs($drift) > $limit} {
+            error [format "window not settled: %s%s drifts by %+.3g%s, limit %g%s" \
+                $prefix $name $drift $unit $limit $unit]
         }
-        if {$bend > $envelope_drift_limit_pct} {
-            error [format "window not settled: envelope of %s bends %.3g%% off a straight line, limit %g%%" \
-                $name $bend $envelope_drift_limit_pct]
+        if {$bend > $limit} {
+            error [format "window not settled: %s%s bends %.3g%s off a straight line, limit %g%s" \
+                $prefix $name $bend $unit $limit $unit]
         }
         dict set drifts $name $drift
     }
     return [largest_magnitude $drifts]
 }
 
-# Worst drift of well columns in mV as {name millivolts}, failing on an unsettled window
+# Worst envelope drift of tank columns as {name percent}
+proc measure::check_envelope {table names tstart tstop} {
+    variable envelope_drift_limit_pct
+    return [check_flat $table $names "envelope of " \
+        [list measure::envelope_window_pct drift $tstart $tstop] \
+        [list measure::envelope_window_pct bend $tstart $tstop] $envelope_drift_limit_pct %]
+}
+
+# Worst drift of well columns in mV as {name millivolts}
 proc measure::check_wells {table names reference tstart tstop} {
     variable well_drift_limit_mv
-    set t [column $table time]
-    set drifts [dict create]
-    foreach name $names {
-        set v [column $table $name]
-        set drift [expr {[level_drift $t $v $reference $tstart $tstop] * 1e3}]
-        set bend [expr {[level_bend $t $v $reference $tstart $tstop] * 1e3}]
-        if {abs($drift) > $well_drift_limit_mv} {
-            error [format "window not settled: %s drifts by %+.3g mV, limit %g mV" \
-                $name $drift $well_drift_limit_mv]
-        }
-        if {$bend > $well_drift_limit_mv} {
-            error [format "window not settled: %s bends %.3g mV off a straight line, limit %g mV" \
-                $name $bend $well_drift_limit_mv]
-        }
-        dict set drifts $name $drift
-    }
-    return [largest_magnitude $drifts]
+    return [check_flat $table $names "" \
+        [list measure::level_window_mv drift $reference $tstart $tstop] \
+        [list measure::level_window_mv bend $reference $tstart $tstop] $well_drift_limit_mv " mV"]
+}
+
+# Envelope drift or bend in percent, with the time and values last
+proc measure::envelope_window_pct {kind tstart tstop t v} {
+    return [envelope_${kind}_pct $t $v $tstart $tstop]
+}
+
+# Level drift or bend in mV, with the time and values last
+proc measure::level_window_mv {kind reference tstart tstop t v} {
+    return [expr {[level_$kind $t $v $reference $tstart $tstop] * 1e3}]
 }
 
 # Entry of a dict of signed values with the largest magnitude, as {name value}
