@@ -45,7 +45,7 @@ vkqn kqn 0 0
 .control
 set num_threads=1
 save vdd loi_p loi_n loq_p loq_n code0 code1 code2 code3 xdut.xcore.xbi_xbit0_a
-tran 2p 140n 0 2p
+tran 4p 140n 0 4p
 
 let vi = v(loi_p)-v(loi_n)
 let vq = v(loq_p)-v(loq_n)

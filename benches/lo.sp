@@ -43,7 +43,7 @@ save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) 
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbb.xmpi.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbb.xmpi.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbb.xmpq.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbb.xmpq.msky130_fd_pr__pfet_01v8[vdsat]
-tran 2p 50n 0 2p
+tran 4p 50n 0 4p
 
 * Differential outputs and tanks
 let vi = v(loi_p)-v(loi_n)

@@ -62,7 +62,7 @@ wrdata tank.txt zmag
 alter inref dc=50u
 alter iref dc=50u
 save xdut.ti_p xdut.ti_n tempnode
-tran 2p 40n 0 2p
+tran 4p 40n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)
 meas tran timax max ti from=35n to=40n
 meas tran timin min ti from=35n to=40n

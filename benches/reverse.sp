@@ -21,7 +21,7 @@ bkqn kqn 0 v={-force_v*v(env)*sin(2*pi*force_f*time+pi/2)}
 .control
 set num_threads=1
 save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) i(vref) env
-tran 2p 100n 0 2p
+tran 4p 100n 0 4p
 
 * Figures from the last cycles only, long after the release
 let vi = v(loi_p)-v(loi_n)

@@ -15,7 +15,7 @@ vkqn kqn 0 0
 .control
 set num_threads=1
 save xdut.ti_p xdut.ti_n
-tran 2p 100n 0 2p
+tran 4p 100n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)
 set wr_singlescale
 set wr_vecnames
