@@ -7,7 +7,7 @@ SWEEP_OUT := build/sweep
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= 8
 
-.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch clean
+.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch flow clean
 
 # Whole circuit at typical, at the bench's five points
 lo: layout
@@ -71,6 +71,10 @@ mismatch: layout
 	-$(SIGNOFF) sim sweeps/mismatch.toml lo -j $(JOBS) --out $(SWEEP_OUT)/mismatch \
 		2>&1 | tee $(SWEEP_OUT)/mismatch.log
 	tclsh scripts/mismatch_stats.tcl $(SWEEP_OUT)/mismatch/spec/lo
+
+# Stock OpenROAD flow on the band-select logic
+flow:
+	tclsh flow/run.tcl build/flow
 
 clean:
 	rm -rf build

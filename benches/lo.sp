@@ -7,9 +7,9 @@
 
 * Kick: tank and sign, changed for the rotation check
 .param kick_tank=0 kick_sign=1
-.param kick_v=1.7
+.param kick_v=17
 
-* Kick of about 10 mV differential: a 1.7 V step through 5 fF moves a side by about 5 mV
+* Kick of about 100 mV differential: a 17 V step through 5 fF moves a side by about 50 mV
 .param ki={(1-kick_tank)*kick_v}
 .param kq={kick_tank*kick_v}
 vkip kip 0 pwl(0 0 1n 0 1.1n {kick_sign*ki})

@@ -121,7 +121,7 @@ Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire 
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lo` | `insphase` with mixer loads, code held from the operating point, a 10 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg`, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
+| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg`, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
 | `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2 |
 | `startup` | the same as `lo`, 100 ns, envelope of tank I | `t90_ns` |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |

@@ -68,6 +68,16 @@ The row `code_settling` (at most 25 ns at ss_cold) is still missed after four re
 
 Two causes were found. An off node is pumped below ground by the tank swing through its capacitor, which forward-biases the switch's junction until the bias resistor has recharged it, and a full-scale step draws about 1.4 pC from vmid, which the ladder must restore. The slowest case is the full-scale step to code 0, when all fifteen units turn off at once. The band-select search will wait at least this time after each code change. The row stays in `signoff/pending` with its best figure.
 
+## Mismatch on the extracted core
+`make mismatch` ran 48 fixed seeds at tt, codes 0 and 15, mid tune, on the extracted core (the revision with the 4 ps time step and the 10 mV kick in `lo`). The quadrature error, lag minus 90 degrees:
+
+| Point | Samples | Mean (deg) | Sigma (deg) | RMS (deg) | Worst (deg) | Worst sample |
+|---|---|---|---|---|---|---|
+| code 0, mid tune | 48 | +0.089 | 0.985 | 0.979 | +2.169 | 46 |
+| code 15, mid tune | 48 | +0.070 | 1.136 | 1.127 | +2.539 | 46 |
+
+Every sample is within the specification's 3 degrees. The worst sample is the same seed at both codes, so its error comes from the core pairs and the buffers, which do not depend on the code. The schematic gave an RMS of 0.86 degrees and a worst of 2.34 degrees at code 0 with the first circuit.
+
 ## Mismatch: which devices dominate
 Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.23, -2.62, -2.10 and 0.69 degrees from 90 (RMS 1.61 degrees). Rerunning the same seeds with one group of devices made nominal (by `mult=1e12` on their instances in a scratch copy, which removes only their mismatch term) gave an RMS of 1.20 degrees with the core pairs nominal, 1.25 with the buffers nominal, 1.38 with every MIM nominal, 1.47 with the core's resistors nominal and 1.58 with the bank switches and varactor gates nominal. The pairs and the buffers dominate. Doubling the buffer pair's width left the five lags within 0.1 degree of their values, so the buffer's share is not its input pair, and the change was undone. Widening the switching and injection pairs (24 and 8 um to 33 and 11 um) was kept for start-up.
 
@@ -82,6 +92,12 @@ Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.2
 | ss_hot | tied to vss | 21.6 | 622 | 0.356 | 0.393 | -0.006 |
 
 Forward bias lifts the tail by 0.23 V at ss_cold and 0.13 V at ss_hot. At ss_hot that is what keeps the tail cascode in saturation: with the wells tied to vss it sits 6 mV into triode, so the mirror ratio is lost and the row `mirror_saturation` would fail. The design spends this headroom on a properly biased cascoded tail at 2.4 mA instead of the first circuit's 2.8 mA with its bottom devices in triode. Forward bias does not speed up start-up here: with the wells tied to vss, start-up is 1.7 to 3.1 ns faster and the tank amplitude 4 to 5% higher. Why was not looked into.
+
+## Unsettled lo window at one crossing
+At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` window had not settled at 50 ns (envelope +1.37% against the 1% limit). The tank amplitude grows by about one e-fold in 3.5 ns there, and from the 10 mV kick it reached its final 0.336 V only after about 37 ns, so the last 20 cycles still held the end of the approach. The start-up itself is covered by the `startup` bench, so the `lo` kick was raised to about 100 mV (17 V through the same 5 fF kick capacitors, as the `reverse` bench forces with 20 V). The same point then read an envelope drift of -0.08%, and at tt, code 8, mid tune, a kick on tank Q of the other sign still gave a lag of 90.003 degrees.
+
+## Time step
+The transient benches step at 4 ps, 100 points a cycle, instead of 2 ps. At tt, code 8, mid tune, one extracted `lo` run then took 2.9 min instead of 5.7 min on one core. Gear integration lowers the frequency by an amount that grows with the square of the step: 2.4357 GHz at 2 ps, 2.4337 GHz at 4 ps and 2.4322 GHz at 5 ps, so the 4 ps runs read about 0.1% low. The phase error, swing, supply current and stress moved by less than 0.1%. Every frequency row has several times that margin, and the model is fitted to runs with the same step.
 
 ## Budgets still open
 These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
