@@ -32,9 +32,9 @@ cwlq_n loq_n 0 15f
 xmli loi_p loi_n mgb msrc mdrn 0 mixer_load
 xmlq loq_p loq_n mgb msrc mdrn 0 mixer_load
 
-* Kick of about 10 mV differential on tank I, with 5 fF on every tank node
-vkip kip 0 pwl(0 0 1n 0 1.1n 1.7)
-vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
+* Kick of about 100 mV differential on tank I, with 5 fF on every tank node
+vkip kip 0 pwl(0 0 1n 0 1.1n 17)
+vkin kin 0 pwl(0 0 1n 0 1.1n -17)
 rkip kip kip1 50
 rkin kin kin1 50
 ckip kip1 ti_p 5f

@@ -89,7 +89,8 @@ Other targets, outside CI:
 | `make layout-png` | the layout picture, `doc/layout.png` | |
 | `make rotation` | code 8 at mid tune with the kick on tank Q and of the other sign; `lag_deg` must still read about 90 | design notes |
 | `make fbb-compare` | `startup` and `lo` at ss_cold and ss_hot, code 15, maximum tune, with the wells forward-biased and tied to vss | above, and design notes |
-| `make crossings` | `lo`, `startup` and `body` at the seven corners that CI leaves out (`sweeps/crossings.toml`), on the schematic | `doc/crossings.md` |
+| `make crossings` | `lo`, `startup` and `body` at the seven corners that CI leaves out (`sweeps/crossings.toml`), on the extracted core | `doc/crossings.md` |
+| `make flow` | the stock OpenROAD flow on `rtl/bandsel.sv`, into `build/flow` | |
 | `make mismatch` | 48 seeds at tt, codes 0 and 15, mid tune, on the extracted core (`sweeps/mismatch.toml`) | design notes |
 
 ## Blocks

@@ -94,7 +94,7 @@ Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.2
 Forward bias lifts the tail by 0.23 V at ss_cold and 0.13 V at ss_hot. At ss_hot that is what keeps the tail cascode in saturation: with the wells tied to vss it sits 6 mV into triode, so the mirror ratio is lost and the row `mirror_saturation` would fail. The design spends this headroom on a properly biased cascoded tail at 2.4 mA instead of the first circuit's 2.8 mA with its bottom devices in triode. Forward bias does not speed up start-up here: with the wells tied to vss, start-up is 1.7 to 3.1 ns faster and the tank amplitude 4 to 5% higher. Why was not looked into.
 
 ## Unsettled lo window at one crossing
-At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` window had not settled at 50 ns (envelope +1.37% against the 1% limit). The tank amplitude grows by about one e-fold in 3.5 ns there, and from the 10 mV kick it reached its final 0.336 V only after about 37 ns, so the last 20 cycles still held the end of the approach. The start-up itself is covered by the `startup` bench, so the `lo` kick was raised to about 100 mV (17 V through the same 5 fF kick capacitors, as the `reverse` bench forces with 20 V). The same point then read an envelope drift of -0.08%, and at tt, code 8, mid tune, a kick on tank Q of the other sign still gave a lag of 90.003 degrees.
+At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` window had not settled at 50 ns (envelope +1.37% against the 1% limit). The tank amplitude grows by about one e-fold in 3.5 ns there, and from the 10 mV kick it reached its final 0.336 V only after about 37 ns, so the last 20 cycles still held the end of the approach. The start-up itself is covered by the `startup` bench, so the `lo` kick was raised to about 100 mV (17 V through the same 5 fF kick capacitors, as the `reverse` bench forces with 20 V). The same point then read an envelope drift of -0.08%, and at tt, code 8, mid tune, a kick on tank Q of the other sign still gave a lag of 90.003 degrees. The next `make crossings` run (extracted core, every crossing, recorded in the crossings record) met every `lo` row, but its `body` run at the same crossing failed the same way (envelope +7.11% at 40 ns, where start-up takes 33 ns from 10 mV). The `body` kick was raised to about 100 mV as well, and a single `signoff sim sweeps/crossings.toml body --corner ff_hot_rchigh` run then read 1.41 uA of body current, the well 0.363 V above the tail, an envelope drift of -0.15% and a well drift of 0.12 mV.
 
 ## Time step
 The transient benches step at 4 ps, 100 points a cycle, instead of 2 ps. At tt, code 8, mid tune, one extracted `lo` run then took 2.9 min instead of 5.7 min on one core. Gear integration lowers the frequency by an amount that grows with the square of the step: 2.4357 GHz at 2 ps, 2.4337 GHz at 4 ps and 2.4322 GHz at 5 ps, so the 4 ps runs read about 0.1% low. The phase error, swing, supply current and stress moved by less than 0.1%. Every frequency row has several times that margin, and the model is fitted to runs with the same step.
