@@ -7,7 +7,7 @@ SWEEP_OUT := build/sweep
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= 8
 
-.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch flow clean
+.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch flow model-params clean
 
 # Whole circuit at typical, at the bench's five points
 lo: layout
@@ -71,6 +71,15 @@ mismatch: layout
 	-$(SIGNOFF) sim sweeps/mismatch.toml lo -j $(JOBS) --out $(SWEEP_OUT)/mismatch \
 		2>&1 | tee $(SWEEP_OUT)/mismatch.log
 	tclsh scripts/mismatch_stats.tcl $(SWEEP_OUT)/mismatch/spec/lo
+
+# Model parameters at the five corners, into model/params
+# The bench fails on its drift figure while a parameter file is missing, so the status is
+# ignored here and the script fails instead on any corner whose fit was not printed.
+model-params: layout
+	mkdir -p $(SWEEP_OUT)
+	-$(SIGNOFF) sim $(CONFIG) model --samples 0 -j 2 --out $(SWEEP_OUT)/model \
+		2>&1 | tee $(SWEEP_OUT)/model.log
+	tclsh scripts/model_params.tcl $(SWEEP_OUT)/model/spec/model model/params
 
 # Stock OpenROAD flow on the band-select logic
 flow:
