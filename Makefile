@@ -7,7 +7,7 @@ SWEEP_OUT := build/sweep
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= 8
 
-.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch flow model-params clean
+.PHONY: lo test measure-tests signoff layout layout-png rotation fbb-compare crossings mismatch flow model-params datasheet-plots clean
 
 # Whole circuit at typical, at the bench's five points
 lo: layout
@@ -84,6 +84,19 @@ model-params: layout
 # Stock OpenROAD flow on the band-select logic
 flow:
 	tclsh flow/run.tcl build/flow
+
+# Datasheet plots: the model's frequency grid from the committed tt parameters, and swing,
+# quadrature error and start-up from a finished sign-off run (VALUES and STARTUP_WAVE)
+VALUES ?= build/signoff/insphase/spec/values.csv
+STARTUP_WAVE ?= build/signoff/insphase/spec/startup/ss_cold/wave.txt
+datasheet-plots:
+	mkdir -p build/plots
+	printf '`include "tt.svh"\n`define MODEL_PARAMS `INSPHASE_PARAMS_TT\n' > build/plots/model_params.svh
+	iverilog -g2012 -I build/plots -I model/params -o build/plots/grid.vvp model/insphase.sv model/insphase_grid.sv
+	vvp -n build/plots/grid.vvp > build/plots/grid.txt
+	tclsh scripts/datasheet_plots.tcl frequency build/plots/grid.txt doc/frequency.png
+	tclsh scripts/datasheet_plots.tcl corners $(VALUES) doc/corners.png
+	tclsh scripts/datasheet_plots.tcl startup $(STARTUP_WAVE) doc/startup.png
 
 clean:
 	rm -rf build

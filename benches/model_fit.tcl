@@ -496,6 +496,8 @@ proc model::read_grid {path} {
             dict set grid $key $hertz
         } elseif {[regexp "^point (${number}) (${number}) (${number})\$" $line -> hertz swing supply]} {
             set point [dict create f_hz $hertz swing_mvpp $swing isupply_ma $supply]
+        } elseif {[regexp "^vdd (${number})\$" $line]} {
+            # The supply, for plots of the grid against vtune
         } else {
             error "$path line $line_number: not a grid or point line"
         }

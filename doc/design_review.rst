@@ -60,8 +60,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 9
      - A band-select search at mid tune that keeps the largest code at or above the target can leave the target out of reach of fine tune.
      - medium
-     - The search must hold vtune at minimum tune, keep the largest code at least 1/8 step above the target, and its bench must show that fine tune reaches the target from that code.
-     - *pending*: the band-select logic and its bench are not built.
+     - ``rtl/bandsel.sv`` asks for minimum tune during the search and waits 10 us for it before the first window, waits 200 ns (8 reference cycles, against the 26.3 ns of the worst ``codestep`` run) after each code change, and keeps the largest code whose count clears the target by 5/1024 of it (11.6 MHz at 2.4 GHz, 0.18 of the largest step of any corner's fitted model).
+     - The ``bandsel`` bench (row ``bandsel_bench``) runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and Verilator, and fails a search whose code differs from the one the model calls for at minimum tune (beyond one count of resolution), whose target lies outside the chosen code's fine-tune range, or whose window opens before the waits above. The planted fault ``tests/faults/bandsel_no_margin.patch`` leaves out the margin and fails the row.
    * - 10
      - Rows that must hold on extracted transistors are judged on the schematic, so a drawn core with more capacitance than estimated can miss ``f_top`` while the row passes.
      - high

@@ -86,6 +86,10 @@ module insphase_model #(
     // Settling time constant of the bank: exp(-T_SETTLE / tau) = 0.1 / 15
     localparam real TAU_NS = T_SETTLE_NS / $ln(150.0);
 
+    // After 40 time constants the bank is within exp(-40) = 4e-18 of its final value, so
+    // the quarter period no longer changes and a run of quarters is one product
+    localparam real T_FLAT_NS = 40.0 * TAU_NS;
+
     // Oscillator state, written only by the process below
     real bank_from_f, bank_to_f, t_code_ns, vtune_held;
     logic [3:0] code_held;
@@ -113,6 +117,26 @@ module insphase_model #(
         swing_mvpp = running ? swing_at(freq_hz(code, vtune)) : 0.0;
         isupply_ma = (en === 1'b1) ? supply_at(freq_hz(code, vtune)) : 0.0;
     end
+
+`ifdef VERILATOR
+    // Timer for the phase accumulator: fires timer_done after delay_ns unless a later plan
+    // has been made meanwhile
+    int unsigned plan = 0;
+    int unsigned fired_plan = 0;
+    event timer_done;
+
+    task automatic arm_timer(input int unsigned armed_plan, input real delay_ns);
+        fork
+            begin
+                #(delay_ns);
+                if (armed_plan == plan) begin
+                    fired_plan = armed_plan;
+                    -> timer_done;
+                end
+            end
+        join_none
+    endtask
+`endif
 
     // Phase accumulator in quarter periods
     // Each quarter period takes its length from the inputs at its start. The process also
@@ -154,9 +178,23 @@ module insphase_model #(
                 // Plan up to the next edge that is drawn
                 target = FULL_RATE ? quarter : quarter + (DIVIDED_QUARTERS - quarter % DIVIDED_QUARTERS) % DIVIDED_QUARTERS;
                 t_next = t_quarter_ns;
-                for (n = quarter; n < target; n++)
+                for (n = quarter; n < target; n++) begin
+                    if (t_next - t_code_ns >= T_FLAT_NS) begin
+                        t_next = t_next + (target - n) * quarter_ns(t_next);
+                        break;
+                    end
                     t_next = t_next + quarter_ns(t_next);
+                end
 
+                // Wake at the planned edge or on an input change, whichever comes first
+`ifdef VERILATOR
+                // A disabled fork costs about a millisecond in this simulator, so the timer is
+                // spawned without a join and stands down when a later plan has replaced it
+                plan = plan + 1;
+                arm_timer(plan, t_next - $realtime);
+                @(timer_done or code or vtune or en);
+                changed = (fired_plan != plan);
+`else
                 changed = 1'b0;
                 fork
                     #(t_next - $realtime);
@@ -166,6 +204,7 @@ module insphase_model #(
                     end
                 join_any
                 disable fork;
+`endif
 
                 t_now = $realtime;
                 if (!changed || t_now >= t_next) begin

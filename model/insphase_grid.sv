@@ -18,7 +18,8 @@ module insphase_grid;
     endfunction
 
     initial begin
-        // Print the steady frequency over code and tune
+        // Print the supply and the steady frequency over code and tune
+        $display("vdd %.3f", dut.VDD);
         for (int c = 0; c < 16; c++)
             foreach (tunes[k])
                 $display("grid %0d %0.3f %.9e", c, tunes[k], dut.freq_hz(c[3:0], vtune_at(tunes[k])));

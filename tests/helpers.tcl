@@ -6,6 +6,12 @@ set failures 0
 
 # Case bookkeeping
 
+# Path of a committed case file in tests/cases
+set case_dir [file join [file dirname [file normalize [info script]]] cases]
+proc case_file {name} {
+    file join $::case_dir $name
+}
+
 # Run one case and report it as a PASS or FAIL line
 proc case {name body} {
     if {[catch {uplevel 1 $body} message]} {
@@ -162,3 +168,12 @@ proc expect_post_failure {result {pattern *}} {
     }
 }
 
+# Expect a failure whose message matches pattern
+proc expect_failure {what pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "$what did not fail (gave $message)"
+    }
+    if {![string match $pattern $message]} {
+        error "$what failed with \"$message\", expected \"$pattern\""
+    }
+}

@@ -49,7 +49,8 @@ module insphase_model_tb;
         code = 4'd0;
         #37.3 vtune = 0.4;
         #61.7 code = 4'd15;
-        #200;
+        // Long enough for the bank to reach its flat stretch, where quarters are taken in one product
+        #400;
         worst = 0.0;
         if (div_edges.size() != slow_edges.size())
             $display("div_edge_count_mismatch %0d %0d", div_edges.size(), slow_edges.size());

@@ -6,20 +6,6 @@ source [file join $root scripts flow_report.tcl]
 
 source [file join $root tests helpers.tcl]
 
-proc case_file {name} {
-    file join $::cases $name
-}
-
-# Expect a failure whose message matches pattern
-proc expect_failure {what pattern script} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "$what did not fail (gave $message)"
-    }
-    if {![string match $pattern $message]} {
-        error "$what failed with \"$message\", expected \"$pattern\""
-    }
-}
-
 # Lay out case files the way one ORFS run leaves them
 proc make_run {name files} {
     set work [run_dir $name]
