@@ -1,6 +1,7 @@
 # Datasheet plots
 
 source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+source [file join [file dirname [file normalize [info script]]] datasheet_table.tcl]
 
 proc fail {message} {
     puts stderr "datasheet_plots: $message"
@@ -32,27 +33,6 @@ proc gnuplot {script} {
 
 set terminal "set terminal pngcairo size 640,400 font 'DejaVu Sans,10'"
 
-# Read signoff's values.csv into a list of {row where value netlist}
-proc read_values_csv {path} {
-    set lines [split [string trim [measure::read_text $path]] "\n"]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: header is not row,where,value,unit,netlist"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: cannot read line \"$line\""
-        }
-        lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} {
-            error "$path: value \"$value\" of $row is not a number"
-        }
-        lappend rows [list $row $where $value $netlist]
-    }
-    return $rows
-}
-
 # Plot swing and quadrature error at each corner, every point the lo bench ran
 proc plot_corners {input output} {
     global terminal
@@ -60,19 +40,23 @@ proc plot_corners {input output} {
     set found {swing 0 quad_error 0}
     set swing {}
     set quad {}
-    foreach entry [read_values_csv $input] {
-        lassign $entry row where value netlist
-        set corner [lindex $where 0]
-        set index [lsearch -exact $corners $corner]
-        if {$index < 0 || [string match *sample* $where]} {
+    set values [datasheet::read_values $input]
+    foreach row {swing quad_error} {
+        if {![dict exists $values $row]} {
             continue
         }
-        if {$row eq "swing"} {
-            lappend swing [list $index $value]
-            dict incr found swing
-        } elseif {$row eq "quad_error"} {
-            lappend quad [list $index $value]
-            dict incr found quad_error
+        foreach entry [dict get $values $row] {
+            lassign $entry where value
+            set index [lsearch -exact $corners [lindex $where 0]]
+            if {$index < 0 || [string match *sample* $where]} {
+                continue
+            }
+            if {$row eq "swing"} {
+                lappend swing [list $index $value]
+            } else {
+                lappend quad [list $index $value]
+            }
+            dict incr found $row
         }
     }
     dict for {row count} $found {

@@ -1,6 +1,6 @@
 # Crossings
 
-This record is written by `scripts/crossings_doc.tcl` from the last `make crossings` run, which ran `signoff sim sweeps/crossings.toml lo startup body` with the extracted core at the seven corners that CI leaves out. Each row holds the specification's limit at the ends of the code and tune range. Failures are listed as they came.
+This record is written by `scripts/crossings_doc.tcl` from the last `make crossings` run, which ran `signoff sim sweeps/crossings.toml lo startup body` with the extracted core at the seven corners that CI leaves out. Each row holds the specification's limit at the ends of the code and tune range. Failures are listed as they came. The status column is copied from signoff's own table, which reads "on the schematic" for these runs, although the configuration gives the core its layout, so that signoff simulates the core from its netlist as extracted by Magic.
 
 ## Rows
 

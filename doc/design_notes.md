@@ -99,6 +99,12 @@ At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` w
 ## Time step
 The transient benches step at 4 ps, 100 points a cycle, instead of 2 ps. At tt, code 8, mid tune, one extracted `lo` run then took 2.9 min instead of 5.7 min on one core. Gear integration lowers the frequency by an amount that grows with the square of the step: 2.4357 GHz at 2 ps, 2.4337 GHz at 4 ps and 2.4322 GHz at 5 ps, so the 4 ps runs read about 0.1% low. The phase error, swing, supply current and stress moved by less than 0.1%. Every frequency row has several times that margin, and the model is fitted to runs with the same step.
 
+## Band-select bench run time
+The first `bandsel` bench drew every divided edge of the model by summing 64 quarter periods, each with its own square root, exponential and hyperbolic tangent, and waited for each edge in a fork that was disabled when the edge came. Icarus took more than 25 min and had not finished, and Verilator ran 200 us of one model in 22 s, almost all of it in `disable fork`. The model now takes a run of quarters as one product once the bank is within exp(-40) of its final value, and under Verilator it spawns its edge timer without a join and lets a timer that a later plan has replaced stand down. The whole bench then took 3.0 min (`signoff sim signoff/insphase.toml bandsel`), 2.5 min of it in Icarus, and the model's own test still finds the divider-only edges within 1 fs of the full-rate ones in both simulators.
+
+## Simulators that disagreed on one search
+In the same run the two simulators chose different codes for one of 85 searches (ss_cold, 2.400 GHz, code 5 in Icarus and 6 in Verilator), and the bench counts a disagreement as a failure. Code 6 ran 0.8 count below the threshold, so its count read 7716 or 7717 depending on where the window fell in the `lo_div` cycle. That phase differed because the testbench enabled the models before reset, while the code was still unknown, which Icarus holds as unknown and Verilator as 0. The two models' edges were not compared before reset, so this cause is inferred from the fix. The testbench now enables the models after reset is released, and both simulators choose the same 85 codes.
+
 ## Budgets still open
 These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
 

@@ -1,0 +1,121 @@
+# Insphase datasheet
+
+Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path sets the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail. A 4-bit binary capacitor bank sets the band and a varactor gives fine tune. The band-select logic (`bandsel`) picks the bank code by counting the divided LO against a 40 MHz reference.
+
+```
+                 vdd                                 vdd
+            tank_ind (I)                         tank_ind (Q)
+   vtune -- varactor --+-- ti_p/ti_n --+-- tq_p/tq_n --+-- varactor -- vtune
+  code<3:0>- cap_bank -+               |               +- cap_bank - code<3:0>
+            lc_core (I) <---- injection (I leads Q) ----> lc_core (Q)
+          well |  tail                                   tail  | well
+      bbgen ---+  tail_i <-------- bias <-- iref ------> tail_q +--- bbgen
+                 |                                           |
+        lo_buf (I) -> loi_p/loi_n                  lo_buf (Q) -> loq_p/loq_n
+
+  clk_ref, start, target_count --> bandsel --> code<3:0>, tune_min, busy, done
+                                      ^
+                                      +-- lo_div (LO/32, from a prescaler)
+```
+
+The inductors are outside the drawn core. The core (both LC cores with their wells, the injection pairs, both banks and both varactors) is 133.6 um by 342 um.
+
+![qvco_core layout](layout.png)
+
+## Pins
+
+### Analog core, `insphase`
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `iref` | input | Bias reference, 50 uA into the pin |
+| `code0` to `code3` | input | Bank code, 0 or vdd. Code 15 switches every capacitor on and gives the lowest band |
+| `vtune` | input | Fine tune, 0.2 V to vdd - 0.2 V. The frequency falls as vtune rises |
+| `loi_p`, `loi_n` | output | I phase, CML, for the mixer's switching-pair gates |
+| `loq_p`, `loq_n` | output | Q phase, lagging I by 90 degrees |
+
+### Band-select logic, `bandsel`
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk_ref` | input | 40 MHz reference clock |
+| `rst_n` | input | Asynchronous reset, active low. It is released into each clock domain through two flip-flops |
+| `start` | input | A rising edge starts a search |
+| `lo_div` | input | LO divided by 32 |
+| `target_count[13:0]` | input | Expected count of `lo_div` cycles in the 4096-cycle window, f_target / 32 x 102.4 us |
+| `code[3:0]` | output | Bank code, to `code0` to `code3` |
+| `tune_min` | output | High while vtune must be held at 0.2 V |
+| `busy` | output | High during a search |
+| `done` | output | High from the end of a search to the next start |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| Reference current into `iref` | | 50 | | uA |
+| vtune | 0.2 | | vdd - 0.2 | V |
+| Reference clock, `clk_ref` | | 40 | | MHz |
+| Load on each output | | mixer switching-pair gates | | |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 105 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_cold (ff, 1.98 V, -40 C, resistors and capacitors low).
+
+## Electrical characteristics
+
+The table is written by `scripts/datasheet_table.tcl` from the `spec/values.csv` of the sign-off run named below it. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. The Netlist column says what signoff simulated. "configured" is a command bench whose own decks use the extracted core (`model`), or the model alone. Every transistor figure is on the core extracted by Magic, with the rest of `insphase` from its SPICE netlist.
+
+<!-- electrical table: begin -->
+<!-- electrical table: end -->
+
+Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make mismatch`): the quadrature error has a mean of +0.089 and a standard deviation of 0.985 degrees at code 0, and +0.070 and 1.136 degrees at code 15. The worst sample reads +2.54 degrees. The start-up time is measured from a 10 mV kick on one tank. The phase noise is a Leeson estimate from the loaded tank's Q and `.noise`, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing.
+
+## Frequency against code and tune
+
+![Frequency against vtune for every code](frequency.png)
+
+The curves are the real-number model with the parameters fitted at tt (`model/params/tt.svh`). Every pair of adjacent codes overlaps in fine tune at every corner, so any frequency between the ends can be reached.
+
+## Swing and quadrature error over the corners
+
+![Swing and quadrature error at each corner](corners.png)
+
+## Start-up
+
+![Start-up at ss_cold, code 15, maximum tune](startup.png)
+
+## Forward body bias
+
+The wells of the switching and injection pairs sit one junction voltage above the tail, 0.68 to 0.69 V at ss_cold and 0.36 V at ff_hot. `make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core, with the design's well bias and with each well tied to vss in the bench:
+
+| Corner | Wells | t90 (ns) | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|
+| ss_cold | forward-biased | 10.9 | 805 | 0.609 | 0.346 |
+| ss_cold | tied to vss | 9.2 | 808 | 0.377 | 0.114 |
+| ss_hot | forward-biased | 24.8 | 600 | 0.520 | 0.123 |
+| ss_hot | tied to vss | 21.6 | 622 | 0.393 | -0.006 |
+
+Forward bias raises the tail by 0.13 to 0.23 V. At ss_hot that keeps the tail cascode in saturation, which it leaves with the wells tied to vss. It does not shorten start-up or add swing in this design.
+
+## Band selection
+
+The bank code must be chosen once after power-up, and again when the temperature has moved far enough for fine tune to run out. To select the band:
+
+1. Release `rst_n` while `clk_ref` runs, with the LO enabled so that `lo_div` toggles.
+2. Set `target_count` to round(f_target x 3.2e-6), where f_target is the wanted LO frequency in Hz (7680 at 2.400 GHz).
+3. Raise `start`. `busy` and `tune_min` rise on the next `clk_ref` edge.
+4. While `tune_min` is high, hold vtune at 0.2 V. It must get there within 10 us of `tune_min` rising.
+5. When `done` rises, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
+
+The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.3 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us.
+
+The `bandsel` bench runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and in Verilator, and checks the chosen code and that fine tune reaches the target from it. Its figures are in the table above (rows `bandsel_bench` and `bandsel_reset`), with the flow's below.
+
+The IP has no transistor-level prescaler yet. The divider to LO/32 is part of the model only, so a product must add one.
+
+## Logic implementation
+
+`rtl/bandsel.sv` goes through the stock OpenROAD flow for sky130hd (`make flow`), with a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner and a 5% derate.
+
+The flow's figures are the last rows of the electrical table (rows `flow_setup`, `flow_hold` and `flow_drc`). The routed block holds 471 cells in 5122 um2 (`make flow`).
