@@ -31,7 +31,7 @@ proc gnuplot {script} {
     }
 }
 
-set terminal "set terminal pngcairo size 640,400 font 'DejaVu Sans,10'"
+set terminal "set terminal pngcairo noenhanced size 640,400 font 'DejaVu Sans,10'"
 
 # Plot swing and quadrature error at each corner, every point the lo bench ran
 proc plot_corners {input output} {

@@ -5,30 +5,30 @@ source [file join [file dirname [file normalize [info script]]] .. benches measu
 namespace eval datasheet {
     variable corners {tt ss_cold ff_hot ss_hot ff_cold}
 
-    # Rows of the table: row name, parameter, condition, limit
+    # Rows of the table: row name, parameter, condition, limit, what was simulated
     variable rows {
-        centre_tt {Frequency, code 8, mid tune} {tt} {2.40 to 2.48 GHz}
-        quad_centre {Quadrature error, code 8, mid tune} {every corner} {at most 3 deg}
-        f_top {Frequency, code 0, minimum tune} {every corner} {at least 2.53 GHz}
-        f_bottom {Frequency, code 15, maximum tune} {every corner} {at most 2.35 GHz}
-        quad_error {Quadrature error, ends of code and tune} {every corner} {at most 3 deg}
-        quad_error_mismatch {Quadrature error with mismatch, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg}
-        swing {Differential swing at each buffer output, into the mixer load} {every corner, ends of code and tune} {at least 400 mVpp}
-        supply_current {Supply current} {tt, ends of code and tune} {at most 14 mA}
-        startup {Start-up to 90% from a 10 mV kick, code 15, maximum tune} {ss_cold} {at most 100 ns}
-        body_current {Forward body current, both wells} {ff_hot, codes 0 and 15} {at most 2 uA}
-        well_bias_cold {Well above tail} {ss_cold} {0.5 to 0.7 V}
-        well_bias_hot {Well above tail} {ff_hot} {at most 0.5 V}
-        device_stress {Largest voltage across any thin-oxide device} {every corner, ends of code and tune} {at most 2.0 V}
-        code_settling {Frequency within 0.1 step after a code change} {ss_cold, mid tune} {at most 25 ns}
-        phase_noise {Phase noise at 1 MHz, Leeson estimate} {every corner, code 8, mid tune} {at most -112 dBc/Hz (stretch)}
-        model_agreement {Model against transistors, code 8, mid tune} {every corner} {at most 1%}
-        fine_overlap {Fine-tune overlap of adjacent codes, on the model} {every corner} {at least 0.25 step}
-        bandsel_bench {Band-select searches that miss, Icarus and Verilator} {17 targets, model at every corner} {0}
-        bandsel_reset {Band-select outputs unknown after reset, Icarus} {} {0}
-        flow_setup {Band-select setup slack, routed} {slow and fast, 5% derate} {at least 0 ns}
-        flow_hold {Band-select hold slack, routed} {slow and fast, 5% derate} {at least 0 ns}
-        flow_drc {Band-select routing violations} {} {0}
+        centre_tt {Frequency, code 8, mid tune} {tt} {2.40 to 2.48 GHz} extracted
+        quad_centre {Quadrature error, code 8, mid tune} {every corner} {at most 3 deg} extracted
+        f_top {Frequency, code 0, minimum tune} {every corner} {at least 2.53 GHz} extracted
+        f_bottom {Frequency, code 15, maximum tune} {every corner} {at most 2.35 GHz} extracted
+        quad_error {Quadrature error, ends of code and tune} {every corner} {at most 3 deg} extracted
+        quad_error_mismatch {Quadrature error with mismatch, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
+        swing {Differential swing at each buffer output, into the mixer load} {every corner, ends of code and tune} {at least 400 mVpp} extracted
+        supply_current {Supply current} {tt, ends of code and tune} {at most 14 mA} extracted
+        startup {Start-up to 90% from a 10 mV kick, code 15, maximum tune} {ss_cold} {at most 100 ns} extracted
+        body_current {Forward body current, both wells} {ff_hot, codes 0 and 15} {at most 2 uA} extracted
+        well_bias_cold {Well above tail} {ss_cold} {0.5 to 0.7 V} extracted
+        well_bias_hot {Well above tail} {ff_hot} {at most 0.5 V} extracted
+        device_stress {Largest voltage across any thin-oxide device} {every corner, ends of code and tune} {at most 2.0 V} extracted
+        code_settling {Frequency within 0.1 step after a code change} {ss_cold, mid tune} {at most 25 ns} extracted
+        phase_noise {Phase noise at 1 MHz, Leeson estimate} {every corner, code 8, mid tune} {at most -112 dBc/Hz (stretch)} extracted
+        model_agreement {Model against transistors, code 8, mid tune} {every corner} {at most 1%} {model and extracted}
+        fine_overlap {Fine-tune overlap of adjacent codes} {every corner} {at least 0.25 step} model
+        bandsel_bench {Band-select searches that miss, Icarus and Verilator} {17 targets, model at every corner} {0} model
+        bandsel_reset {Band-select outputs unknown after reset, Icarus} {both clocks running} {0} logic
+        flow_setup {Band-select setup slack, routed} {slow and fast, 5% derate} {at least 0 ns} {routed logic}
+        flow_hold {Band-select hold slack, routed} {slow and fast, 5% derate} {at least 0 ns} {routed logic}
+        flow_drc {Band-select routing violations} {sky130hd, routed} {0} {routed logic}
     }
 }
 
@@ -56,6 +56,15 @@ proc datasheet::read_values {path} {
 # Format a figure to four significant digits
 proc datasheet::figure {value} {
     format %.4g $value
+}
+
+# Format a figure with where it was found, unless that is only the typical corner of a
+# bench that runs no corner of its own
+proc datasheet::placed {value where} {
+    if {$where eq "tt"} {
+        return [figure $value]
+    }
+    return "[figure $value] ($where)"
 }
 
 # Return {least where greatest where typical netlists} of one row's values
@@ -86,15 +95,15 @@ proc datasheet::summary {entries} {
 proc datasheet::table {values} {
     variable rows
     set lines {
-        "| Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | Netlist |"
+        "| Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | From |"
         "|---|---|---|---|---|---|---|---|"
     }
-    foreach {row parameter condition limit} $rows {
+    foreach {row parameter condition limit source} $rows {
         if {![dict exists $values $row]} {
             error "no values of row $row"
         }
         set entries [dict get $values $row]
-        lassign [summary $entries] least least_where greatest greatest_where typical netlists
+        lassign [summary $entries] least least_where greatest greatest_where typical
         set unit [lindex $entries 0 2]
         if {[llength $typical] == 0} {
             set typ "-"
@@ -103,7 +112,7 @@ proc datasheet::table {values} {
         } else {
             set typ "[figure [tcl::mathfunc::min {*}$typical]] to [figure [tcl::mathfunc::max {*}$typical]]"
         }
-        lappend lines "| $parameter | $condition | [figure $least] ($least_where) | $typ | [figure $greatest] ($greatest_where) | $unit | $limit | [join $netlists {, }] |"
+        lappend lines "| $parameter | $condition | [placed $least $least_where] | $typ | [placed $greatest $greatest_where] | $unit | $limit | $source |"
     }
     return [join $lines \n]
 }

@@ -40,6 +40,11 @@ case "a row without tt values has no typical figure" {
     expect_near "least" $least 10.9 1e-9
 }
 
+case "a figure names where it was found, except the bare typical corner" {
+    expect_equal "corner and point" [datasheet::placed 2.04 "ss_cold code=15 tune=1"] "2.04 (ss_cold code=15 tune=1)"
+    expect_equal "bare tt" [datasheet::placed 7.018 tt] 7.018
+}
+
 case "the table fails on a row with no values" {
     set values [datasheet::read_values [case_file datasheet_values.csv]]
     expect_error "missing rows" {datasheet::table $values}

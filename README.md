@@ -16,24 +16,28 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-The figures below are on the extracted core. The lo, body_current and mismatch rows come from the sign-off run inside `bash .ci/run` on a clean clone of this revision, whose later commits changed only comments, documents and an install check in CI, read from its run folders before that run had finished. The start-up, codestep and forward-bias figures come from single `signoff sim` runs of this revision at the row's own corner and points, the reverse figures from an earlier revision on the schematic core, and the phase noise from the same clean-clone run. CI runs every row again on each landing, and `signoff/pending` lists what is missed or not built.
+Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision 3fe6431 (the commit after it changed only documents, the datasheet scripts and their test), and every transistor figure is on the core as extracted by Magic, with the other blocks from their SPICE netlists. The mismatch statistic and the forward-bias comparison name their own runs. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.287 GHz | ff_cold |
-| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.743 GHz | ss_hot |
-| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.436 GHz | tt |
+| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.285 GHz | ff_cold |
+| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.740 GHz | ss_hot |
+| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.434 GHz | tt |
 | quad_centre | at most 3 deg | 0.005 deg | ss_cold |
 | quad_error | at most 3 deg | 0.006 deg | ss_cold, code 15, minimum tune |
-| quad_error_mismatch (8 seeds a code) | at most 3 deg | 1.93 deg (sigma 0.87 and 0.91 deg at codes 0 and 15) | tt, code 0, sample 8 |
+| quad_error_mismatch (8 seeds a code) | at most 3 deg | 1.94 deg | tt, code 0, sample 8 |
 | swing | at least 400 mVpp | 599 mVpp | ss_hot, code 15, maximum tune |
 | startup | at most 100 ns | 10.9 ns | ss_cold, code 15, maximum tune |
-| body_current | at most 2 uA | 1.41 uA | ff_hot, code 15 |
+| body_current | at most 2 uA | 1.40 uA | ff_hot, code 15 |
 | supply_current | at most 14 mA | 8.80 mA | tt, code 0, minimum tune |
+| model_agreement (model against transistors, code 8, mid tune) | at most 1% | 0.31% | ss_cold |
+| fine_overlap (on the model) | at least 0.25 step | 0.52 step | ss_cold |
+| bandsel_bench (17 targets, five corners' models, Icarus and Verilator) | 0 failures | 0 | |
+| bandsel_reset (Icarus) | 0 unknown outputs | 0 | |
+| flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 7.018 ns, 0.092 ns | |
+| flow_drc | 0 | 0 | |
 | phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.6 dBc/Hz, missed (a stretch row gates nothing) | ss_hot (-112.9 at tt) |
-| core_f_top (`signoff/qvco_core.toml`) | at least 2.53 GHz | 2.746 GHz | ss_cold (the insphase lo run at the same point; the core configuration runs the same deck) |
-| fine_overlap, model_agreement | | not measured | the model is not built |
-| bandsel_bench, bandsel_reset, flow_setup, flow_hold, flow_drc | | not measured | the band-select logic is not built |
+| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.743 GHz | ss_cold, code 0, minimum tune |
 
 The project adds rows of its own for faults found in the design reviews.
 
@@ -42,11 +46,12 @@ The project adds rows of its own for faults found in the design reviews.
 | device_stress (every thin-oxide device on the tank or buffer swing) | at most 2.0 V | 1.72 V | ff_cold, code 15, minimum tune |
 | mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.021 V | ss_cold |
 | code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.3 ns, missed, pending | ss_cold, 15 to 0 |
-| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.680 to 0.694 V | ss_cold (single body run) |
+| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.681 to 0.695 V | ss_cold |
 | well_bias_hot | at most 0.5 V | 0.36 V | ff_hot, code 15 |
-| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270 deg, 0.003 deg | ff_cold (schematic core, earlier revision) |
+| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.0 deg, 0.008 deg | ff_cold, ff_hot |
+| model_params_current (fresh fit against `model/params`) | at most 0.1% | 0% | every corner |
 
-The drawn core passes DRC in Magic and KLayout and LVS in netgen (326 devices, 19 ports), 133.6 um by 342 um.
+The drawn core passes DRC in Magic and KLayout and LVS in netgen in the same run (326 devices, 19 ports), 133.6 um by 342 um, and `signoff/qvco_core.toml` reads SIGNOFF PASS.
 
 ![qvco_core layout](doc/layout.png)
 
@@ -65,7 +70,7 @@ Forward bias lifts the tail by 0.13 to 0.23 V, and at ss_hot that keeps the casc
 
 ## Tools
 
-You need `signoff`, the project's sign-off command, together with ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Magic 8.3 with the PDK's magicrc, Tcl 8.6, GNU Make, and for the layout picture only, Python with the `klayout` module (`$PYTHON_EXE`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need `signoff`, the project's sign-off command, together with ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, Magic 8.3 with the PDK's magicrc, Tcl 8.6 and GNU Make. The model and the band-select logic need Icarus Verilog 13 and Verilator 5, and the flow needs OpenROAD, Yosys and KLayout with the OpenROAD flow scripts under `$FLOW_HOME`. The layout picture needs Python with the `klayout` module (`$PYTHON_EXE`), and the datasheet plots need gnuplot. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -92,6 +97,8 @@ Other targets, outside CI:
 | `make crossings` | `lo`, `startup` and `body` at the seven corners that CI leaves out (`sweeps/crossings.toml`), on the extracted core | `doc/crossings.md` |
 | `make flow` | the stock OpenROAD flow on `rtl/bandsel.sv`, into `build/flow` | |
 | `make mismatch` | 48 seeds at tt, codes 0 and 15, mid tune, on the extracted core (`sweeps/mismatch.toml`) | design notes |
+| `make model-params` | the `model` bench at the five corners, and its fits into `model/params/` | `model/params/` |
+| `make datasheet-plots` | the datasheet's plots, from the model at tt and from a finished sign-off run | `doc/*.png` |
 
 ## Blocks
 
@@ -107,6 +114,13 @@ Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire 
 | `bias` | Reference mirror with cascode, cascode bias, and a 6.6 kOhm ladder for the pair gates (0.78 vdd), buffer gates (0.74 vdd), vdd/2, vdd/4 and 0.15 vdd |
 | `bbgen` | 0.6 uA into each well node |
 | `lo_buf` | CML buffer, 1.6 mA, res_high_po loads |
+
+The logic and the model are SystemVerilog.
+
+| Module | Function |
+|---|---|
+| `bandsel` (`rtl/bandsel.sv`) | Binary search over the bank code, counting LO/32 against a 40 MHz reference over 4096 cycles |
+| `insphase_model` (`model/insphase.sv`) | Real-number model of `insphase` with a divide-by-32 output, its parameters fitted at each corner in `model/params/` |
 
 ## Ports of `insphase`
 
@@ -128,9 +142,12 @@ Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire 
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |
 | `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
 | `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient | `l_1mhz_dbc`, a Leeson estimate |
+| `model` | its own `.ac` deck and transients at the ends of code and tune on the extracted core, a fit of the model, and a check at code 8, mid tune | `f_error_pct`, `overlap_steps`, `params_drift_pct`, the fitted parameters |
+| `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets, in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us` |
+| `flow` | the stock OpenROAD flow on `bandsel` for sky130hd, slow and fast corners, 5% derate | `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |
 
-The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`) and a bank unit without its code via (caught by LVS).
+The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`), a varactor drawn at half its width (caught by `fine_overlap` through the model's fit), a band-select search without its margin (caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
 
 ## Documents
 
-`doc/design_review.rst` keeps the faults found in the plan and in the first circuit, and what covers each. `doc/design_notes.md` keeps each design failure met so far, with its cause and fix, the mismatch and forward-bias results, and the run times. `doc/crossings.md` keeps the crossings run.
+`doc/datasheet.md` is the user guide: pins, operating conditions, the electrical characteristics, the forward-bias comparison and the band-select procedure. `doc/model.md` describes the real-number model and its fit. `doc/design_review.rst` keeps the faults found in the plan and in the first circuit, and what covers each. `doc/design_notes.md` keeps each design failure met so far, with its cause and fix, the mismatch and forward-bias results, and the run times. `doc/crossings.md` keeps the crossings run.

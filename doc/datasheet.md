@@ -64,12 +64,38 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (
 
 ## Electrical characteristics
 
-The table is written by `scripts/datasheet_table.tcl` from the `spec/values.csv` of the sign-off run named below it. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. The Netlist column says what signoff simulated. "configured" is a command bench whose own decks use the extracted core (`model`), or the model alone. Every transistor figure is on the core extracted by Magic, with the rest of `insphase` from its SPICE netlist.
+The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision 3fe6431. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
 
 <!-- electrical table: begin -->
+| Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | From |
+|---|---|---|---|---|---|---|---|
+| Frequency, code 8, mid tune | tt | 2.434 (tt code=8 tune=0.5) | 2.434 | 2.434 (tt code=8 tune=0.5) | GHz | 2.40 to 2.48 GHz | extracted |
+| Quadrature error, code 8, mid tune | every corner | 0.001026 (ff_cold code=8 tune=0.5) | 0.003959 | 0.005359 (ss_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
+| Frequency, code 0, minimum tune | every corner | 2.74 (ss_hot code=0 tune=0) | 2.862 | 2.992 (ff_cold code=0 tune=0) | GHz | at least 2.53 GHz | extracted |
+| Frequency, code 15, maximum tune | every corner | 2.04 (ss_cold code=15 tune=1) | 2.156 | 2.285 (ff_cold code=15 tune=1) | GHz | at most 2.35 GHz | extracted |
+| Quadrature error, ends of code and tune | every corner | 0.0007116 (ff_cold code=0 tune=1) | 0.002626 to 0.004025 | 0.005503 (ss_cold code=15 tune=0) | deg | at most 3 deg | extracted |
+| Quadrature error with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.122 (tt code=0 tune=0.5 sample 6) | 0.122 to 1.94 | 1.94 (tt code=0 tune=0.5 sample 8) | deg | at most 3 deg | extracted |
+| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 598.5 (ss_hot code=15 tune=1) | 729 to 879.2 | 970.8 (ss_cold code=0 tune=0) | mVpp | at least 400 mVpp | extracted |
+| Supply current | tt, ends of code and tune | 8.765 (tt code=15 tune=1) | 8.765 to 8.8 | 8.8 (tt code=0 tune=0) | mA | at most 14 mA | extracted |
+| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 10.93 (ss_cold code=15 tune=1) | - | 10.93 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
+| Forward body current, both wells | ff_hot, codes 0 and 15 | 1.399 (ff_hot code=0 tune=0.5) | - | 1.404 (ff_hot code=15 tune=0.5) | uA | at most 2 uA | extracted |
+| Well above tail | ss_cold | 0.6806 (ss_cold code=0 tune=0.5) | - | 0.6947 (ss_cold code=15 tune=0.5) | V | 0.5 to 0.7 V | extracted |
+| Well above tail | ff_hot | 0.3512 (ff_hot code=0 tune=0.5) | - | 0.3593 (ff_hot code=15 tune=0.5) | V | at most 0.5 V | extracted |
+| Largest voltage across any thin-oxide device | every corner, ends of code and tune | 1.36 (ss_cold code=0 tune=0) | 1.423 to 1.565 | 1.724 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
+| Frequency within 0.1 step after a code change | ss_cold, mid tune | 26.29 (ss_cold tune=0.5) | - | 26.29 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
+| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -114.4 (ff_cold) | -112.9 | -110.6 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
+| Model against transistors, code 8, mid tune | every corner | 0.04848 (ff_hot) | 0.1623 | 0.3065 (ss_cold) | % | at most 1% | model and extracted |
+| Fine-tune overlap of adjacent codes | every corner | 0.5209 (ss_cold) | 0.8927 | 1.278 (ff_hot) | step | at least 0.25 step | model |
+| Band-select searches that miss, Icarus and Verilator | 17 targets, model at every corner | 0 | 0 | 0 | count | 0 | model |
+| Band-select outputs unknown after reset, Icarus | both clocks running | 0 | 0 | 0 | count | 0 | logic |
+| Band-select setup slack, routed | slow and fast, 5% derate | 7.018 | 7.018 | 7.018 | ns | at least 0 ns | routed logic |
+| Band-select hold slack, routed | slow and fast, 5% derate | 0.092 | 0.092 | 0.092 | ns | at least 0 ns | routed logic |
+| Band-select routing violations | sky130hd, routed | 0 | 0 | 0 | count | 0 | routed logic |
 <!-- electrical table: end -->
 
-Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make mismatch`): the quadrature error has a mean of +0.089 and a standard deviation of 0.985 degrees at code 0, and +0.070 and 1.136 degrees at code 15. The worst sample reads +2.54 degrees. The start-up time is measured from a 10 mV kick on one tank. The phase noise is a Leeson estimate from the loaded tank's Q and `.noise`, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing.
+Two rows miss their limit. The frequency settles within a tenth of a step 26.3 ns after the full-scale step from code 15 to code 0 at ss_cold, against 25 ns, after four recorded attempts to shorten it. The band-select search waits 200 ns after each code change, so it is not affected. The phase-noise estimate misses -112 dBc/Hz only at ss_hot (-110.6 dBc/Hz).
+
+Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make mismatch`, run on an earlier revision whose `lo` bench kicked with 10 mV instead of 100 mV): the quadrature error has a mean of +0.089 and a standard deviation of 0.985 degrees at code 0, and +0.070 and 1.136 degrees at code 15. The worst sample reads +2.54 degrees. The start-up time is measured from a 10 mV kick on one tank. The phase noise is a Leeson estimate from the loaded tank's Q and `.noise`, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing.
 
 ## Frequency against code and tune
 
