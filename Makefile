@@ -85,18 +85,13 @@ model-params: layout
 flow:
 	tclsh flow/run.tcl build/flow
 
-# Datasheet plots: the model's frequency grid from the committed tt parameters, and swing,
-# quadrature error and start-up from a finished sign-off run (VALUES and STARTUP_WAVE)
-VALUES ?= build/signoff/insphase/spec/values.csv
-STARTUP_WAVE ?= build/signoff/insphase/spec/startup/ss_cold/wave.txt
+# Datasheet plots from a finished sign-off run: the model bench's frequency grid at tt,
+# swing and quadrature error from values.csv, and the start-up waveform at ss_cold
+SIGNOFF_SPEC ?= build/signoff/insphase/spec
 datasheet-plots:
-	mkdir -p build/plots
-	printf '`include "tt.svh"\n`define MODEL_PARAMS `INSPHASE_PARAMS_TT\n' > build/plots/model_params.svh
-	iverilog -g2012 -I build/plots -I model/params -o build/plots/grid.vvp model/insphase.sv model/insphase_grid.sv
-	vvp -n build/plots/grid.vvp > build/plots/grid.txt
-	tclsh scripts/datasheet_plots.tcl frequency build/plots/grid.txt doc/frequency.png
-	tclsh scripts/datasheet_plots.tcl corners $(VALUES) doc/corners.png
-	tclsh scripts/datasheet_plots.tcl startup $(STARTUP_WAVE) doc/startup.png
+	tclsh scripts/datasheet_plots.tcl frequency $(SIGNOFF_SPEC)/model/tt/grid_fresh/grid.txt doc/frequency.png
+	tclsh scripts/datasheet_plots.tcl corners $(SIGNOFF_SPEC)/values.csv doc/corners.png
+	tclsh scripts/datasheet_plots.tcl startup $(SIGNOFF_SPEC)/startup/ss_cold_code_15_tune_1/wave.txt doc/startup.png
 
 clean:
 	rm -rf build

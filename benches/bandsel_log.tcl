@@ -1,5 +1,7 @@
 # Band-select testbench logs
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval bandsel {
     # Searches in one testbench run: 17 targets on each of the five corners' models
     variable searches 85
@@ -7,8 +9,6 @@ namespace eval bandsel {
     # Figures that every log must print once
     variable counts {failures searches unknown_outputs}
     variable reals {search_us}
-
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # Read one simulator's log into a dict of its figures and its search lines
@@ -16,14 +16,8 @@ proc bandsel::read_log {path simulator} {
     variable searches
     variable counts
     variable reals
-    variable number
-
-    if {![file isfile $path]} {
-        error "missing log $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set number $measure::number
+    set text [measure::read_text $path]
 
     set figures [dict create]
     set found_simulator ""

@@ -67,14 +67,13 @@ proc datasheet::placed {value where} {
     return "[figure $value] ($where)"
 }
 
-# Return {least where greatest where typical netlists} of one row's values
+# Return {least where greatest where typical} of one row's values
 proc datasheet::summary {entries} {
     set least {}
     set greatest {}
     set typical {}
-    set netlists {}
     foreach entry $entries {
-        lassign $entry where value unit netlist
+        lassign $entry where value
         if {$least eq "" || $value < [lindex $least 0]} {
             set least [list $value $where]
         }
@@ -84,11 +83,8 @@ proc datasheet::summary {entries} {
         if {[lindex $where 0] eq "tt"} {
             lappend typical $value
         }
-        if {$netlist ni $netlists} {
-            lappend netlists $netlist
-        }
     }
-    return [list {*}$least {*}$greatest $typical $netlists]
+    return [list {*}$least {*}$greatest $typical]
 }
 
 # Write the table in Markdown

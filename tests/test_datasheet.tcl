@@ -17,13 +17,12 @@ proc values_file {name lines} {
 
 case "summary picks the least and greatest with their corners, and the tt values" {
     set values [datasheet::read_values [case_file datasheet_values.csv]]
-    lassign [datasheet::summary [dict get $values swing]] least least_where greatest greatest_where typical netlists
+    lassign [datasheet::summary [dict get $values swing]] least least_where greatest greatest_where typical
     expect_near "least" $least 598.9 1e-9
     expect_equal "least where" $least_where "ss_hot code=15 tune=1"
     expect_near "greatest" $greatest 861.5 1e-9
     expect_equal "greatest where" $greatest_where "ff_cold code=0 tune=0"
     expect_equal "typical" $typical {720.5 650.25}
-    expect_equal "netlists" $netlists extracted
 }
 
 case "summary gives the same ends with the values in the other order" {

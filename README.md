@@ -98,7 +98,7 @@ Other targets, outside CI:
 | `make flow` | the stock OpenROAD flow on `rtl/bandsel.sv`, into `build/flow` | |
 | `make mismatch` | 48 seeds at tt, codes 0 and 15, mid tune, on the extracted core (`sweeps/mismatch.toml`) | design notes |
 | `make model-params` | the `model` bench at the five corners, and its fits into `model/params/` | `model/params/` |
-| `make datasheet-plots` | the datasheet's plots, from the model at tt and from a finished sign-off run | `doc/*.png` |
+| `make datasheet-plots` | the datasheet's plots from a finished sign-off run (`SIGNOFF_SPEC`, by default `build/signoff/insphase/spec`) | `doc/*.png` |
 
 ## Blocks
 

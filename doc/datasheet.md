@@ -101,7 +101,7 @@ Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make misma
 
 ![Frequency against vtune for every code](frequency.png)
 
-The curves are the real-number model with the parameters fitted at tt (`model/params/tt.svh`). Every pair of adjacent codes overlaps in fine tune at every corner, so any frequency between the ends can be reached.
+The curves are the real-number model's frequency grid printed by the `model` bench at tt in the same sign-off run, whose fresh fit equals `model/params/tt.svh` (`params_drift_pct` 0). Every pair of adjacent codes overlaps in fine tune at every corner, so any frequency between the ends can be reached.
 
 ## Swing and quadrature error over the corners
 
