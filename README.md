@@ -16,7 +16,7 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision 3fe6431 (the commit after it changed only documents, the datasheet scripts and their test), and every transistor figure is on the core as extracted by Magic, with the other blocks from their SPICE netlists. The mismatch statistic and the forward-bias comparison name their own runs. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
+Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision 882042a (an earlier clean-clone run of 3fe6431 gave the same figures), and every transistor figure is on the core as extracted by Magic, with the other blocks from their SPICE netlists. The mismatch statistic and the forward-bias comparison name their own runs. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|

@@ -64,7 +64,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (
 
 ## Electrical characteristics
 
-The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision 3fe6431. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
+The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision 882042a. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
 
 <!-- electrical table: begin -->
 | Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | From |

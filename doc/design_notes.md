@@ -111,4 +111,4 @@ These miss a budget of the plan but no row, on the extracted core (full sign-off
 ## Run times
 With the extracted core, one `lo` run (50 ns, one ngspice thread) took about 5 min of wall time while 8 to 11 simulations shared the machine's 8 cores (the single-point runs of the start-up and band checks above), and about 8 min with 11 to 19 sharing them. The full sign-off run of the revision before the last (`signoff run signoff/insphase.toml`) had finished its 25 corner points and 13 of its 16 mismatch samples after 52 min with the crossings and forward-bias runs beside it, and was stopped there. The first circuit's figures were 47 to 50 s for a 60 ns schematic `lo` run and 8 min 54 s for the whole CI. A clean-clone run of `bash .ci/run` with an empty HOME passed its 197 measurement tests in about a minute and had not finished its sign-off after 50 min, with the 100 ns benches on the extracted core taking 10 to 12 min each, so CI now runs well over its 30 minute aim.
 
-With the 4 ps step and the model, band-select and flow benches, a clean-clone run of `bash .ci/run` of revision 3fe6431 with an empty HOME passed in 73 min 15 s on the machine's 8 cores. The measurement tests took about a minute, the rows of `insphase` 2863 s (48 min) and its three planted faults 1296 s (22 min), of which the varactor fault reruns the `model` bench at every corner. `signoff/qvco_core.toml` took under 4 min. CI still runs well over its 30 minute aim, and most of it is the 41 extracted `lo` runs and the `model` bench at five corners, twice.
+With the 4 ps step and the model, band-select and flow benches, a clean-clone run of `bash .ci/run` of revision 3fe6431 with an empty HOME passed in 73 min 15 s on the machine's 8 cores. The measurement tests took about a minute, the rows of `insphase` 2863 s (48 min) and its three planted faults 1296 s (22 min), of which the varactor fault reruns the `model` bench at every corner. `signoff/qvco_core.toml` took under 4 min. The clean-clone run of the next revision, 882042a, passed in 68 min 22 s with the same figures, the rows of `insphase` taking 2685 s and its faults 1183 s. CI still runs well over its 30 minute aim, and most of it is the 41 extracted `lo` runs and the `model` bench at five corners, twice.
