@@ -134,7 +134,7 @@ The bank code must be chosen once after power-up, and again when the temperature
 4. While `tune_min` is high, hold vtune at 0.2 V. It must get there within 10 us of `tune_min` rising.
 5. When `done` rises, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
 
-The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.3 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us.
+The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.3 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. If `lo_div` stops while a window is open, the search waits for the counter to stop and stays busy until `rst_n` is asserted, because it has no time-out.
 
 The `bandsel` bench runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and in Verilator, and checks the chosen code and that fine tune reaches the target from it. Its figures are in the table above (rows `bandsel_bench` and `bandsel_reset`), with the flow's below.
 
