@@ -42,7 +42,8 @@ ckin kin1 ti_n 5f
 ckqp tq_p 0 5f
 ckqn tq_n 0 5f
 
-.options reltol=1e-4 method=gear
+* KLU gives the same figures faster; never in a deck that runs noise
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save ti_p ti_n well_i well_q tail_i tail_q vdd i(vwell_i) i(vwell_q)

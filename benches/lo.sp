@@ -19,7 +19,8 @@ vkqn kqn 0 pwl(0 0 1n 0 1.1n {-kick_sign*kq})
 
 * Inner nets of the drawn core carry the names that Magic gives them when it flattens
 * the layout (xci_gp for xci/gp), because the extracted core replaces the schematic.
-.options reltol=1e-4 method=gear
+* KLU gives the same figures faster; never in a deck that runs noise
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) i(vref)

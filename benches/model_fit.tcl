@@ -127,7 +127,7 @@ vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
 vkqp kqp 0 0
 vkqn kqn 0 0
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) i(vref)

@@ -17,7 +17,8 @@ bkin kin 0 v={-force_v*v(env)*sin(2*pi*force_f*time)}
 bkqp kqp 0 v={force_v*v(env)*sin(2*pi*force_f*time+pi/2)}
 bkqn kqn 0 v={-force_v*v(env)*sin(2*pi*force_f*time+pi/2)}
 
-.options reltol=1e-4 method=gear
+* KLU gives the same figures faster; never in a deck that runs noise
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) i(vref) env

@@ -11,7 +11,8 @@ vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
 vkqp kqp 0 0
 vkqn kqn 0 0
 
-.options reltol=1e-4 method=gear
+* KLU gives the same figures faster; never in a deck that runs noise
+.options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
 save xdut.ti_p xdut.ti_n
