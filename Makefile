@@ -24,10 +24,13 @@ signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/qvco_core.toml
 
-# Drawn core from the kit's device generators
+# Drawn core from the kit's device generators, extracted with its fingers merged
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
+	tclsh scripts/merge_fingers.tcl build/pex/qvco_core_fingers.spice build/pex/qvco_core.spice \
+		spice/qvco_core.spice qvco_core
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/qvco_core.gds doc/layout.png

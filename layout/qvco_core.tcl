@@ -892,6 +892,29 @@ label_port tail_q metal3 $half_x [expr {$core_y + $tail_y}]
 label_port well_i metal2 [expr {-$half_x - 6.9}] [expr {$core_y + $well_tie_y}]
 label_port well_q metal2 [expr {$half_x + 6.9}] [expr {$core_y + $well_tie_y}]
 
+# Name the inner nets that the benches probe, with the schematic's flattened names.
+# The labels sit in the top cell over the halves' own wiring, so Magic's flat
+# extraction names those nets xci_gp and so on, whatever the halves call them.
+proc label_net {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+    select area label
+    setlabel layer $layer
+    setlabel sticky true
+    select clear
+}
+set bit0_y [expr {$bank_y + [lsearch $bits 0]*$unit_h}]
+set gate_label_y [expr {$var_y + $fet_y + $var_finger/2.0 + 0.275}]
+foreach {half side} {i -1 q 1} {
+    foreach net {gp gn gip gin} {
+        label_net xc${half}_$net metal3 [expr {$side*($half_x - [dict get $link_x $net])}] [expr {$core_y + $row_y}]
+    }
+    label_net xv${half}_gp metal2 [expr {$side*($half_x + $var_inner)}] $gate_label_y
+    label_net xv${half}_gn metal2 [expr {$side*($half_x - $var_inner)}] $gate_label_y
+    label_net xb${half}_xbit0_a metal2 [expr {$side*($half_x + 5.0)}] [expr {$bit0_y + 3.45}]
+    label_net xb${half}_xbit0_b metal2 [expr {$side*($half_x - 5.0)}] [expr {$bit0_y + 2.55}]
+}
+
 # Order the ports as in the schematic
 set index 1
 foreach name {ti_p ti_n tq_p tq_n tail_i tail_q well_i well_q vg vmid vsd von vtune

@@ -1,0 +1,4 @@
+* No net reaches the port vg
+
+X0 p g tail well sky130_fd_pr__nfet_01v8 ad=1 pd=3 as=2 ps=4 w=2 l=0.15
+C0 n vss 1f
