@@ -28,10 +28,18 @@ if {[catch {
     }
     lassign [measure::window $time $vi $window_cycles] tstart tstop
 
-    # Frequency and quadrature
+    # Frequency and quadrature of the fundamental, which the mixer's coupled gates see
     set f_ghz [expr {[measure::frequency $time $vi $tstart] / 1e9}]
-    set lag [measure::lag_deg $time $vi $vq $tstart]
-    set phase_error [measure::phase_error_deg $time $vi $vq $tstart]
+    set lag [measure::fundamental_lag_deg $time $vi $vq $tstart $tstop]
+    set phase_error [measure::phase_error_deg $lag]
+
+    # Crossing errors, which the buffers' output offset moves in opposite directions
+    set edge_rise [measure::quadrature_deviation [measure::lag_deg $time $vi $vq $tstart rising]]
+    set edge_fall [measure::quadrature_deviation [measure::lag_deg $time $vi $vq $tstart falling]]
+    set edge_error [lindex [measure::most [dict create \
+        rise [expr {abs($edge_rise)}] fall [expr {abs($edge_fall)}]]] 1]
+    set offset_i [expr {[measure::mean $time $vi $tstart $tstop] * 1e3}]
+    set offset_q [expr {[measure::mean $time $vq $tstart $tstop] * 1e3}]
 
     # Buffer swing
     set swing_i [expr {[measure::pp $time $vi $tstart $tstop] * 1e3}]
@@ -64,6 +72,11 @@ if {[catch {
         swing_mvpp $swing \
         i_supply_ma $supply \
         lag_deg $lag \
+        edge_rise_deg $edge_rise \
+        edge_fall_deg $edge_fall \
+        edge_error_deg $edge_error \
+        offset_i_mv $offset_i \
+        offset_q_mv $offset_q \
         swing_i_mvpp $swing_i \
         swing_q_mvpp $swing_q \
         tank_amp_v $tank_least \

@@ -18,6 +18,13 @@ namespace eval measure {
     # Least mean vector length of the per-cycle lags before Q counts as unlocked
     variable min_lag_coherence 0.9
 
+    # Least share of a signal's AC power at the carrier before it counts as unlocked
+    # A sine gives 1 and a square wave 0.81.
+    variable min_fundamental_share 0.5
+
+    # Largest misfit, in cycles, of a window that counts as a whole number of cycles
+    variable whole_cycle_tolerance 0.01
+
     variable pi [expr {acos(-1.0)}]
 
     # Number field of a table or value file
@@ -427,17 +434,21 @@ proc measure::code_steps {t code {dwell 0.5e-9} {tolerance 0.1}} {
 
 # Phase
 
-# Lag of vq behind vi in degrees, averaged on the circle, in [0, 360)
-proc measure::lag_deg {t vi vq tstart} {
+# Lag of vq behind vi in degrees from their rising or falling crossings, averaged on the circle,
+# in [0, 360)
+proc measure::lag_deg {t vi vq tstart {edge rising}} {
     variable pi
     variable min_cycles
     variable min_lag_coherence
 
-    set rising_i [crossings_after $t $vi $tstart]
-    set rising_q [crossings_after $t $vq $tstart]
-    count_cycles $rising_i "lag, I"
-    if {[llength $rising_q] == 0} {
-        error "lag: Q has no rising crossing"
+    if {$edge ni {rising falling}} {
+        error "lag: edge must be rising or falling, not $edge"
+    }
+    set edges_i [crossings_after $t $vi $tstart $edge]
+    set edges_q [crossings_after $t $vq $tstart $edge]
+    count_cycles $edges_i "lag, I"
+    if {[llength $edges_q] == 0} {
+        error "lag: Q has no $edge crossing"
     }
 
     # Sum one unit vector per I cycle
@@ -445,14 +456,14 @@ proc measure::lag_deg {t vi vq tstart} {
     set sum_sin 0.0
     set count 0
     set next 0
-    foreach start [lrange $rising_i 0 end-1] stop [lrange $rising_i 1 end] {
-        while {$next < [llength $rising_q] && [lindex $rising_q $next] < $start} {
+    foreach start [lrange $edges_i 0 end-1] stop [lrange $edges_i 1 end] {
+        while {$next < [llength $edges_q] && [lindex $edges_q $next] < $start} {
             incr next
         }
-        if {$next >= [llength $rising_q]} {
+        if {$next >= [llength $edges_q]} {
             break
         }
-        set angle [expr {2.0 * $pi * ([lindex $rising_q $next] - $start) / ($stop - $start)}]
+        set angle [expr {2.0 * $pi * ([lindex $edges_q $next] - $start) / ($stop - $start)}]
         set sum_cos [expr {$sum_cos + cos($angle)}]
         set sum_sin [expr {$sum_sin + sin($angle)}]
         incr count
@@ -467,22 +478,130 @@ proc measure::lag_deg {t vi vq tstart} {
         error [format "lag: Q is not locked to I (lag coherence %.3f)" $coherence]
     }
 
-    set lag [expr {fmod(atan2($sum_sin, $sum_cos) * 180.0 / $pi + 360.0, 360.0)}]
-    if {$lag >= 360.0} {
-        set lag 0.0
-    }
-    return $lag
+    return [wrap_deg [expr {atan2($sum_sin, $sum_cos) * 180.0 / $pi}]]
 }
 
-# Deviation of the lag from 90 degrees, 0 to 180
-proc measure::phase_error_deg {t vi vq tstart} {
-    set deviation [expr {[lag_deg $t $vi $vq $tstart] - 90.0}]
+# Angle in degrees folded into [0, 360)
+proc measure::wrap_deg {angle} {
+    set angle [expr {fmod($angle + 360.0, 360.0)}]
+    if {$angle < 0.0} {
+        set angle [expr {$angle + 360.0}]
+    }
+    if {$angle >= 360.0} {
+        set angle 0.0
+    }
+    return $angle
+}
+
+# Whole cycles of v in [tstart, tstop], failing unless the window holds a whole number of them
+proc measure::whole_cycles {t v tstart tstop} {
+    variable min_cycles
+    variable whole_cycle_tolerance
+
+    set span [expr {$tstop - $tstart}]
+    if {$span <= 0} {
+        error "empty window from $tstart to $tstop s"
+    }
+    set edges [window_edges $t $v $tstart $tstop]
+    if {[llength $edges] < 2} {
+        error "window from $tstart to $tstop s holds [llength $edges] rising crossings, need 2"
+    }
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+    set cycles [expr {$span / $period}]
+    set whole [expr {round($cycles)}]
+    if {abs($cycles - $whole) > $whole_cycle_tolerance} {
+        error [format "window holds %.3f cycles, not a whole number" $cycles]
+    }
+    if {$whole < $min_cycles} {
+        error "window holds $whole whole cycles, need at least $min_cycles"
+    }
+    return $whole
+}
+
+# Fundamental of v at frequency over [tstart, tstop] as {amplitude phase_deg}, so that
+# v is near amplitude * cos(2 pi frequency (t - tstart) + phase) plus harmonics
+# Each segment between samples is integrated exactly as a straight line, so the uneven
+# steps of a transient add no phase error of their own.
+proc measure::fundamental {t v frequency tstart tstop} {
+    variable pi
+    lassign [slice $t $v $tstart $tstop] times values
+    set omega [expr {2.0 * $pi * $frequency}]
+
+    set real 0.0
+    set imag 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        set angle [expr {$omega * ($time - $tstart)}]
+        set cos_now [expr {cos($angle)}]
+        set sin_now [expr {sin($angle)}]
+        if {$previous_time ne ""} {
+            # Integrate v exp(-j omega t) over the segment: j/omega [v e] + slope/omega^2 [e]
+            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+            set step_real [expr {$value * $cos_now - $previous_value * $previous_cos}]
+            set step_imag [expr {-$value * $sin_now + $previous_value * $previous_sin}]
+            set real [expr {$real - $step_imag / $omega \
+                + $slope * ($cos_now - $previous_cos) / ($omega * $omega)}]
+            set imag [expr {$imag + $step_real / $omega \
+                - $slope * ($sin_now - $previous_sin) / ($omega * $omega)}]
+        }
+        set previous_time $time
+        set previous_value $value
+        set previous_cos $cos_now
+        set previous_sin $sin_now
+    }
+
+    set scale [expr {2.0 / ([lindex $times end] - [lindex $times 0])}]
+    set real [expr {$real * $scale}]
+    set imag [expr {$imag * $scale}]
+    return [list [expr {hypot($real, $imag)}] [expr {atan2($imag, $real) * 180.0 / $pi}]]
+}
+
+# Share of the AC power of v in [tstart, tstop] that its fundamental carries
+proc measure::fundamental_share {t v amplitude tstart tstop} {
+    set level [mean $t $v $tstart $tstop]
+    set power [mean $t [lmap value $v {expr {($value - $level) ** 2}}] $tstart $tstop]
+    if {$power <= 0} {
+        error "fundamental: signal is flat"
+    }
+    return [expr {$amplitude * $amplitude / 2.0 / $power}]
+}
+
+# Lag of the fundamental of vq behind that of vi in degrees, in [0, 360), over the same
+# whole cycles of vi in [tstart, tstop]
+proc measure::fundamental_lag_deg {t vi vq tstart tstop} {
+    variable min_fundamental_share
+
+    set cycles [whole_cycles $t $vi $tstart $tstop]
+    set frequency [expr {$cycles / ($tstop - $tstart)}]
+    set phases [dict create]
+    foreach name {I Q} v [list $vi $vq] {
+        lassign [fundamental $t $v $frequency $tstart $tstop] amplitude phase
+        set share [fundamental_share $t $v $amplitude $tstart $tstop]
+
+        # Refuse a signal whose power is not at the carrier, as when Q is not locked to I
+        if {$share < $min_fundamental_share} {
+            error [format "fundamental: %s carries %.3f of its power at the carrier, need %.2f" \
+                $name $share $min_fundamental_share]
+        }
+        dict set phases $name $phase
+    }
+    return [wrap_deg [expr {[dict get $phases I] - [dict get $phases Q]}]]
+}
+
+# Signed deviation of a lag from 90 degrees, in (-180, 180]
+proc measure::quadrature_deviation {lag} {
+    set deviation [expr {$lag - 90.0}]
     if {$deviation > 180.0} {
         set deviation [expr {$deviation - 360.0}]
     } elseif {$deviation <= -180.0} {
         set deviation [expr {$deviation + 360.0}]
     }
-    return [expr {abs($deviation)}]
+    return $deviation
+}
+
+# Deviation of a lag from 90 degrees, 0 to 180
+proc measure::phase_error_deg {lag} {
+    return [expr {abs([quadrature_deviation $lag])}]
 }
 
 # Amplitude

@@ -4,8 +4,18 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] b
 
 namespace eval mismatch {}
 
-# Signed lag error of every sample, as a dict of point -> {sample error}
+# Figures of the table, each as {label figure offset unit}, the offset taken off the figure
+set mismatch::figures {
+    {fundamental lag_deg 90.0 deg}
+    {"rising crossings" edge_rise_deg 0.0 deg}
+    {"falling crossings" edge_fall_deg 0.0 deg}
+    {"offset, I" offset_i_mv 0.0 mV}
+    {"offset, Q" offset_q_mv 0.0 mV}
+}
+
+# Values of every sample, as a dict of point -> figure -> {sample value}
 proc mismatch::errors {root} {
+    variable figures
     set folders [lsort -dictionary [glob -nocomplain -directory $root -type d *_sample_*]]
     if {[llength $folders] == 0} {
         error "$root holds no sample folder"
@@ -16,10 +26,15 @@ proc mismatch::errors {root} {
             error "$folder: not a sample folder"
         }
         set values [measure::read_values [file join $folder post.log]]
-        if {![dict exists $values lag_deg]} {
-            error "$folder: no lag_deg"
+        foreach entry $figures {
+            lassign $entry label name offset
+            if {![dict exists $values $name]} {
+                error "$folder: no $name"
+            }
+            dict update points $point figure_values {
+                dict lappend figure_values $name [list $sample [expr {[dict get $values $name] - $offset}]]
+            }
         }
-        dict lappend points $point [list $sample [expr {[dict get $values lag_deg] - 90.0}]]
     }
     return $points
 }
@@ -49,13 +64,17 @@ proc mismatch::stats {samples} {
 }
 
 proc mismatch::table {root} {
-    set lines [list "| Point | Samples | Mean (deg) | Sigma (deg) | RMS (deg) | Worst (deg) | Worst sample |" \
-        "|---|---|---|---|---|---|---|"]
-    dict for {point samples} [errors $root] {
-        set figures [stats $samples]
-        lappend lines [format "| %s | %d | %+.3f | %.3f | %.3f | %+.3f | %d |" $point \
-            [dict get $figures count] [dict get $figures mean] [dict get $figures sigma] \
-            [dict get $figures rms] [dict get $figures worst] [dict get $figures worst_sample]]
+    variable figures
+    set lines [list "| Point | Figure | Samples | Mean | Sigma | RMS | Worst | Worst sample |" \
+        "|---|---|---|---|---|---|---|---|"]
+    dict for {point values} [errors $root] {
+        foreach entry $figures {
+            lassign $entry label name offset unit
+            set stats [stats [dict get $values $name]]
+            lappend lines [format "| %s | %s (%s) | %d | %+.3f | %.3f | %.3f | %+.3f | %d |" $point \
+                $label $unit [dict get $stats count] [dict get $stats mean] [dict get $stats sigma] \
+                [dict get $stats rms] [dict get $stats worst] [dict get $stats worst_sample]]
+        }
     }
     return [join $lines \n]
 }

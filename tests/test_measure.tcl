@@ -127,13 +127,43 @@ case "frequency fails on a flat signal" {
 
 # Quadrature
 
+# Square wave of levels +-amplitude, high from delay_deg for duty of the cycle, with straight
+# edges a twentieth of a cycle long centred on the crossings
+proc square {amplitude frequency delay_deg duty t} {
+    set edge 0.05
+    set phase [expr {fmod($frequency * $t - $delay_deg / 360.0 + 10.0, 1.0)}]
+    set rise_distance [expr {min($phase, 1.0 - $phase)}]
+    set fall_distance [expr {abs($phase - $duty)}]
+    if {$rise_distance < $edge / 2.0} {
+        set sign [expr {$phase < 0.5 ? 1.0 : -1.0}]
+        return [expr {$amplitude * $sign * 2.0 * $rise_distance / $edge}]
+    }
+    if {$fall_distance < $edge / 2.0} {
+        return [expr {$amplitude * 2.0 * ($duty - $phase) / $edge}]
+    }
+    expr {$phase < $duty ? $amplitude : -$amplitude}
+}
+
+# Lag of the fundamental over the last given whole cycles of vi
+proc fundamental_lag {wave {cycles 10}} {
+    set t [dict get $wave time]
+    set vi [dict get $wave vi]
+    lassign [measure::window $t $vi $cycles] tstart tstop
+    measure::fundamental_lag_deg $t $vi [dict get $wave vq] $tstart $tstop
+}
+
 foreach lag {87 93} {
     case "Q lagging I by $lag degrees" {
         set wave [lagged $lag]
         set t [dict get $wave time]
-        expect_near "lag" [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 1e-9] $lag 0.05
-        expect_near "phase error" [measure::phase_error_deg $t [dict get $wave vi] [dict get $wave vq] 1e-9] \
-            3.0 0.05
+        set crossing [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 1e-9]
+        expect_near "rising-crossing lag" $crossing $lag 0.05
+        expect_near "falling-crossing lag" \
+            [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 1e-9 falling] $lag 0.05
+        expect_near "fundamental lag" [fundamental_lag $wave] $lag 0.01
+        expect_near "phase error" [measure::phase_error_deg [fundamental_lag $wave]] 3.0 0.01
+        expect_near "signed deviation" [measure::quadrature_deviation [fundamental_lag $wave]] \
+            [expr {$lag - 90.0}] 0.01
     }
 }
 
@@ -141,8 +171,15 @@ case "Q leading I by 90 degrees" {
     set wave [lagged -90]
     set t [dict get $wave time]
     expect_near "lag" [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0] 270.0 0.05
-    expect_near "phase error" [measure::phase_error_deg $t [dict get $wave vi] [dict get $wave vq] 0] \
-        180.0 0.05
+    expect_near "fundamental lag" [fundamental_lag $wave] 270.0 0.01
+    expect_near "phase error" [measure::phase_error_deg [fundamental_lag $wave]] 180.0 0.01
+}
+
+case "signed deviation folds the lag onto -180 to 180" {
+    expect_near "small lag" [measure::quadrature_deviation 1.0] -89.0 1e-9
+    expect_near "lag past 270" [measure::quadrature_deviation 300.0] -150.0 1e-9
+    expect_near "lag of 269" [measure::quadrature_deviation 269.0] 179.0 1e-9
+    expect_near "error of 300" [measure::phase_error_deg 300.0] 150.0 1e-9
 }
 
 case "lag near 0 averages on the circle" {
@@ -158,12 +195,94 @@ case "lag fails when Q runs at another frequency" {
         vi [list sine 0.35 $f0 0 0] \
         vq [list sine 0.35 2.0e9 0 0]] 12e-9 2e-12]
     expect_error "lag" {measure::lag_deg [dict get $wave time] [dict get $wave vi] [dict get $wave vq] 0}
+    expect_error "fundamental lag" {fundamental_lag $wave 20}
+}
+
+case "lag fails on an edge that is neither rising nor falling" {
+    set wave [lagged 90]
+    expect_error "edge" {measure::lag_deg [dict get $wave time] [dict get $wave vi] [dict get $wave vq] 0 both}
 }
 
 case "unequal amplitudes leave the lag alone" {
     set wave [lagged 90 0.5 0.3]
     expect_near "lag" [measure::lag_deg [dict get $wave time] [dict get $wave vi] [dict get $wave vq] 0] \
         90.0 0.05
+    expect_near "fundamental lag" [fundamental_lag $wave] 90.0 0.01
+}
+
+# An offset of d on a sine of amplitude a moves its rising crossing earlier by asin(d/a)
+# and its falling crossing later by as much, and leaves the fundamental where it was.
+foreach {name offset_i offset_q} {Q 0 0.05 I 0.05 0} {
+    case "DC offset of 50 mV on $name moves the crossings and not the fundamental" {
+        set wave [sample [list \
+            vi [list sine 0.35 $f0 0 $offset_i] \
+            vq [list sine 0.35 $f0 -90 $offset_q]] 6e-9 2e-12]
+        set t [dict get $wave time]
+        set shift [expr {asin(0.05 / 0.35) * 180.0 / $pi}]
+        set sign [expr {$name eq "Q" ? -1.0 : 1.0}]
+        expect_near "fundamental lag" [fundamental_lag $wave] 90.0 0.01
+        expect_near "rising-crossing lag" \
+            [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0 rising] \
+            [expr {90.0 + $sign * $shift}] 0.05
+        expect_near "falling-crossing lag" \
+            [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0 falling] \
+            [expr {90.0 - $sign * $shift}] 0.05
+    }
+}
+
+# A 55% duty cycle with the rising edge in place moves the falling edge by 18 degrees and
+# the centre of the pulse, where the fundamental peaks, by 9.
+case "square wave with a duty-cycle error" {
+    set wave [sample [list \
+        vi [list square 0.4 $f0 0 0.5] \
+        vq [list square 0.4 $f0 90 0.55]] 6e-9 2e-12]
+    set t [dict get $wave time]
+    expect_near "rising-crossing lag" [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0] 90.0 0.05
+    expect_near "falling-crossing lag" \
+        [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0 falling] 108.0 0.05
+    expect_near "fundamental lag" [fundamental_lag $wave] 99.0 0.02
+}
+
+case "fundamental of a known sine" {
+    set wave [sample [list v [list sine 0.35 $f0 30 0.1]] 6e-9 2e-12]
+    set t [dict get $wave time]
+    lassign [measure::window $t [dict get $wave v] 10] tstart tstop
+    lassign [measure::fundamental $t [dict get $wave v] $f0 $tstart $tstop] amplitude phase
+    expect_near "amplitude" $amplitude 0.35 1e-4
+
+    # The window opens where 0.1 + 0.35 sin(x) crosses zero rising, at x = -asin(0.1 / 0.35),
+    # so the phase of cos(x - 90) read from there is -90 less that angle
+    expect_near "phase" $phase [expr {-90.0 - asin(0.1 / 0.35) * 180.0 / $pi}] 0.05
+    expect_near "share" [measure::fundamental_share $t [dict get $wave v] $amplitude $tstart $tstop] \
+        1.0 1e-3
+}
+
+case "fundamental lag fails on a window that is not a whole number of cycles" {
+    set wave [lagged 90]
+    set t [dict get $wave time]
+    set period [expr {1.0 / $f0}]
+    lassign [measure::window $t [dict get $wave vi] 10] tstart
+    foreach cycles {10.3 9.7} {
+        expect_error "$cycles cycles" {measure::fundamental_lag_deg $t [dict get $wave vi] \
+            [dict get $wave vq] $tstart [expr {$tstart + $cycles * $period}]}
+    }
+    expect_near "10 cycles" [measure::fundamental_lag_deg $t [dict get $wave vi] [dict get $wave vq] \
+        $tstart [expr {$tstart + 10 * $period}]] 90.0 0.01
+}
+
+case "fundamental lag fails on a window that is too short" {
+    set wave [lagged 90]
+    set t [dict get $wave time]
+    lassign [measure::window $t [dict get $wave vi] 2] tstart tstop
+    expect_error "2 cycles" {measure::fundamental_lag_deg $t [dict get $wave vi] [dict get $wave vq] \
+        $tstart $tstop}
+    expect_error "empty window" {measure::fundamental_lag_deg $t [dict get $wave vi] [dict get $wave vq] \
+        $tstop $tstart}
+}
+
+case "fundamental lag fails on a flat Q" {
+    set wave [sample [list vi [list sine 0.35 $f0 0 0] vq {constant 0.2}] 6e-9 2e-12]
+    expect_error "flat" {fundamental_lag $wave}
 }
 
 # Selection
@@ -366,10 +485,15 @@ case "lo_post prints every figure" {
     lo_wave [file join $dir wave.txt] 12e-9
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v stress_varactor_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v stress_varactor_v}
     expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
-    expect_near "phase_error_deg" [dict get $figures phase_error_deg] 3.0 0.05
-    expect_near "lag_deg" [dict get $figures lag_deg] 87.0 0.05
+    expect_near "phase_error_deg" [dict get $figures phase_error_deg] 3.0 0.01
+    expect_near "lag_deg" [dict get $figures lag_deg] 87.0 0.01
+    expect_near "edge_rise_deg" [dict get $figures edge_rise_deg] -3.0 0.05
+    expect_near "edge_fall_deg" [dict get $figures edge_fall_deg] -3.0 0.05
+    expect_near "edge_error_deg" [dict get $figures edge_error_deg] 3.0 0.05
+    expect_near "offset_i_mv" [dict get $figures offset_i_mv] 0.0 0.05
+    expect_near "offset_q_mv" [dict get $figures offset_q_mv] 0.0 0.05
     expect_near "swing_mvpp" [dict get $figures swing_mvpp] 600.0 0.6
     expect_near "swing_i_mvpp" [dict get $figures swing_i_mvpp] 700.0 0.7
     expect_near "swing_q_mvpp" [dict get $figures swing_q_mvpp] 600.0 0.6
@@ -378,6 +502,27 @@ case "lo_post prints every figure" {
     expect_near "tank_amp_max_v" [dict get $figures tank_amp_max_v] 1.1 1e-3
     expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.7 1e-6
     expect_near "envelope_drift_pct" [dict get $figures envelope_drift_pct] 0.0 0.01
+}
+
+# 30 mV on Q's 0.3 V moves its rising crossing 5.74 degrees earlier and its falling one as much
+# later, so the crossing errors part either side of the fundamental's -3 degrees
+foreach {name offset_i offset_q rise fall} {Q 0 0.03 -8.739 2.739 I 0.03 0 2.739 -8.739} {
+    case "lo_post with an offset on $name keeps the fundamental and moves the crossings" {
+        set dir [run_dir lo_offset_$name]
+        write_table [file join $dir wave.txt] [sample [list \
+            vi [list sine 0.30 $f0 0 $offset_i] \
+            vq [list sine 0.30 $f0 -87 $offset_q] \
+            ti [list sine 0.9 $f0 10 0] \
+            tq [list sine 1.1 $f0 -77 0] \
+            isup [list constant 5e-3]] 12e-9 2e-12]
+        set figures [expect_figures [run_post lo_post.tcl $dir]]
+        expect_near "phase_error_deg" [dict get $figures phase_error_deg] 3.0 0.01
+        expect_near "edge_rise_deg" [dict get $figures edge_rise_deg] $rise 0.05
+        expect_near "edge_fall_deg" [dict get $figures edge_fall_deg] $fall 0.05
+        expect_near "edge_error_deg" [dict get $figures edge_error_deg] 8.739 0.05
+        expect_near "offset_i_mv" [dict get $figures offset_i_mv] [expr {$offset_i * 1e3}] 0.05
+        expect_near "offset_q_mv" [dict get $figures offset_q_mv] [expr {$offset_q * 1e3}] 0.05
+    }
 }
 
 case "lo_post leaves out stress_peak_v without stress columns" {

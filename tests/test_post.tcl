@@ -146,7 +146,7 @@ case "lo_post prints the bias figures" {
         [list $lower_headroom $higher_headroom]
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v well_above_tail_v tail_v bbgen_headroom_v well_drift_mv}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v well_above_tail_v tail_v bbgen_headroom_v well_drift_mv}
     expect_near "well_above_tail_v" [dict get $figures well_above_tail_v] 0.5 1e-3
     expect_near "tail_v" [dict get $figures tail_v] 0.27 1e-4
     expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
@@ -173,7 +173,7 @@ case "lo_post prints no bias figure for a deck without bias columns" {
         [dict remove $table well_i well_q tail_i tail_q headroom_i headroom_q]
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v}
 }
 
 case "lo_post fails on a partial set of bias columns" {
