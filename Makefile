@@ -65,7 +65,7 @@ crossings: layout
 	tclsh scripts/crossings_doc.tcl $(SWEEP_OUT)/crossings.log $(SWEEP_OUT)/crossings/spec/table.md \
 		doc/crossings.md
 
-# 48 mismatch seeds at typical on the extracted core
+# Mismatch seeds on the extracted core: 48 at typical, codes 0 and 15, and 16 at ss_hot, code 15
 mismatch: layout
 	mkdir -p $(SWEEP_OUT)
 	-$(SIGNOFF) sim sweeps/mismatch.toml lo -j $(JOBS) --out $(SWEEP_OUT)/mismatch \

@@ -96,7 +96,7 @@ Other targets, outside CI:
 | `make fbb-compare` | `startup` and `lo` at ss_cold and ss_hot, code 15, maximum tune, with the wells forward-biased and tied to vss | above, and design notes |
 | `make crossings` | `lo`, `startup` and `body` at the seven corners that CI leaves out (`sweeps/crossings.toml`), on the extracted core | `doc/crossings.md` |
 | `make flow` | the stock OpenROAD flow on `rtl/bandsel.sv`, into `build/flow` | |
-| `make mismatch` | 48 seeds at tt, codes 0 and 15, mid tune, on the extracted core (`sweeps/mismatch.toml`) | design notes |
+| `make mismatch` | 48 seeds at tt, codes 0 and 15, and 16 seeds at ss_hot, code 15, all at mid tune, on the extracted core (`sweeps/mismatch.toml`), with the statistics of the fundamental, both crossing errors and the output offsets | design notes |
 | `make model-params` | the `model` bench at the five corners, and its fits into `model/params/` | `model/params/` |
 | `make datasheet-plots` | the datasheet's plots from a finished sign-off run (`SIGNOFF_SPEC`, by default `build/signoff/insphase/spec`) | `doc/*.png` |
 
