@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, and rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +116,49 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - Quadrature error over 48 seeds at tt, code 0, had an RMS of 0.86 degrees and a worst of 2.34 degrees.
      - low-medium
      - Five seeds with one device group made nominal at a time showed the core pairs and the buffers dominating (design notes). Doubling the buffer pair changed nothing and was undone.
-     - Row ``quad_error_mismatch`` (8 seeds a code) on the extracted core. ``make mismatch`` (48 seeds) is *pending*: it has not run yet.
+     - Row ``quad_error_mismatch`` (8 seeds a code) on the extracted core, and ``make mismatch`` (48 seeds a code at tt, 16 at ss_hot), recorded in the design notes. The group study was made on the crossing figure, which row 22 replaced, so its ranking stands to be measured again on the fundamental.
    * - 21
      - The replica's n+ was left out of the npn's emitter, and size comments disagreed with the operating point.
      - low
      - ``well_parasitics`` carries the emitter area of the sources and the replica. Comments were checked against operating-point figures.
      - Reading the netlists.
-
+   * - 22
+     - The quadrature figure came from rising zero crossings of the DC-coupled buffer outputs, so a few mV of output offset read as phase error. On a mismatch draw other than the project's seeds (tt, code 15, mid tune, 16 samples) it read 3.40 degrees worst, over the limit, where the fundamental's phase gave 1.35 degrees. The mixer's gates are MIM-coupled and see the fundamental.
+     - high
+     - ``phase_error_deg`` and ``lag_deg`` are the phase of the fundamental of each differential output over the same whole settled cycles. ``lo`` prints the rising- and falling-crossing errors (``edge_rise_deg``, ``edge_fall_deg``) and each output's DC offset beside it, and the project row ``edge_error`` holds the worse crossing error to 3 degrees at the seeds and points of ``quad_error_mismatch``, so no gate is eased.
+     - Tests in ``tests/test_measure.tcl``: a sine against a shifted sine, the same with an offset on either output (the fundamental stays, the crossings move by asin of offset over amplitude), a square wave with a 55% duty cycle, and windows that are not a whole number of cycles or too short, which fail. ``make mismatch`` on the new figure (design notes).
+   * - 23
+     - The tanks' own imbalance is amplified by a weak coupling: 2 fF more on tank I alone (about 0.1%, tt, code 15, mid tune) moved the quadrature error by 0.63 degrees. The injection pair is a third of the switching width and takes about a quarter of the tail current.
+     - high
+     - *open*. A stronger coupling (ratio toward 0.5), longer pair devices, and a mismatch budget by device group, each group's share found by removing its mismatch alone.
+     - ``make mismatch`` with each group's share, 48 seeds at tt and 16 at ss_hot, and a bench point with 0.1% more capacitance on one tank.
+   * - 24
+     - The tank is lossier than its comments say. At ss_hot, code 15, maximum tune the cores-off tank is 340 Ohm differential (the inductor alone 436 Ohm, the bank switches about 1.7 kOhm), the switching pair does not steer its whole current, and the tank reaches only 0.338 V. The bank spans more than the rows need at the costly end, while ``f_bottom`` keeps 2.8% and ``f_top`` 8.3% of margin.
+     - medium-high
+     - *open*. Wider bank switches traded against ``code_settling``, the range rebalanced so both ends keep similar margins, and a pair that steers its whole current at the weakest corner.
+     - ``lo`` and ``pnoise`` at ss_hot, code 15, and the biased tank's Q and resistance that ``pnoise`` now prints.
+   * - 25
+     - The band-select search could hang: in DRAIN it waited for the counter's running flag, which froze high when ``lo_div`` stopped in a window. A dead LO ended with done and code 0, and a target outside the band with code 0 or 15, all without a flag.
+     - medium-high
+     - BANDSEL_FIX
+     - BANDSEL_TEST
+   * - 26
+     - The phase-noise estimate had unknown error in both directions: ``.noise`` runs at the balanced operating point, where the tail's noise cancels, and the tank Q was taken with both cores and the bias block off.
+     - medium
+     - PNOISE_FIX
+     - PNOISE_TEST
+   * - 27
+     - CI took 68 to 73 minutes on 8 cores, against a 120-minute cut for a landing on a machine that may have 2 cores. Magic extracts each finger of the core as its own device, and the varactor fault reruns the ``model`` bench at every corner.
+     - high
+     - CI_FIX
+     - CI_TEST
+   * - 28
+     - The core row (A B A Ip In B A B) is mirror-symmetric but not common-centroid: the two switching devices' centroids are about 1.6 um apart, so a gradient across the row becomes a pair offset.
+     - low
+     - *open*. A common-centroid order of the fingers with dummies at the row ends, once the pair sizes settle.
+     - Reading the layout script, DRC and LVS in ``signoff/qvco_core.toml``, and ``make mismatch``.
+   * - 29
+     - The weakest point has almost no loop gain: at ss_hot, code 15, maximum tune the envelope grows with a time constant of about 6.7 ns, a small-signal loop gain near 1.1 against a budget of 2.5, and the crossing ff, 1.98 V, 105 C with res and cap high starts slower still (33.3 ns). A fixed tail current cannot fix it alone, because the tank resistance rises about fourfold from ss_hot, code 15 to ff_cold, code 0, where the stress is already 1.72 V.
+     - high
+     - *open*. More tank resistance at code 15 (row 24) and a tail current that follows the need, with the bank code or by an amplitude calibration that picks a tail-current code with the band.
+     - A loop-gain figure printed by ``startup`` at ss_hot and ss_cold, code 15, maximum tune, and at the crossing; ``device_stress`` at ff_cold.
