@@ -28,9 +28,16 @@ proc stream {command} {
     return [list $status $last]
 }
 
+# Print how long a stage took, for the run-time budget of CI
+proc stage_time {name start} {
+    puts "time: $name [expr {[clock seconds] - $start}] s"
+}
+
 # Run the measurement tests
 puts "== measurement tests"
+set start [clock seconds]
 lassign [stream [list [info nameofexecutable] tests/run.tcl]] status last
+stage_time "measurement tests" $start
 if {[regexp {^(\d+) passed, (\d+) failed$} $last -> file_passed file_failed]} {
     incr passed $file_passed
     incr failed $file_failed
@@ -49,7 +56,9 @@ foreach config [lsort [glob signoff/*.toml]] {
         continue
     }
     puts "== signoff run $config"
+    set start [clock seconds]
     lassign [stream [list signoff run $config]] status last
+    stage_time "signoff run $config" $start
     if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN)} $last]} {
         puts "PASS signoff $config: $last"
         incr passed
