@@ -150,8 +150,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 27
      - CI took 68 to 73 minutes on 8 cores, against a 120-minute cut for a landing on a machine that may have 2 cores. Magic extracts each finger of the core as its own device, and the varactor fault reruns the ``model`` bench at every corner.
      - high
-     - CI_FIX
-     - CI_TEST
+     - ``make layout`` extracts the core from its ``.mag`` views and ``scripts/merge_fingers.tcl`` joins parallel fingers into one device with summed width, areas, perimeters and ``nf`` (never ``m``), 428 MOSFETs becoming 172. signoff simulates that netlist through the core's ``extracted`` key, and the mismatch and crossing sweeps use it too. The transient decks solve with KLU, the ``pnoise`` deck does not. The faults already rerun the shortest bench that catches them (two ``body`` points, the ``bandsel`` bench, the ``model`` bench at 85 s a corner, and LVS).
+     - ``tests/test_merge.tcl`` on netlists with known answers (fingers in both orders, shared diffusion, devices that must stay apart, ``m`` refused, garbled input failing). One ``lo`` point merged and unmerged in the design notes. The test command prints the time of each stage, and the clean-clone CI time is in the design notes.
    * - 28
      - The core row (A B A Ip In B A B) is mirror-symmetric but not common-centroid: the two switching devices' centroids are about 1.6 um apart, so a gradient across the row becomes a pair offset.
      - low

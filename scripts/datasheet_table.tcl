@@ -12,7 +12,8 @@ namespace eval datasheet {
         f_top {Frequency, code 0, minimum tune} {every corner} {at least 2.53 GHz} extracted
         f_bottom {Frequency, code 15, maximum tune} {every corner} {at most 2.35 GHz} extracted
         quad_error {Quadrature error, ends of code and tune} {every corner} {at most 3 deg} extracted
-        quad_error_mismatch {Quadrature error with mismatch, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
+        quad_error_mismatch {Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
+        edge_error {Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
         swing {Differential swing at each buffer output, into the mixer load} {every corner, ends of code and tune} {at least 400 mVpp} extracted
         supply_current {Supply current} {tt, ends of code and tune} {at most 14 mA} extracted
         startup {Start-up to 90% from a 10 mV kick, code 15, maximum tune} {ss_cold} {at most 100 ns} extracted

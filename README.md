@@ -90,7 +90,7 @@ Other targets, outside CI:
 
 | Target | What it runs | Where its figures are kept |
 |---|---|---|
-| `make layout` | `layout/qvco_core.tcl` in Magic, into `build/layout/` | |
+| `make layout` | `layout/qvco_core.tcl` in Magic, into `build/layout/`, then the core's extraction with its parallel fingers merged, into `build/pex/` | |
 | `make layout-png` | the layout picture, `doc/layout.png` | |
 | `make rotation` | code 8 at mid tune with the kick on tank Q and of the other sign; `lag_deg` must still read about 90 | design notes |
 | `make fbb-compare` | `startup` and `lo` at ss_cold and ss_hot, code 15, maximum tune, with the wells forward-biased and tied to vss | above, and design notes |
@@ -102,7 +102,7 @@ Other targets, outside CI:
 
 ## Blocks
 
-Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire the leaves. `qvco_core` is drawn by `layout/qvco_core.tcl` from the PDK's device generators, and every sign-off row simulates its extracted netlist. `insphase` holds the well parasitics (`well_parasitics`: npn_05v5 with the emitter area of the sources and the replica, and the deep n-well diode), which extraction does not give.
+Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire the leaves. `qvco_core` is drawn by `layout/qvco_core.tcl` from the PDK's device generators, and every sign-off row simulates its extracted netlist. That netlist is Magic's extraction of the `.mag` views with coupling capacitance and no resistance, in which `scripts/merge_fingers.tcl` joins the parallel fingers of each device into one device with the summed width and `nf`. It never writes `m`, so every device keeps its own mismatch draw. `insphase` holds the well parasitics (`well_parasitics`: npn_05v5 with the emitter area of the sources and the replica, and the deep n-well diode), which extraction does not give.
 
 | Block | Function |
 |---|---|
@@ -136,7 +136,7 @@ The logic and the model are SystemVerilog.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg`, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
+| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg` (the lag of the fundamental of Q behind that of I, less 90 degrees), `edge_error_deg` (the worse of the rising and falling zero-crossing errors), output offsets, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
 | `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2 |
 | `startup` | the same as `lo`, 100 ns, envelope of tank I | `t90_ns` |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |

@@ -68,6 +68,18 @@ The row `code_settling` (at most 25 ns at ss_cold) is still missed after four re
 
 Two causes were found. An off node is pumped below ground by the tank swing through its capacitor, which forward-biases the switch's junction until the bias resistor has recharged it, and a full-scale step draws about 1.4 pC from vmid, which the ladder must restore. The slowest case is the full-scale step to code 0, when all fifteen units turn off at once. The band-select search will wait at least this time after each code change. The row stays in `signoff/pending` with its best figure.
 
+## Finger-merged extraction
+Magic extracts every finger of the core as a device of its own, 428 MOSFETs in all, and most of the run time of a `lo` point went into them. `make layout` now extracts the core from its `.mag` views with capacitance and coupling but no resistance (`layout/extract.tcl`), and `scripts/merge_fingers.tcl` joins the fingers that share gate, bulk, model, length and the same two diffusion nets into one device with the summed width, areas, perimeters and `nf`. Magic's own merge writes `m=`, which would give all copies one mismatch draw, so the step refuses any `m` and the kit's mismatch term, which scales with the total width, sees the same device as before. The merged netlist holds 172 MOSFETs, the other 154 devices and all 1761 parasitic capacitors, and signoff simulates it through the core's `extracted` key after checking it against the schematic and Magic's capacitance.
+
+One `lo` point at tt, code 8, mid tune, both with KLU, run side by side with one thread each (`signoff sim signoff/insphase.toml lo --corner tt --samples 0 -j 1 --at code=8 --at tune=0.5`):
+
+| Core netlist | MOSFETs | Run time (s) | Frequency (GHz) | Tank amplitude (V) | Swing (mVpp) | Phase error (deg) |
+|---|---|---|---|---|---|---|
+| signoff's own extraction, every finger | 428 | 50.0 | 2.4337 | 0.6935 | 766.6 | 0.002 |
+| fingers merged | 172 | 28.8 | 2.4336 | 0.6929 | 767.1 | 0.008 |
+
+The frequency moved by 0.004% and the tank amplitude by 0.1%. At code 8 with tune 0 and 1, in a run of the same two netlists with twelve simulations sharing the 8 cores, the frequencies agreed within 0.005%, the tank amplitudes within 0.4% and the swings within 0.05%, and the merged point took 61 s against 94 s.
+
 ## Mismatch on the extracted core
 `make mismatch` ran 48 fixed seeds at tt, codes 0 and 15, mid tune, on the extracted core (the revision with the 4 ps time step and the 10 mV kick in `lo`). The quadrature error, lag minus 90 degrees:
 
