@@ -95,7 +95,7 @@ The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of 
 
 Two rows miss their limit. The frequency settles within a tenth of a step 26.3 ns after the full-scale step from code 15 to code 0 at ss_cold, against 25 ns, after four recorded attempts to shorten it. The band-select search waits 200 ns after each code change, so it is not affected. The phase-noise estimate misses -112 dBc/Hz only at ss_hot (-110.6 dBc/Hz).
 
-Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make mismatch`, run on an earlier revision whose `lo` bench kicked with 10 mV instead of 100 mV): the quadrature error has a mean of +0.089 and a standard deviation of 0.985 degrees at code 0, and +0.070 and 1.136 degrees at code 15. The worst sample reads +2.54 degrees. The start-up time is measured from a 10 mV kick on one tank. The phase noise is a Leeson estimate from the loaded tank's Q and `.noise`, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing.
+Mismatch at mid tune on the extracted core (`make mismatch`, 48 fixed seeds at tt and 16 at ss_hot, revision 7fad018): the quadrature error of the fundamental has a standard deviation of 0.76 degrees at tt, codes 0 and 15, and 0.54 degrees at ss_hot, code 15, with a worst sample of 2.26 degrees. Each output's DC offset has a standard deviation of 2.4 to 3.4 mV at tt and up to 5.3 mV at ss_hot, and it moves the zero crossings but not the fundamental. Timed on zero crossings, the same samples read up to 3.07 degrees at tt and 3.32 degrees at ss_hot. If your mixer is driven through coupling capacitors it sees the fundamental; if it switches on the DC-coupled outputs' crossings, budget for the larger figure. The start-up time is measured from a 10 mV kick on one tank. The phase noise is a Leeson estimate from the loaded tank's Q and `.noise`, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing.
 
 ## Frequency against code and tune
 

@@ -81,14 +81,26 @@ One `lo` point at tt, code 8, mid tune, both with KLU, run side by side with one
 The frequency moved by 0.004% and the tank amplitude by 0.1%. At code 8 with tune 0 and 1, in a run of the same two netlists with twelve simulations sharing the 8 cores, the frequencies agreed within 0.005%, the tank amplitudes within 0.4% and the swings within 0.05%, and the merged point took 61 s against 94 s.
 
 ## Mismatch on the extracted core
-`make mismatch` ran 48 fixed seeds at tt, codes 0 and 15, mid tune, on the extracted core (the revision with the 4 ps time step and the 10 mV kick in `lo`). The quadrature error, lag minus 90 degrees:
+`make mismatch` ran 48 fixed seeds at tt, codes 0 and 15, and 16 seeds at ss_hot, code 15, all at mid tune, on the finger-merged extracted core of revision 7fad018 (the sweep's own run, 11 min with five jobs). The fundamental is the lag of Q's fundamental behind I's less 90 degrees, which is the figure the mixer sees and the one `phase_error_deg` judges. The rising and falling figures are the same lag taken from zero crossings, which `edge_error_deg` judges.
 
-| Point | Samples | Mean (deg) | Sigma (deg) | RMS (deg) | Worst (deg) | Worst sample |
+| Point | Figure | Samples | Mean | Sigma | Worst | Worst sample |
 |---|---|---|---|---|---|---|
-| code 0, mid tune | 48 | +0.089 | 0.985 | 0.979 | +2.169 | 46 |
-| code 15, mid tune | 48 | +0.070 | 1.136 | 1.127 | +2.539 | 46 |
+| tt, code 0 | fundamental (deg) | 48 | -0.059 | 0.762 | +1.973 | 45 |
+| tt, code 0 | rising crossings (deg) | 48 | -0.147 | 0.745 | +1.590 | 45 |
+| tt, code 0 | falling crossings (deg) | 48 | +0.015 | 0.980 | +2.382 | 45 |
+| tt, code 0 | offset, I and Q (mV) | 48 | -0.068, +0.932 | 2.372, 2.564 | -6.350, -5.323 | 41, 26 |
+| tt, code 15 | fundamental (deg) | 48 | -0.013 | 0.768 | +2.256 | 45 |
+| tt, code 15 | rising crossings (deg) | 48 | -0.151 | 0.912 | -2.347 | 3 |
+| tt, code 15 | falling crossings (deg) | 48 | +0.125 | 1.279 | +3.066 | 41 |
+| tt, code 15 | offset, I and Q (mV) | 48 | +0.026, +1.111 | 3.395, 3.276 | +7.553, -7.500 | 36, 26 |
+| ss_hot, code 15 | fundamental (deg) | 16 | +0.022 | 0.542 | +1.380 | 5 |
+| ss_hot, code 15 | rising crossings (deg) | 16 | +0.020 | 1.367 | -3.323 | 3 |
+| ss_hot, code 15 | falling crossings (deg) | 16 | +0.028 | 1.381 | +2.636 | 3 |
+| ss_hot, code 15 | offset, I and Q (mV) | 16 | +0.321, +0.491 | 5.339, 4.499 | -9.623, -9.900 | 8, 11 |
 
-Every sample is within the specification's 3 degrees. The worst sample is the same seed at both codes, so its error comes from the core pairs and the buffers, which do not depend on the code. The schematic gave an RMS of 0.86 degrees and a worst of 2.34 degrees at code 0 with the first circuit.
+Every sample's fundamental is within the specification's 3 degrees, with a worst of 2.26 degrees. The crossing figure misses 3 degrees in three of the 96 tt runs and one of the 16 ss_hot runs (worst 3.07 degrees falling at tt, code 15, sample 41, and 3.32 degrees rising at ss_hot, sample 3). Those misses are the buffers' output offsets. In sample 41 at tt, code 15, I sits 6.7 mV low and Q 6.9 mV high on a swing of 364 mV peak, so each crossing moves by about a degree, in opposite directions on the rising and falling edges. Its fundamental reads +0.91 degrees, the rising crossings -1.23 and the falling +3.07, whose mean is the fundamental. The waveform of that sample is settled from 10 ns with I leading Q. The sweep's crossing rows are on the pending list. In this sweep's samples 1 to 8 the crossing figure reads at most 2.35 degrees. The project row `edge_error` judges the same figure on the eight sign-off seeds of `quad_error_mismatch`.
+
+The earlier sweep, on the rising crossings of the unmerged extracted core (the revision with the 10 mV kick), read a sigma of 0.985 degrees at code 0 and 1.136 at code 15, with a worst of 2.54 degrees.
 
 ## Mismatch: which devices dominate
 Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.23, -2.62, -2.10 and 0.69 degrees from 90 (RMS 1.61 degrees). Rerunning the same seeds with one group of devices made nominal (by `mult=1e12` on their instances in a scratch copy, which removes only their mismatch term) gave an RMS of 1.20 degrees with the core pairs nominal, 1.25 with the buffers nominal, 1.38 with every MIM nominal, 1.47 with the core's resistors nominal and 1.58 with the bank switches and varactor gates nominal. The pairs and the buffers dominate. Doubling the buffer pair's width left the five lags within 0.1 degree of their values, so the buffer's share is not its input pair, and the change was undone. Widening the switching and injection pairs (24 and 8 um to 33 and 11 um) was kept for start-up.
