@@ -98,12 +98,24 @@ The frequency moved by 0.004% and the tank amplitude by 0.1%. At code 8 with tun
 | ss_hot, code 15 | falling crossings (deg) | 16 | +0.028 | 1.381 | +2.636 | 3 |
 | ss_hot, code 15 | offset, I and Q (mV) | 16 | +0.321, +0.491 | 5.339, 4.499 | -9.623, -9.900 | 8, 11 |
 
-Every sample's fundamental is within the specification's 3 degrees, with a worst of 2.26 degrees. The crossing figure misses 3 degrees in three of the 96 tt runs and one of the 16 ss_hot runs (worst 3.07 degrees falling at tt, code 15, sample 41, and 3.32 degrees rising at ss_hot, sample 3). Those misses are the buffers' output offsets. In sample 41 at tt, code 15, I sits 6.7 mV low and Q 6.9 mV high on a swing of 364 mV peak, so each crossing moves by about a degree, in opposite directions on the rising and falling edges. Its fundamental reads +0.91 degrees, the rising crossings -1.23 and the falling +3.07, whose mean is the fundamental. The waveform of that sample is settled from 10 ns with I leading Q. The sweep's crossing rows are on the pending list. In this sweep's samples 1 to 8 the crossing figure reads at most 2.35 degrees. The project row `edge_error` judges the same figure on the eight sign-off seeds of `quad_error_mismatch`.
+Every sample's fundamental is within the specification's 3 degrees, with a worst of 2.26 degrees. The crossing figure misses 3 degrees in three of the 96 tt runs and one of the 16 ss_hot runs (worst 3.07 degrees falling at tt, code 15, sample 41, and 3.32 degrees rising at ss_hot, sample 3). Those misses are the buffers' output offsets. In sample 41 at tt, code 15, I sits 6.7 mV low and Q 6.9 mV high on a swing of 364 mV peak, so each crossing moves by about a degree, in opposite directions on the rising and falling edges. Its fundamental reads +0.91 degrees, the rising crossings -1.23 and the falling +3.07, whose mean is the fundamental. The waveform of that sample is settled from 10 ns with I leading Q. The sweep's crossing rows are on the pending list. The sign-off rows draw the same seeds as the sweep's samples 1 to 8 (a run of those eight at tt, code 15, gave the same figures to the last digit), and there the crossing figure reads at most 2.35 degrees, so the project row `edge_error` passes on seeds where the sweep shows misses.
 
 The earlier sweep, on the rising crossings of the unmerged extracted core (the revision with the 10 mV kick), read a sigma of 0.985 degrees at code 0 and 1.136 at code 15, with a worst of 2.54 degrees.
 
 ## Mismatch: which devices dominate
-Five seeds at tt, code 0 and mid tune, on the schematic, gave lags of -1.07, 0.23, -2.62, -2.10 and 0.69 degrees from 90 (RMS 1.61 degrees). Rerunning the same seeds with one group of devices made nominal (by `mult=1e12` on their instances in a scratch copy, which removes only their mismatch term) gave an RMS of 1.20 degrees with the core pairs nominal, 1.25 with the buffers nominal, 1.38 with every MIM nominal, 1.47 with the core's resistors nominal and 1.58 with the bank switches and varactor gates nominal. The pairs and the buffers dominate. Doubling the buffer pair's width left the five lags within 0.1 degree of their values, so the buffer's share is not its input pair, and the change was undone. Widening the switching and injection pairs (24 and 8 um to 33 and 11 um) was kept for start-up.
+The eight sign-off seeds at tt, code 15, mid tune, on the finger-merged extracted core, were run again with one group of devices made nominal at a time, by `mult=1e12` on their instances in a scratch copy (in the kit's models `mult` scales only the mismatch term of these devices). The table gives the RMS of the fundamental's error over the eight seeds and the worst crossing figure.
+
+| Group made nominal | Instances | Fundamental RMS (deg) | Share of the variance | Worst crossing figure (deg) |
+|---|---|---|---|---|
+| none | | 0.818 | | 2.35 |
+| switching and injection pairs | 8 | 0.526 | 59% | 2.32 |
+| resistors, core and blocks | 87 | 0.738 | 19% | 3.00 |
+| tail, bias and bbgen transistors | 12 | 0.747 | 17% | 2.25 |
+| MIM capacitors, core and blocks | 86 | 0.797 | 5% | 2.55 |
+| other core transistors (bank switches and pulls, varactors, replica) | 164 | 0.814 | 1% | 2.34 |
+| buffer transistors | 3 | 0.820 | 0% | 1.89 |
+
+The shares add to about 100%, so the groups act independently. The fundamental's error comes from the core: the switching and injection pairs give about 60% of its variance, and the resistors and the tail mirrors most of the rest, through the two cores' bias and injection strength. The buffers add nothing to the fundamental, but their input pairs set the output offsets, so they dominate the crossing figure (worst 2.35 degrees with them and 1.89 without). An earlier statement that the pairs and the buffers dominate came from five seeds timed on rising crossings, which mixed the two figures.
 
 ## Forward bias compared with wells tied to vss
 `make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core, with the design's well bias and with each well tied to vss through 1 Ohm in the bench. The `lo` runs were made before the bank's bias resistors fell from 28 to 19 kOhm, which matters little at code 15, where every bit is on. The `startup` runs are of the present revision.
