@@ -51,8 +51,12 @@ proc measure::read_text {path} {
 
 # Read a wrdata table whose first column, named first_column, must increase
 proc measure::read_columns {path first_column} {
+    return [parse_columns [read_text $path] $path $first_column]
+}
+
+# Parse the text of a wrdata table read from path
+proc measure::parse_columns {text path first_column} {
     variable number
-    set text [measure::read_text $path]
 
     set number_field "^${number}\$"
     set number_row "^\\s*(?:${number}(?:\\s+|\$))*\$"

@@ -34,6 +34,22 @@ rsn sn vdd 1 noisy=0
 rsqp sqp vdd 1 noisy=0
 rsqn sqn vdd 1 noisy=0
 
+* Loads that complete tank I of the copy: inductor, buffer, wire and mixer load
+* The switches stay open (1e12 Ohm) except in the biased-tank run, so the noise run
+* sees tank I held by the sense resistors.
+rnswp sp nlp 1e12 noisy=0
+rnswn sn nln 1e12 noisy=0
+xnli nlp nln vdd tank_ind
+xnbuf nlp nln nloi_p nloi_n nvbn nvbg vdd 0 lo_buf
+cnwl_p nloi_p 0 15f
+cnwl_n nloi_n 0 15f
+xnml nloi_p nloi_n mgb msrc mdrn 0 mixer_load
+
+* Test currents across tank I of the copy and across its switching-pair gates
+ibac sn sp dc 0 ac 0
+igp 0 xncore.xci_gp dc 0 ac 0
+ign xncore.xci_gn 0 dc 0 ac 0
+
 * Simulation temperature, for the thermal noise of the tank
 btemp tempnode 0 v=temper
 rtemp tempnode 0 1meg
@@ -45,22 +61,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* Device noise current into tank I around the carrier
-noise v(sp,sn) inref lin 201 1.8g 3.2g
-setplot noise1
-let sdiff = onoise_spectrum^2/4
-wrdata noise.txt sdiff
-
-* Loaded tank with both cores off
-alter inref dc=0
-alter iref dc=0
-ac lin 1401 1.8g 3.2g
-let zmag = abs(v(xdut.ti_p)-v(xdut.ti_n))
-wrdata tank.txt zmag
-
 * Tank amplitude and frequency, oscillating
-alter inref dc=50u
-alter iref dc=50u
 save xdut.ti_p xdut.ti_n tempnode
 tran 4p 40n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)
@@ -74,5 +75,62 @@ echo "amp_v = $&amp" > amp.txt
 let tempc = v(tempnode)[0]
 echo "f_osc_ghz = $&fosc" >> amp.txt
 echo "temp_c = $&tempc" >> amp.txt
+
+* Find the device noise current into tank I at f_osc + 1 MHz, each source apart
+* The save above would leave the noise plot empty, so it is deleted first.
+let read_low = fosc*1e9+0.5e6
+let read_high = fosc*1e9+1.5e6
+delete all
+noise v(sp,sn) inref lin 3 $&read_low $&read_high 1
+setplot noise1
+wrdata sources.txt all
+let sdiff = onoise_spectrum^2/4
+wrdata noise.txt sdiff
+
+* Loaded tank with both cores off
+alter inref dc=0
+alter iref dc=0
+ac lin 1401 1.8g 3.2g
+let zmag = abs(v(xdut.ti_p)-v(xdut.ti_n))
+wrdata tank.txt zmag
+alter inref dc=50u
+alter iref dc=50u
+alter iac acmag=0
+
+* Measure the biased tank I of the copy, with the switching-pair gates free
+alter rsp r=1e12
+alter rsn r=1e12
+alter rnswp r=1e-3
+alter rnswn r=1e-3
+alter ibac acmag=1
+ac lin 281 1.8g 3.2g
+let tank = v(sp)-v(sn)
+let gate = v(xncore.xci_gp)-v(xncore.xci_gn)
+let tank_re = real(tank)
+let tank_im = imag(tank)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+wrdata tank_on.txt tank_re tank_im gate_re gate_im
+alter ibac acmag=0
+alter rnswp r=1e12
+alter rnswn r=1e12
+alter rsp r=1
+alter rsn r=1
+
+* Drive the switching-pair gates apart, with tank I held by the sense resistors
+alter igp acmag=1
+alter ign acmag=1
+ac lin 281 1.8g 3.2g
+let hold = v(sp)-v(sn)
+let gate = v(xncore.xci_gp)-v(xncore.xci_gn)
+let hold_re = real(hold)
+let hold_im = imag(hold)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+wrdata pair.txt hold_re hold_im gate_re gate_im
+
+* Write the flattened netlist, which gives the nets of each noise source
+* ngspice cuts the longest model cards and warns once for each; only element lines are read.
+listing expand > netlist.txt
 .endc
 .end

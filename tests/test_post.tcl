@@ -485,6 +485,55 @@ proc density_for {factor} {
     expr {($factor - 1.0) * 4.0 * $::boltzmann * $::room / $::rp}
 }
 
+# Biased tank as the bench writes it: a parallel RLC with the cross-coupled pair's
+# transconductance and coupling capacitors across it, and the pair's transfer into the held tank
+# The pair's 8.4 mS at a gate ratio of 0.82 outweighs the tank's loss, as in the bench.
+proc biased_tank {resistance quality centre {first 1.8e9} {last 3.2e9} {count 281}} {
+    set transconductance 8.4e-3
+    set coupling 290e-15
+    lassign {-0.82 -0.01} ratio_re ratio_im
+    lassign {250.0 40.0} drive_re drive_im
+    set tank_on [dict create frequency {} tank_re {} tank_im {} gate_re {} gate_im {}]
+    set pair [dict create frequency {} hold_re {} hold_im {} gate_re {} gate_im {}]
+    foreach frequency [sweep linear $first $last $count] {
+        set susceptance [expr {$quality / $resistance * ($frequency / $centre - $centre / $frequency)}]
+        set pair_re [expr {-$transconductance / 2.0}]
+        set pair_im [expr {-2.0 * $::pi * $frequency * $coupling / 2.0}]
+        lassign [complex_inverse [expr {1.0 / $resistance - $pair_re * $ratio_re}] \
+            [expr {$susceptance - $pair_re * $ratio_im}]] tank_re tank_im
+        lassign [complex_product $ratio_re $ratio_im $tank_re $tank_im] gate_re gate_im
+        lassign [complex_product [expr {2.0 * $pair_re}] [expr {2.0 * $pair_im}] $drive_re $drive_im] \
+            hold_re hold_im
+        foreach name {frequency tank_re tank_im gate_re gate_im} {
+            dict lappend tank_on $name [set $name]
+        }
+        foreach {name value} [list frequency $frequency hold_re $hold_re hold_im $hold_im \
+                gate_re $drive_re gate_im $drive_im] {
+            dict lappend pair $name $value
+        }
+    }
+    list $tank_on $pair
+}
+
+proc complex_product {a_re a_im b_re b_im} {
+    list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]
+}
+
+proc complex_inverse {re im} {
+    set magnitude [expr {$re * $re + $im * $im}]
+    list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
+}
+
+# Phase of a parallel RLC's impedance at a frequency, in degrees
+proc rlc_phase_deg {resistance quality centre frequency} {
+    set susceptance [expr {$quality / $resistance * ($frequency / $centre - $centre / $frequency)}]
+    expr {atan2(-$susceptance, 1.0 / $resistance) * 180.0 / $::pi}
+}
+
+# Biased tank of 400 ohm and Q 5 at 2.35 GHz, 50 MHz above f_osc
+set biased_default [biased_tank 400.0 5.0 2.35e9]
+
+# Write a bench run; the biased tank, noise sources and netlist are the defaults unless replaced after
 proc write_pnoise {name tank noise {amp default}} {
     set dir [run_dir $name]
     if {$amp eq "default"} {
@@ -499,7 +548,78 @@ proc write_pnoise {name tank noise {amp default}} {
     if {$amp ne ""} {
         write_text [file join $dir amp.txt] $amp
     }
+    lassign $::biased_default tank_on pair
+    write_table [file join $dir tank_on.txt] $tank_on
+    write_table [file join $dir pair.txt] $pair
+    file copy -force [case_file pnoise_sources.txt] [file join $dir sources.txt]
+    file copy -force [case_file pnoise_netlist.txt] [file join $dir netlist.txt]
     return $dir
+}
+
+# Rewrite a run file through a command that takes and returns its text
+proc edit_run_file {dir name command} {
+    set path [file join $dir $name]
+    write_text $path [{*}$command [read_text $path]]
+}
+
+# Scale every noise column of a sources file by a factor, leaving the two frequency columns
+proc scale_sources {factor text} {
+    set lines [split [string trimright $text \n] \n]
+    set result [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        set scaled [lmap value [lrange $fields 2 end] {format %.7e [expr {$value * $factor}]}]
+        lappend result " [join [concat [lrange $fields 0 1] $scaled] { }]"
+    }
+    return "[join $result \n]\n"
+}
+
+# Scale one named column of a sources file
+proc scale_column {column factor text} {
+    set lines [split [string trimright $text \n] \n]
+    set index [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $column]
+    if {$index < 0} {
+        error "no column $column"
+    }
+    set result [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        lset fields $index [format %.7e [expr {[lindex $fields $index] * $factor}]]
+        lappend result " [join $fields { }]"
+    }
+    return "[join $result \n]\n"
+}
+
+# Drop the repeated frequency column of a sources file
+proc single_scale {text} {
+    set lines [split [string trimright $text \n] \n]
+    set result [lmap line $lines {regsub {^(\s*\S+)\s+\S+} $line {\1}}]
+    return "[join $result \n]\n"
+}
+
+# Change the second frequency on the third line of a sources file
+proc split_scale {text} {
+    set lines [split $text \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines 2]]
+    lset fields 1 [format %.7e [expr {[lindex $fields 1] + 1e5}]]
+    lset lines 2 " [join $fields { }]"
+    return [join $lines \n]
+}
+
+# Move the sources 100 MHz up, away from f_osc + 1 MHz
+proc shift_sources {text} {
+    string map {2.3005000e+09 2.4005000e+09 2.3010000e+09 2.4010000e+09 2.3015000e+09 2.4015000e+09} $text
+}
+
+# Drop the netlist line of one element
+proc drop_element {name text} {
+    set lines [lsearch -all -inline -not -regexp [split $text \n] "^\\s*\\d+ : [string map {. \\.} $name] "]
+    return [join $lines \n]
+}
+
+# Give the core's gate nets the names of the schematic (xci.gp) in place of Magic's (xci_gp)
+proc schematic_names {text} {
+    regsub -all {xncore\.xc([iq])_} $text {xncore.xc\1.}
 }
 
 # Leeson's formula worked out from its parts
@@ -517,8 +637,12 @@ set noise_f2 [noise_table [density_for 2.0]]
 foreach {spacing tank} [list log $log_tank linear [tank_table linear 1.8e9 3.2e9 281]] {
     case "pnoise_post recovers a Lorentzian tank on $spacing points" {
         set figures [expect_figures [run_post pnoise_post.tcl [write_pnoise tank_$spacing $tank $noise_f2]]]
-        expect_equal "figure names" [dict keys $figures] \
-            {l_1mhz_dbc tank_q tank_rp_ohm noise_factor f0_ghz f_osc_ghz}
+        set names {
+            l_1mhz_dbc tank_q tank_rp_ohm noise_factor f0_ghz f_osc_ghz q_loaded_on
+            rp_loaded_on_ohm f0_on_ghz f_offset_mhz tank_phase_deg share_switch share_injection
+            share_tail share_bias share_tank share_other
+        }
+        expect_equal "figure names" [dict keys $figures] [lrange $names 0 end]
         expect_near "tank_q" [dict get $figures tank_q] 8.0 0.16
         expect_near "tank_rp_ohm" [dict get $figures tank_rp_ohm] 600.0 6.0
         expect_near "f0_ghz" [dict get $figures f0_ghz] 2.44 2.44e-3
@@ -549,8 +673,9 @@ case "pnoise_post reads sdiff at f_osc + 1 MHz" {
 
 case "pnoise_post rises 1.76 dB when the device noise doubles" {
     set single [expect_figures [run_post pnoise_post.tcl [write_pnoise single $log_tank $noise_f2]]]
-    set double [expect_figures [run_post pnoise_post.tcl \
-        [write_pnoise double $log_tank [noise_table [density_for 3.0]]]]]
+    set dir [write_pnoise double $log_tank [noise_table [density_for 3.0]]]
+    edit_run_file $dir sources.txt [list scale_sources [expr {sqrt(2.0)}]]
+    set double [expect_figures [run_post pnoise_post.tcl $dir]]
     expect_near "noise_factor" [dict get $double noise_factor] 3.0 0.015
     expect_near "rise" [expr {[dict get $double l_1mhz_dbc] - [dict get $single l_1mhz_dbc]}] \
         [expr {10.0 * log10(1.5)}] 0.02
@@ -568,6 +693,81 @@ case "pnoise_post labels its figure as a Leeson estimate" {
     lassign [run_post pnoise_post.tcl [write_pnoise label $log_tank $noise_f2]] status figures output errors
     if {![string match "*Leeson estimate*" $errors]} {
         error "no Leeson estimate note on stderr"
+    }
+}
+
+# Biased tank and noise sources
+
+case "pnoise_post takes the pair's transconductance out of the biased tank" {
+    set figures [expect_figures [run_post pnoise_post.tcl [write_pnoise biased $log_tank $noise_f2]]]
+    expect_near "q_loaded_on" [dict get $figures q_loaded_on] 5.0 0.1
+    expect_near "rp_loaded_on_ohm" [dict get $figures rp_loaded_on_ohm] 400.0 4.0
+    expect_near "f0_on_ghz" [dict get $figures f0_on_ghz] 2.35 5e-4
+    expect_near "f_offset_mhz" [dict get $figures f_offset_mhz] -50.0 0.5
+    expect_near "tank_phase_deg" [dict get $figures tank_phase_deg] \
+        [rlc_phase_deg 400.0 5.0 2.35e9 $f_osc] 0.2
+}
+
+# The phase is positive with f_osc below the biased resonance and negative above it
+foreach {label centre offset} {below 2.35e9 -50.0 above 2.25e9 50.0} {
+    case "pnoise_post signs the tank phase with f_osc $label the resonance" {
+        set dir [write_pnoise phase_$label $log_tank $noise_f2]
+        lassign [biased_tank 400.0 5.0 $centre] tank_on pair
+        write_table [file join $dir tank_on.txt] $tank_on
+        write_table [file join $dir pair.txt] $pair
+        set figures [expect_figures [run_post pnoise_post.tcl $dir]]
+        set expected [rlc_phase_deg 400.0 5.0 $centre $f_osc]
+        expect_near "expected" [expr {abs($expected)}] 12.25 0.2
+        expect_near "tank_phase_deg" [dict get $figures tank_phase_deg] $expected 0.2
+        expect_near "f_offset_mhz" [dict get $figures f_offset_mhz] $offset 0.5
+    }
+}
+
+case "pnoise_post sorts the noise sources of tests/cases into groups" {
+    set figures [expect_figures [run_post pnoise_post.tcl [write_pnoise shares $log_tank $noise_f2]]]
+    foreach {group expected} {switch 20 injection 12 tail 5 bias 3 tank 52 other 8} {
+        expect_near "share_$group" [dict get $figures share_$group] $expected 0.01
+    }
+}
+
+foreach {label edit} {
+    "a single frequency column" {edit_run_file $dir sources.txt single_scale}
+    "the schematic's net names" {edit_run_file $dir netlist.txt schematic_names}
+} {
+    case "pnoise_post gives the same shares with $label" {
+        set dir [write_pnoise "shares_[lindex $label end]" $log_tank $noise_f2]
+        eval $edit
+        set figures [expect_figures [run_post pnoise_post.tcl $dir]]
+        foreach {group expected} {switch 20 injection 12 tail 5 bias 3 tank 52 other 8} {
+            expect_near "share_$group" [dict get $figures share_$group] $expected 0.01
+        }
+    }
+}
+
+foreach {name edit pattern} {
+    sources_over_total {edit_run_file $dir sources.txt {scale_column onoise_spectrum 1.1}} "*add up to*"
+    source_not_in_netlist {edit_run_file $dir netlist.txt {drop_element rtune}} "*add up to*"
+    sources_against_noise {edit_run_file $dir sources.txt {scale_sources 1.2}} "*gives*"
+    sources_off_read_point {edit_run_file $dir sources.txt shift_sources} "*onoise_spectrum at f_osc*"
+    sources_two_scales {edit_run_file $dir sources.txt split_scale} "*frequency columns differ*"
+    netlist_empty {write_text [file join $dir netlist.txt] "\t* run at tt\n"} "*no element lines*"
+    no_sources {file delete [file join $dir sources.txt]} "*missing file*"
+    no_netlist {file delete [file join $dir netlist.txt]} "*missing file*"
+    no_tank_on {file delete [file join $dir tank_on.txt]} "*missing file*"
+    no_pair {file delete [file join $dir pair.txt]} "*missing file*"
+    pair_without_gain {write_table [file join $dir pair.txt] [dict create \
+        frequency [dict get [lindex $biased_default 1] frequency] \
+        hold_re [lrepeat 281 0.0] hold_im [lrepeat 281 0.0] \
+        gate_re [lrepeat 281 250.0] gate_im [lrepeat 281 40.0]]} "*conductance*"
+    pair_on_other_grid {write_table [file join $dir pair.txt] \
+        [lindex [biased_tank 400.0 5.0 2.35e9 1.8e9 3.2e9 141] 1]} "*rows*"
+    biased_tank_below_resonance {write_table [file join $dir tank_on.txt] \
+        [lindex [biased_tank 400.0 5.0 3.5e9] 0]} "*"
+} {
+    case "pnoise_post fails on $name" {
+        set dir [write_pnoise pnoise_$name $log_tank $noise_f2]
+        eval $edit
+        expect_post_failure [run_post pnoise_post.tcl $dir] $pattern
     }
 }
 
@@ -610,7 +810,7 @@ foreach {name pattern} {
     }
 }
 
-foreach file {tank noise} {
+foreach file {tank noise tank_on pair sources} {
     case "pnoise_post fails on a garbled line in $file.txt" {
         set dir [write_pnoise garbled_$file $log_tank $noise_f2]
         garble [file join $dir $file.txt]
@@ -620,24 +820,95 @@ foreach file {tank noise} {
 
 # End to end through ngspice
 
-# A 600 ohm, Q 8 tank whose own resistor is the only noise, so F is 2
-set pnoise_deck {* Noisy parallel RLC tank
+# Tanks and a noise copy in the shape of the bench
+# The cores-off tank is 600 ohm with Q 8 at 2.44 GHz. The copy's resistors across the held
+# tank I add up to 600 ohm, so F is 2 with shares of 20, 12.5, 5, 3 and 57.5 (7.5 of it from
+# a resistor, the rest the tank's thermal noise), and 2 left over. The biased tank is 400 ohm
+# across 5 nH and 0.9 pF, loaded by 290 fF couplings onto 60 fF gates, with 8.4 mS pairs.
+set pnoise_deck {* Noisy tanks for the phase noise post script
 iin 0 t dc 0 ac 1
-rp t 0 600
+rp t 0 600 noisy=0
 lp t 0 4.8923n
 cp t 0 0.86956p
+
+* Noise copy
+inref sn sp dc 0 ac 1
+rsp sp 0 1 noisy=0
+rsn sn 0 1 noisy=0
+.subckt core p n
+r1 p xci_gp 750
+r2 xci_gp n 750
+r3 p xci_gin 1200
+r4 xci_gin n 1200
+r5 p n 4k
+.ends
+.subckt source a b
+r1 a b 6k
+.ends
+xncore sp sn core
+xnti sp sn source
+rnref sp sn 10k
+rother sp sn 15k
+
+* Biased tank and pair
+ibac n p dc 0 ac 0
+rswp p tp 1e-3 noisy=0
+rswn n tn 1e-3 noisy=0
+rtp tp tn 400 noisy=0
+ltp tp tn 5n
+ctp tp tn 0.9p
+cc1 n gp 290f
+cc2 p gn 290f
+cg1 gp 0 60f
+cg2 gn 0 60f
+rg1 gp 0 1g noisy=0
+rg2 gn 0 1g noisy=0
+gsw1 p 0 gp 0 8.4m
+gsw2 n 0 gn 0 8.4m
+rhp p 0 1e12 noisy=0
+rhn n 0 1e12 noisy=0
+igp 0 gp dc 0 ac 0
+ign gn 0 dc 0 ac 0
+
 .control
 set num_threads=1
-ac lin 401 1.8g 3.2g
-let zmag = mag(v(t))
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+ac lin 401 1.8g 3.2g
+let zmag = mag(v(t))
 wrdata tank.txt zmag
-noise v(t) iin lin 141 1.8g 3.2g
+noise v(sp,sn) inref lin 3 2.3005g 2.3015g 1
 setplot noise1
-let sdiff = inoise_spectrum^2
+wrdata sources.txt all
+let sdiff = onoise_spectrum^2/4
 wrdata noise.txt sdiff
+alter iin acmag=0
+alter ibac acmag=1
+ac lin 281 1.8g 3.2g
+let tank = v(p)-v(n)
+let gate = v(gp)-v(gn)
+let tank_re = real(tank)
+let tank_im = imag(tank)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+wrdata tank_on.txt tank_re tank_im gate_re gate_im
+alter ibac acmag=0
+alter rswp r=1e12
+alter rswn r=1e12
+alter rhp r=1
+alter rhn r=1
+alter igp acmag=1
+alter ign acmag=1
+ac lin 281 1.8g 3.2g
+let hold = v(p)-v(n)
+let gate = v(gp)-v(gn)
+let hold_re = real(hold)
+let hold_im = imag(hold)
+let gate_re = real(gate)
+let gate_im = imag(gate)
+wrdata pair.txt hold_re hold_im gate_re gate_im
+listing expand > netlist.txt
 let amp_v = 1.0
 let f_osc_ghz = 2.3
 let temp_c = 27
@@ -648,7 +919,7 @@ print temp_c >> amp.txt
 .end
 }
 
-case "ngspice tank and noise through pnoise_post" {
+case "ngspice tanks and noise through pnoise_post" {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice not found"
     }
@@ -659,7 +930,7 @@ case "ngspice tank and noise through pnoise_post" {
     cd $dir
     set status [catch {exec ngspice -b -o ngspice.log tank.cir} message]
     cd $saved
-    foreach file {tank.txt noise.txt amp.txt} {
+    foreach file {tank.txt noise.txt amp.txt tank_on.txt pair.txt sources.txt netlist.txt} {
         if {$status || ![file exists [file join $dir $file]]} {
             error "ngspice run failed: $message"
         }
@@ -673,6 +944,21 @@ case "ngspice tank and noise through pnoise_post" {
     expect_near "f_osc_ghz" [dict get $figures f_osc_ghz] 2.3 1e-6
     expect_near "l_1mhz_dbc" [dict get $figures l_1mhz_dbc] \
         [leeson_by_hand 2.0 600.0 8.0 1.0 $room $f_osc 1e6] 0.1
+
+    # Biased tank from its parts, the 60 fF gates in series with the couplings
+    set capacitance [expr {0.9e-12 + 290e-15 * 60e-15 / (290e-15 + 60e-15) / 2.0}]
+    set centre [expr {1.0 / (2.0 * $pi * sqrt(5e-9 * $capacitance))}]
+    set quality [expr {400.0 * sqrt($capacitance / 5e-9)}]
+    expect_near "centre" $centre 2.3405e9 1e6
+    expect_near "q_loaded_on" [dict get $figures q_loaded_on] $quality 0.1
+    expect_near "rp_loaded_on_ohm" [dict get $figures rp_loaded_on_ohm] 400.0 4.0
+    expect_near "f0_on_ghz" [dict get $figures f0_on_ghz] [expr {$centre / 1e9}] 1e-3
+    expect_near "tank_phase_deg" [dict get $figures tank_phase_deg] \
+        [rlc_phase_deg 400.0 $quality $centre $f_osc] 0.3
+
+    foreach {group expected} {switch 20 injection 12.5 tail 5 bias 3 tank 57.5 other 2} {
+        expect_near "share_$group" [dict get $figures share_$group] $expected 0.2
+    }
 }
 
 # Forced window of the reverse bench
