@@ -141,7 +141,7 @@ The logic and the model are SystemVerilog.
 | `startup` | the same as `lo`, 100 ns, envelope of tank I | `t90_ns` |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |
 | `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
-| `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient | `l_1mhz_dbc`, a Leeson estimate |
+| `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient, and the biased tank of the noise copy with its pair's transfer | `l_1mhz_dbc`, a Leeson estimate, with `q_loaded_on`, `f_offset_mhz`, `tank_phase_deg` and the noise shares (`share_switch` and the rest) beside it |
 | `model` | its own `.ac` deck and transients at the ends of code and tune on the extracted core, a fit of the model, and a check at code 8, mid tune | `f_error_pct`, `overlap_steps`, `params_drift_pct`, the fitted parameters |
 | `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets, in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us` |
 | `flow` | the stock OpenROAD flow on `bandsel` for sky130hd, slow and fast corners, 5% derate | `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |

@@ -95,7 +95,43 @@ The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of 
 
 Two rows miss their limit. The frequency settles within a tenth of a step 26.3 ns after the full-scale step from code 15 to code 0 at ss_cold, against 25 ns, after four recorded attempts to shorten it. The band-select search waits 200 ns after each code change, so it is not affected. The phase-noise estimate misses -112 dBc/Hz only at ss_hot (-110.6 dBc/Hz).
 
-Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make mismatch`, run on an earlier revision whose `lo` bench kicked with 10 mV instead of 100 mV): the quadrature error has a mean of +0.089 and a standard deviation of 0.985 degrees at code 0, and +0.070 and 1.136 degrees at code 15. The worst sample reads +2.54 degrees. The start-up time is measured from a 10 mV kick on one tank. The phase noise is a Leeson estimate from the loaded tank's Q and `.noise`, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing.
+Mismatch at tt, mid tune, with 48 fixed seeds on the extracted core (`make mismatch`, run on an earlier revision whose `lo` bench kicked with 10 mV instead of 100 mV): the quadrature error has a mean of +0.089 and a standard deviation of 0.985 degrees at code 0, and +0.070 and 1.136 degrees at code 15. The worst sample reads +2.54 degrees. The start-up time is measured from a 10 mV kick on one tank.
+
+## Phase-noise estimate
+
+The phase noise is a Leeson estimate, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing. The `pnoise` bench takes the Q and parallel resistance of tank I with both cores off from a `.ac` run, and the tank amplitude and f_osc from a transient. A `.noise` run on a copy of the cores, tails and bias, whose tank nodes are held at vdd through 1 Ohm, gives the device noise current into tank I at f_osc + 1 MHz. The noise factor compares that current with the thermal noise of the cores-off tank resistance.
+
+Beside `l_1mhz_dbc` the bench prints the figures below, so that you can judge the estimate. The values are from `signoff sim signoff/insphase.toml pnoise --corner tt --samples 0` on revision bb74b63, with the extracted core, at code 8 and mid tune.
+
+| Figure | Meaning | tt |
+|---|---|---|
+| `l_1mhz_dbc` | Leeson estimate at 1 MHz from the carrier | -112.9 dBc/Hz |
+| `tank_q`, `tank_rp_ohm` | Tank I with both cores off, as the estimate uses it | 6.28, 489 Ohm |
+| `noise_factor` | One plus the device noise over the tank's thermal noise | 8.05 |
+| `q_loaded_on`, `rp_loaded_on_ohm` | Tank I of the copy with its loads and the cores biased, the switching pair's transconductance taken out | 5.11, 395 Ohm |
+| `f0_on_ghz` | Frequency where that tank's susceptance crosses zero | 2.4035 GHz |
+| `f_offset_mhz` | f_osc less `f0_on_ghz` | +30.2 MHz |
+| `tank_phase_deg` | Phase of that tank's impedance at f_osc, negative above resonance | -7.2 deg |
+| `share_switch` | Switching pairs and their gate-bias resistors | 45.9% |
+| `share_injection` | Injection pairs with their lag and bias resistors | 39.9% |
+| `share_tail` | Tail current sources | 0.0009% |
+| `share_bias` | Bias block, body-bias generator, reference resistor and well parasitics | below 0.0001% |
+| `share_tank` | Thermal noise of the cores-off tank resistance, bank and varactor devices | 14.2% |
+| `share_other` | Every other source, such as the row-end dummies, the replica junction and the bench's own sources | below 0.0001% |
+
+The shares split the density of the noise current into tank I at f_osc + 1 MHz, the tank's thermal noise included, and add to 100%. Each noise source is assigned by its nets in ngspice's flattened netlist, and the bench fails when the sources do not add up to the total of the `.noise` run within 1%. In the same run the injection lag and bias resistors give 24.7 points of the injection share, more than the injection pairs themselves (a scratch sort of that run's sources by element).
+
+With the cores biased, tank I has about 19% less Q and resistance than with the cores off, and the estimate does not use these values. The QVCO runs 30 MHz above the biased tank's resonance, 0.13 of its half bandwidth f0/(2Q).
+
+The estimate leaves out the following:
+
+- Cyclostationary noise. The pairs switch over each cycle, so their noise is modulated, while `.noise` sees every device at the balanced operating point.
+- Up-conversion of the tail's noise. At the operating point the tail's noise is common mode and cancels in tank I, which is why `share_tail` is close to zero. While oscillating, tail noise near 2 f_osc is converted into phase noise, and tail noise at low frequency moves the amplitude and, through the varactors, the frequency.
+- Flicker noise. Leeson's formula is applied without a 1/f^3 region, so a flicker corner near or above 1 MHz would raise the phase noise at that offset.
+- AM-PM conversion. Amplitude noise is turned into phase noise by the voltage dependence of the varactors, the bank and the pairs' capacitances.
+- The coupling. The tanks run off resonance, where the slope of the tank's phase against frequency, which sets how noise turns into phase, falls by the square of the cosine of `tank_phase_deg` (1.6% at 7.2 degrees). Tank Q of the copy is held, so noise that reaches tank I from the Q core through the injection pair is missing, as is any correlation between the two cores.
+- The biased tank. The estimate uses the cores-off Q and resistance. The bank and varactor devices are counted twice, with their loss in the tank resistance and their channel noise among the devices (1.8 points of `share_tank` at tt).
+- Large-signal values. The tank figures are small-signal at the operating point, so the offset from resonance also holds the shift of the capacitances under the large swing, not only that of the coupling.
 
 ## Frequency against code and tune
 

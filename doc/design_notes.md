@@ -21,7 +21,7 @@ At ff_hot the switch of an on bit saw 2.13 V from gate to drain (code 8, mid tun
 With the pair gates at 1.26 V, the tail sat at 0.70 V and the well at 1.38 V at ss_cold, code 0, leaving bbgen 0.24 V against the 0.3 V budget. The gate-bias resistor was cut from 40 to 36 um (1.13 V at tt). In the full sign-off run the tail then sits at 0.43 to 0.60 V over the three corners and the bbgen headroom is at least 0.35 V.
 
 ## Noise analysis after a save
-In `pnoise`, a `noise` analysis that ran after `save` found no data, and the noise vectors live in the first of the two plots that `noise` makes. The deck now runs `noise` and `ac` before it restricts what is saved, and selects the spectral-density plot by name.
+In `pnoise`, a `noise` analysis that ran after `save` found no data, and the noise vectors live in the first of the two plots that `noise` makes. The noise run now needs f_osc from the transient, so the deck clears the save with `delete all` before `noise` runs, and selects the spectral-density plot by name.
 
 ## Vector names that shadow nodes
 In `body`, `let well_i = v(well_i)-v(tail_i)` made every later `v(well_i)` read the difference, so the headroom came out wrong. Differences now get their own names before the columns are written.
@@ -112,3 +112,5 @@ These miss a budget of the plan but no row, on the extracted core (full sign-off
 With the extracted core, one `lo` run (50 ns, one ngspice thread) took about 5 min of wall time while 8 to 11 simulations shared the machine's 8 cores (the single-point runs of the start-up and band checks above), and about 8 min with 11 to 19 sharing them. The full sign-off run of the revision before the last (`signoff run signoff/insphase.toml`) had finished its 25 corner points and 13 of its 16 mismatch samples after 52 min with the crossings and forward-bias runs beside it, and was stopped there. The first circuit's figures were 47 to 50 s for a 60 ns schematic `lo` run and 8 min 54 s for the whole CI. A clean-clone run of `bash .ci/run` with an empty HOME passed its 197 measurement tests in about a minute and had not finished its sign-off after 50 min, with the 100 ns benches on the extracted core taking 10 to 12 min each, so CI now runs well over its 30 minute aim.
 
 With the 4 ps step and the model, band-select and flow benches, a clean-clone run of `bash .ci/run` of revision 3fe6431 with an empty HOME passed in 73 min 15 s on the machine's 8 cores. The measurement tests took about a minute, the rows of `insphase` 2863 s (48 min) and its three planted faults 1296 s (22 min), of which the varactor fault reruns the `model` bench at every corner. `signoff/qvco_core.toml` took under 4 min. The clean-clone run of the next revision, 882042a, passed in 68 min 22 s with the same figures, the rows of `insphase` taking 2685 s and its faults 1183 s. CI still runs well over its 30 minute aim, and most of it is the 41 extracted `lo` runs and the `model` bench at five corners, twice.
+
+One `pnoise` run at tt on revision bb74b63 (`signoff sim`, extracted core, one ngspice thread, nothing else running) took 2 min 59 s of wall time, against 3 min 0 s on revision 2224b7b before the biased tank and the noise shares were added, and 2 min 41 s at ss_hot. Nearly all of it is the 40 ns transient, which also carries the noise copy: in a scratch run of the same deck, ngspice spent about 162 s of its 168 s of analysis in it.
