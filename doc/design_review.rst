@@ -145,8 +145,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 26
      - The phase-noise estimate had unknown error in both directions: ``.noise`` runs at the balanced operating point, where the tail's noise cancels, and the tank Q was taken with both cores and the bias block off.
      - medium
-     - PNOISE_FIX
-     - PNOISE_TEST
+     - ``l_1mhz_dbc`` stays the Leeson estimate it was, labelled so. Beside it the ``pnoise`` bench prints the loaded Q and resistance of tank I with the cores biased (``q_loaded_on``), the biased tank's resonance and the oscillation's offset from it (``f_offset_mhz``, ``tank_phase_deg``), and each noise source's share of the noise current into tank I (switching pair, injection pair, tail, bias, tank, other), sorted by the nets of each source. The datasheet lists what the estimate leaves out, the tail's up-conversion and cyclostationary noise first. Noise averaged over the cycle from operating points along the waveform is not built.
+     - ``tests/test_post.tcl`` on known shares (20/12/5/3/52/8), the phase sign with the oscillation below and above resonance, and 13 failing inputs (shares that do not add up, a source missing from the netlist, garbled files). ``signoff sim signoff/insphase.toml pnoise --corner tt`` printed Q 6.28 with the cores off and 5.11 biased, +30.2 MHz from resonance, and shares of 45.9% switching, 39.9% injection and 14.2% tank (datasheet, section Phase-noise estimate).
    * - 27
      - CI took 68 to 73 minutes on 8 cores, against a 120-minute cut for a landing on a machine that may have 2 cores. Magic extracts each finger of the core as its own device, and the varactor fault reruns the ``model`` bench at every corner.
      - high
