@@ -68,7 +68,7 @@ foreach simulator {icarus verilator} {
         puts stderr "bandsel: $simulator: $figures"
         lappend results [list failed $figures]
     } else {
-        puts "$simulator: [dict get $figures failures] failures in [dict get $figures searches] searches"
+        puts "$simulator: [dict get $figures failures] failures in [dict get $figures searches] searches and [dict get $figures cases] cases"
         lappend results [list ok $figures]
     }
     flush stdout

@@ -13,7 +13,7 @@ set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks lo
 
 # Drive and load
 set data_inputs [get_ports {rst_n start target_count[*]}]
-set data_outputs [get_ports {code[*] tune_min busy done}]
+set data_outputs [get_ports {code[*] tune_min busy done lo_dead out_of_band}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports {clk_ref lo_div}]
 set_load 0.02 $data_outputs

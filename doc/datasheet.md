@@ -13,8 +13,8 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
                  |                                           |
         lo_buf (I) -> loi_p/loi_n                  lo_buf (Q) -> loq_p/loq_n
 
-  clk_ref, start, target_count --> bandsel --> code<3:0>, tune_min, busy, done
-                                      ^
+  clk_ref, start, target_count --> bandsel --> code<3:0>, tune_min, busy, done,
+                                      ^        lo_dead, out_of_band
                                       +-- lo_div (LO/32, from a prescaler)
 ```
 
@@ -48,6 +48,8 @@ The inductors are outside the drawn core. The core (both LC cores with their wel
 | `tune_min` | output | High while vtune must be held at 0.2 V |
 | `busy` | output | High during a search |
 | `done` | output | High from the end of a search to the next start |
+| `lo_dead` | output | High from the end of a search that found `lo_div` stopped to the next start. `code` is then 8 |
+| `out_of_band` | output | High from the end of a search whose target lies outside the band to the next start. `code` is then 15 (target below the band) or 0 (above it) |
 
 ## Operating conditions
 
@@ -132,11 +134,29 @@ The bank code must be chosen once after power-up, and again when the temperature
 2. Set `target_count` to round(f_target x 3.2e-6), where f_target is the wanted LO frequency in Hz (7680 at 2.400 GHz).
 3. Raise `start`. `busy` and `tune_min` rise on the next `clk_ref` edge.
 4. While `tune_min` is high, hold vtune at 0.2 V. It must get there within 10 us of `tune_min` rising.
-5. When `done` rises, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
+5. When `done` rises, read `lo_dead` and `out_of_band`. If both are low, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
 
-The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.3 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. If `lo_div` stops while a window is open, the search waits for the counter to stop and stays busy until `rst_n` is asserted, because it has no time-out.
+The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.3 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
 
-The `bandsel` bench runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and in Verilator, and checks the chosen code and that fine tune reaches the target from it. Its figures are in the table above (rows `bandsel_bench` and `bandsel_reset`), with the flow's below.
+`target_count` is read once, on the `clk_ref` edge that sees `start` rise. A rising edge of `start` while `busy` is high is ignored, and the search keeps its first target. Asserting `rst_n` during a search ends it at once with every output low and `code` at 0.
+
+### Failed searches
+
+Every wait in the search is bounded, so a search always ends with `done`. A search that fails raises one of two flags, which stay high until the next start:
+
+| Flag | Raised when | `code` | Search ends |
+|---|---|---|---|
+| `lo_dead` | `lo_div` stops for 32 reference cycles (800 ns) while a window is open or the count is drained, or the counter's running flag is still high 32 cycles after the window closed | 8 | within 36 reference cycles (0.9 us) of the last `lo_div` edge, or 32 cycles after the next window opens if `lo_div` stopped between windows |
+| `out_of_band` with code 15 | code 15 still clears target_count plus the margin, so the target lies below the band | 15 | after the usual 420.7 us |
+| `out_of_band` with code 0 | code 0 does not clear target_count plus the margin, so the target lies above the band | 0 | after 523.4 us |
+
+`out_of_band` means that the search cannot place the target with its margin. Fine tune may still reach a target just outside the band from code 15 or code 0, and the PLL's lock then decides.
+
+The search watches `lo_div` through bit 3 of a free-running counter of its edges, which changes every eight edges, at least every 6 reference cycles for an LO above 2.0 GHz. A `lo_div` much slower than 10 MHz (an LO below about 320 MHz) therefore reads as stopped. An LO that never starts holds the counter's reset synchroniser, and the search ends 432 reference cycles (10.8 us) after `start` with `lo_dead`. In the `bandsel` bench the search ended at most 0.838 us after `lo_div` stopped (figure `lo_dead_us`, Icarus).
+
+Make sure that `lo_div` runs before you raise `start` again after `lo_dead`. A counter that stopped inside a window keeps its count until `lo_div` runs outside a window, so an LO that comes back only during the next window adds to the old count.
+
+The `bandsel` bench runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and in Verilator, and checks the chosen code and that fine tune reaches the target from it. It then runs ten cases on every corner's model and checks every output after each: targets 5% below and above the band, `start` raised while busy, `lo_div` stopping 20 us and 130 us into a search and as the first window closes, a search once `lo_div` runs again, an LO that never starts, `rst_n` asserted in the first window, and a search after that reset. Its figures are in the table above (rows `bandsel_bench` and `bandsel_reset`), with the flow's below.
 
 The IP has no transistor-level prescaler yet. The divider to LO/32 is part of the model only, so a product must add one.
 
@@ -144,4 +164,4 @@ The IP has no transistor-level prescaler yet. The divider to LO/32 is part of th
 
 `rtl/bandsel.sv` goes through the stock OpenROAD flow for sky130hd (`make flow`), with a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner and a 5% derate.
 
-The flow's figures are the last rows of the electrical table (rows `flow_setup`, `flow_hold` and `flow_drc`). The routed block holds 471 cells in 5122 um2 (`make flow`).
+The flow's figures are the last rows of the electrical table (rows `flow_setup`, `flow_hold` and `flow_drc`). The routed block holds 582 cells in 6036 um2 (`make flow`).
