@@ -10,7 +10,7 @@ namespace eval bandsel {
     variable lanes {tt ss_cold ff_hot ss_hot ff_cold}
     variable cases {
         below_band above_band start_while_busy lo_stopped_early lo_stopped lo_stopped_drain
-        lo_restarted lo_never_started reset_in_search search_after_reset
+        lo_back_in_window lo_restarted lo_never_started reset_in_search search_after_reset
     }
 
     # Figures that every log must print once

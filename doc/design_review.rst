@@ -140,8 +140,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 25
      - The band-select search could hang: in DRAIN it waited for the counter's running flag, which froze high when ``lo_div`` stopped in a window. A dead LO ended with done and code 0, and a target outside the band with code 0 or 15, all without a flag.
      - medium-high
-     - BANDSEL_FIX
-     - BANDSEL_TEST
+     - Every wait in ``rtl/bandsel.sv`` is bounded. A watchdog on a heartbeat from the ``lo_div`` domain ends a search with ``done``, ``lo_dead`` and code 8 after 32 quiet reference cycles in any settle wait, window or drain, or with the running flag still high 32 cycles into a drain. The ``lo_div`` domain is held in reset whenever no search runs, so a count left by a stopped window never carries over. Code 0 gets a trial of its own, and ``out_of_band`` is raised with code 15 when the target is below the band and with code 0 when it is above.
+     - Eleven ``bandsel`` cases on the five corners' models in Icarus and Verilator: targets 5% below and above the band, ``start`` while busy, ``lo_div`` stopping 20 us and 130 us into a search and as a window closes, ``lo_div`` back only after the next search has started, a search once ``lo_div`` runs again, an LO that never starts, reset in the first window and a search after it. Planted faults ``bandsel_no_watchdog.patch`` and ``bandsel_no_margin.patch`` make ``bandsel_bench`` fail. ``make flow`` reran clean.
    * - 26
      - The phase-noise estimate had unknown error in both directions: ``.noise`` runs at the balanced operating point, where the tail's noise cancels, and the tank Q was taken with both cores and the bias block off.
      - medium

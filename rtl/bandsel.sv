@@ -55,9 +55,15 @@ module bandsel #(
         else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
     end
 
-    always_ff @(posedge lo_div or negedge rst_n) begin
-        if (!rst_n) lo_reset_sync <= '0;
-        else        lo_reset_sync <= {lo_reset_sync[0], 1'b1};
+    // Hold the lo_div domain in reset whenever no search runs. A count left behind by an
+    // LO that stopped inside a window must never carry into the next search.
+    logic lo_arst_n;
+
+    assign lo_arst_n = rst_n & busy;
+
+    always_ff @(posedge lo_div or negedge lo_arst_n) begin
+        if (!lo_arst_n) lo_reset_sync <= '0;
+        else            lo_reset_sync <= {lo_reset_sync[0], 1'b1};
     end
 
     assign ref_rst_n = ref_reset_sync[1];
@@ -130,13 +136,14 @@ module bandsel #(
 
     assign pass = seen && ({1'b0, count_ref} >= threshold);
 
-    // Watchdog on lo_div during each window and drain
+    // Watchdog on lo_div for the whole search
     // The heartbeat changes at least every 6 reference cycles down to 2.0 GHz, below the band,
     // so 32 quiet cycles leave five times that and still end a dead search within 1% of a window.
     // An LO that never toggles holds the lo_div reset synchroniser, and so the heartbeat, in reset.
-    // DRAIN has its own limit of the same length, because a live lo_div lowers the running flag
-    // within three edges.
-    assign watching    = (state == OPEN) || (state == DRAIN);
+    // The settle waits are watched too, so that no window opens on an LO that has been quiet
+    // for 32 cycles. DRAIN has its own limit of the same length, because a live lo_div lowers
+    // the running flag within three edges.
+    assign watching    = (state == SETTLE) || (state == OPEN) || (state == DRAIN);
     assign lo_quiet    = !heartbeat_seen && (quiet == QUIET_WIDTH'(LO_TIMEOUT_CYCLES - 1));
     assign drain_stuck = (state == DRAIN) && running_ref && (timer == '0);
     assign lo_stopped  = watching && (lo_quiet || drain_stuck);

@@ -385,6 +385,18 @@ module bandsel_tb;
         end
     endtask
 
+    // Wait until the tt lane opens a window or every lane is done, and return 1 ns after
+    task automatic wait_window_or_done(int limit_cycles, output bit opened);
+        int cycles = 0;
+        opened = 1'b0;
+        while (!opened && !all_done() && cycles < limit_cycles) begin
+            @(posedge clk_ref);
+            #(1.0);
+            cycles++;
+            if (select_tt.window === 1'b1) opened = 1'b1;
+        end
+    endtask
+
     // Check a search that must end as a good one: the model's code, done and no flag
     function automatic void check_good(string name, int lane, real f_target);
         int threshold;
@@ -569,6 +581,21 @@ module bandsel_tb;
             cases++;
         end
 
+        // A search started while lo_div is still stopped, with lo_div back a few cycles after
+        // the first window would open. The search must end on the quiet LO before that window,
+        // so that the count left by the stopped window never passes a trial.
+        wait_idle("lo_back_in_window", SEARCH_LIMIT_CYCLES);
+        pulse_start(started);
+        wait_window_or_done(TUNE_SETTLE_CYCLES + DEAD_LIMIT_CYCLES, closed);
+        repeat (5) @(posedge clk_ref);
+        lo_on = 1'b1;
+        wait_done(SEARCH_LIMIT_CYCLES);
+        check_end("lo_back_in_window", started, DEAD_LIMIT_CYCLES);
+        for (int lane = 0; lane < LANES; lane++) begin
+            check_case("lo_back_in_window", lane, 8, 1'b1, 1'b1, 1'b0);
+            cases++;
+        end
+
         // A search once lo_div runs again, which must clear lo_dead and count afresh
         lo_on = 1'b1;
         wait_idle("lo_restarted", SEARCH_LIMIT_CYCLES);
@@ -589,7 +616,7 @@ module bandsel_tb;
         repeat (4) @(negedge clk_ref);
         pulse_start(started);
         wait_done(SEARCH_LIMIT_CYCLES);
-        check_end("lo_never_started", started, TUNE_SETTLE_CYCLES + DEAD_LIMIT_CYCLES);
+        check_end("lo_never_started", started, DEAD_LIMIT_CYCLES);
         for (int lane = 0; lane < LANES; lane++) begin
             check_case("lo_never_started", lane, 8, 1'b1, 1'b1, 1'b0);
             cases++;

@@ -31,15 +31,15 @@ case "read_log reads a clean Icarus log" {
     set figures [read_icarus [case_file bandsel_icarus.log]]
     expect_equal "failures" [dict get $figures failures] 0
     expect_equal "searches" [dict get $figures searches] 85
-    expect_equal "cases" [dict get $figures cases] 50
+    expect_equal "cases" [dict get $figures cases] 55
     expect_equal "unknown_outputs" [dict get $figures unknown_outputs] 0
     expect_near "search_us" [dict get $figures search_us] 420.738 1e-9
     expect_near "search_code_0_us" [dict get $figures search_code_0_us] 523.438 1e-9
-    expect_near "lo_dead_us" [dict get $figures lo_dead_us] 0.838 1e-9
+    expect_near "lo_dead_us" [dict get $figures lo_dead_us] 0.863 1e-9
     expect_equal "search lines" [llength [dict get $figures search_lines]] 85
     expect_equal "first search" [lindex [dict get $figures search_lines] 0] \
-        "search tt      target 2.4000 GHz count 7680 threshold 7717 code 9 expected 9 tune 2.3424 to 2.4135 GHz ok"
-    expect_equal "case lines" [llength [dict get $figures case_lines]] 50
+        "search tt      target 2.4000 GHz count 7680 threshold 7717 code 9 expected 9 tune 2.3424 to 2.4134 GHz ok"
+    expect_equal "case lines" [llength [dict get $figures case_lines]] 55
     expect_equal "first case" [lindex [dict get $figures case_lines] 0] \
         "case below_band         tt      code 15 done 1 busy 0 tune_min 0 lo_dead 0 out_of_band 1 ok"
 }
@@ -47,7 +47,7 @@ case "read_log reads a clean Icarus log" {
 case "read_log reads a clean Verilator log past its report lines" {
     set figures [bandsel::read_log [case_file bandsel_verilator.log] verilator]
     expect_equal "failures" [dict get $figures failures] 0
-    expect_equal "cases" [dict get $figures cases] 50
+    expect_equal "cases" [dict get $figures cases] 55
     expect_near "search_us" [dict get $figures search_us] 420.738 1e-9
 }
 
@@ -59,7 +59,7 @@ case "read_log reads two failures as 2" {
 case "read_log counts a missed case as a failure" {
     set figures [read_icarus [case_file bandsel_missed_case.log]]
     expect_equal "failures" [dict get $figures failures] 1
-    expect_equal "case lines" [llength [dict get $figures case_lines]] 50
+    expect_equal "case lines" [llength [dict get $figures case_lines]] 55
 }
 
 case "read_log reads unknown outputs and search time as printed" {
@@ -74,9 +74,9 @@ case "read_log reads unknown outputs and search time as printed" {
 
 case "read_log counts every failure of a run without the dead-LO bound" {
     set figures [read_icarus [case_file bandsel_no_watchdog.log]]
-    expect_equal "failures" [dict get $figures failures] 70
+    expect_equal "failures" [dict get $figures failures] 90
     set missed [lsearch -all -glob [dict get $figures case_lines] "* missed"]
-    expect_equal "missed cases" [llength $missed] 20
+    expect_equal "missed cases" [llength $missed] 25
 }
 
 # Bad logs
@@ -114,10 +114,10 @@ set bad_edits {
     "a lost search line"      {{^search ss_hot  target 2.4200 GHz.*\n} {}} "*84 search lines*"
     "more FAIL lines than failures" {{^failures = 0$} "FAIL tt target 2.4000 GHz chose code 9, the model calls for 10\nfailures = 0"} "*failures = 0 but 1 FAIL lines"
     "a missed search without a failure" {{^(search tt      target 2.4000 GHz .*) ok$} {\1 missed}} "*1 missed lines but failures = 0"
-    "no cases line"           {{^cases = 50\n} {}} "*no cases line"
-    "garbled cases"           {{^cases = 50$} {cases = 5O}} "*cases is not a count*"
-    "fewer cases"             {{^cases = 50$} {cases = 45}} "*45 cases, expected 50"
-    "a lost case line"        {{^case lo_stopped_drain   ss_hot .*\n} {}} "*49 case lines, expected 50"
+    "no cases line"           {{^cases = 55\n} {}} "*no cases line"
+    "garbled cases"           {{^cases = 55$} {cases = 5S}} "*cases is not a count*"
+    "fewer cases"             {{^cases = 55$} {cases = 50}} "*50 cases, expected 55"
+    "a lost case line"        {{^case lo_stopped_drain   ss_hot .*\n} {}} "*54 case lines, expected 55"
     "a garbled case line"     {{^(case lo_never_started +tt +code 8 done 1) busy 0} {\1 busy}} "*garbled case line*"
     "an unknown case"         {{^case lo_restarted  } {case lo_restart    }} "*unknown case lo_restart"
     "an unknown lane"         {{^(case above_band +)ff_hot } {\1ff_warm }} "*unknown lane ff_warm"
@@ -201,7 +201,7 @@ case "summarise counts a missed case, in both orders" {
 case "summarise prints the dead-LO and code 0 times from Icarus" {
     lassign [summary_figures [list ok $clean] [list ok $clean_verilator]] status figures
     expect_near "search_code_0_us" [dict get $figures search_code_0_us] 523.438 1e-9
-    expect_near "lo_dead_us" [dict get $figures lo_dead_us] 0.838 1e-9
+    expect_near "lo_dead_us" [dict get $figures lo_dead_us] 0.863 1e-9
 }
 
 case "summarise counts a Verilator that did not run as one failure" {

@@ -143,10 +143,10 @@ The logic and the model are SystemVerilog.
 | `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
 | `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient, and the biased tank of the noise copy with its pair's transfer | `l_1mhz_dbc`, a Leeson estimate, with `q_loaded_on`, `f_offset_mhz`, `tank_phase_deg` and the noise shares (`share_switch` and the rest) beside it |
 | `model` | its own `.ac` deck and transients at the ends of code and tune on the extracted core, a fit of the model, and a check at code 8, mid tune | `f_error_pct`, `overlap_steps`, `params_drift_pct`, the fitted parameters |
-| `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets and ten fault cases (targets outside the band, a stopped or absent LO, reset and `start` during a search), in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us`, `search_code_0_us`, `lo_dead_us` |
+| `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets and eleven fault cases (targets outside the band, a stopped, returning or absent LO, reset and `start` during a search), in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us`, `search_code_0_us`, `lo_dead_us` |
 | `flow` | the stock OpenROAD flow on `bandsel` for sky130hd, slow and fast corners, 5% derate | `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |
 
-The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`), a varactor drawn at half its width (caught by `fine_overlap` through the model's fit), a band-select search without its margin (caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
+The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`), a varactor drawn at half its width (caught by `fine_overlap` through the model's fit), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
 
 ## Documents
 

@@ -182,17 +182,17 @@ Every wait in the search is bounded, so a search always ends with `done`. A sear
 
 | Flag | Raised when | `code` | Search ends |
 |---|---|---|---|
-| `lo_dead` | `lo_div` stops for 32 reference cycles (800 ns) while a window is open or the count is drained, or the counter's running flag is still high 32 cycles after the window closed | 8 | within 36 reference cycles (0.9 us) of the last `lo_div` edge, or 32 cycles after the next window opens if `lo_div` stopped between windows |
+| `lo_dead` | `lo_div` stops for 32 reference cycles (800 ns) at any time during the search, or the counter's running flag is still high 32 cycles after the window closed | 8 | within 36 reference cycles (0.9 us) of the last `lo_div` edge, or of `start` if `lo_div` does not run |
 | `out_of_band` with code 15 | code 15 still clears target_count plus the margin, so the target lies below the band | 15 | after the usual 420.7 us |
 | `out_of_band` with code 0 | code 0 does not clear target_count plus the margin, so the target lies above the band | 0 | after 523.4 us |
 
 `out_of_band` means that the search cannot place the target with its margin. Fine tune may still reach a target just outside the band from code 15 or code 0, and the PLL's lock then decides.
 
-The search watches `lo_div` through bit 3 of a free-running counter of its edges, which changes every eight edges, at least every 6 reference cycles for an LO above 2.0 GHz. A `lo_div` much slower than 10 MHz (an LO below about 320 MHz) therefore reads as stopped. An LO that never starts holds the counter's reset synchroniser, and the search ends 432 reference cycles (10.8 us) after `start` with `lo_dead`. In the `bandsel` bench the search ended at most 0.838 us after `lo_div` stopped (figure `lo_dead_us`, Icarus).
+The search watches `lo_div` through bit 3 of a free-running counter of its edges, which changes every eight edges, at least every 6 reference cycles for an LO above 2.0 GHz. A `lo_div` much slower than 10 MHz (an LO below about 320 MHz) therefore reads as stopped. An LO that never starts holds the counter's reset synchroniser, and the search ends with `lo_dead` 32 reference cycles after `start`, before any window opens. In the `bandsel` bench the search ended at most 0.838 us after `lo_div` stopped (figure `lo_dead_us`, Icarus).
 
-Make sure that `lo_div` runs before you raise `start` again after `lo_dead`. A counter that stopped inside a window keeps its count until `lo_div` runs outside a window, so an LO that comes back only during the next window adds to the old count.
+The counter in the `lo_div` domain is held in reset whenever `busy` is low, so a count left by a window in which `lo_div` stopped does not carry into the next search. You can raise `start` again after `lo_dead` at any time. If `lo_div` is still stopped, that search also ends with `lo_dead`.
 
-The `bandsel` bench runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and in Verilator, and checks the chosen code and that fine tune reaches the target from it. It then runs ten cases on every corner's model and checks every output after each: targets 5% below and above the band, `start` raised while busy, `lo_div` stopping 20 us and 130 us into a search and as the first window closes, a search once `lo_div` runs again, an LO that never starts, `rst_n` asserted in the first window, and a search after that reset. Its figures are in the table above (rows `bandsel_bench` and `bandsel_reset`), with the flow's below.
+The `bandsel` bench runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and in Verilator, and checks the chosen code and that fine tune reaches the target from it. It then runs eleven cases on every corner's model and checks every output after each: targets 5% below and above the band, `start` raised while busy, `lo_div` stopping 20 us and 130 us into a search and as the first window closes, `lo_div` coming back only after the next search has started, a search once `lo_div` runs again, an LO that never starts, `rst_n` asserted in the first window, and a search after that reset. Its figures are in the table above (rows `bandsel_bench` and `bandsel_reset`), with the flow's below.
 
 The IP has no transistor-level prescaler yet. The divider to LO/32 is part of the model only, so a product must add one.
 
