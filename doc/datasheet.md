@@ -200,4 +200,4 @@ The IP has no transistor-level prescaler yet. The divider to LO/32 is part of th
 
 `rtl/bandsel.sv` goes through the stock OpenROAD flow for sky130hd (`make flow`), with a slow (ss, 100 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner and a 5% derate.
 
-The flow's figures are the last rows of the electrical table (rows `flow_setup`, `flow_hold` and `flow_drc`). The routed block holds 582 cells in 6036 um2 (`make flow`).
+The flow's figures are the last rows of the electrical table (rows `flow_setup`, `flow_hold` and `flow_drc`). The routed block holds 558 cells in 6031 um2 (`tclsh benches/flow.tcl` on revision 51a3974, the same flow as `make flow`).

@@ -141,6 +141,11 @@ The first `bandsel` bench drew every divided edge of the model by summing 64 qua
 ## Simulators that disagreed on one search
 In the same run the two simulators chose different codes for one of 85 searches (ss_cold, 2.400 GHz, code 5 in Icarus and 6 in Verilator), and the bench counts a disagreement as a failure. Code 6 ran 0.8 count below the threshold, so its count read 7716 or 7717 depending on where the window fell in the `lo_div` cycle. That phase differed because the testbench enabled the models before reset, while the code was still unknown, which Icarus holds as unknown and Verilator as 0. The two models' edges were not compared before reset, so this cause is inferred from the fix. The testbench now enables the models after reset is released, and both simulators choose the same 85 codes.
 
+## Band-select search that never ended
+In DRAIN the search waited for the counter's running flag to fall, and that flag lives in the `lo_div` domain, so it froze high when `lo_div` stopped inside a window. A testbench that stopped `lo_div` 20 us into a search still read `busy` 2 ms later. An LO that never started ended with `done` and code 0, and targets outside the band ended at code 0 or 15, all without a flag. A watchdog now watches a heartbeat from the `lo_div` domain (bit 3 of an edge counter) and ends the search with `lo_dead` and code 8 after 32 quiet reference cycles. Code 0 gets a trial of its own, and `out_of_band` marks a target below or above the band.
+
+The first watchdog watched only the windows and drains. With `lo_div` stopped in a window, the counter kept its running flag and count, and a later search whose LO came back a few cycles after its first window opened added the old count to the new one: the `bandsel` bench chose code 11 instead of flagging the LO at ff_hot and ff_cold (17 failures in each simulator, case `lo_back_in_window`). The `lo_div` domain is now held in reset whenever `busy` is low, and the settle waits are watched too, so no window opens on an LO that has been quiet for 32 cycles. The bench then passed its 85 searches and 55 case lines in both simulators (`tclsh benches/bandsel.tcl` on revision 51a3974).
+
 ## Budgets still open
 These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
 
