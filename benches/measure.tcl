@@ -856,9 +856,8 @@ proc measure::band_edges {x y level} {
     return $edges
 }
 
-# Value of a spectrum at x, interpolated on log-log axes
-proc measure::interpolate_log {x y at} {
-    check_lengths $x $y
+# Index of the first point at or past x, failing outside the record
+proc measure::bracket {x at} {
     if {$at < [lindex $x 0] || $at > [lindex $x end]} {
         error "$at is outside the record from [lindex $x 0] to [lindex $x end]"
     }
@@ -866,6 +865,13 @@ proc measure::interpolate_log {x y at} {
     while {[lindex $x $index] < $at} {
         incr index
     }
+    return $index
+}
+
+# Value of a spectrum at x, interpolated on log-log axes
+proc measure::interpolate_log {x y at} {
+    check_lengths $x $y
+    set index [bracket $x $at]
     lassign [lrange $x [expr {$index - 1}] $index] x0 x1
     lassign [lrange $y [expr {$index - 1}] $index] y0 y1
     if {$at == $x0} {

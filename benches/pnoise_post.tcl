@@ -96,13 +96,7 @@ proc classify {name nodes} {
 # Value of a column at x, interpolated linearly
 proc interpolate {x y at} {
     measure::check_lengths $x $y
-    if {$at < [lindex $x 0] || $at > [lindex $x end]} {
-        error "$at is outside the record from [lindex $x 0] to [lindex $x end]"
-    }
-    set index 1
-    while {[lindex $x $index] < $at} {
-        incr index
-    }
+    set index [measure::bracket $x $at]
     lassign [lrange $x [expr {$index - 1}] $index] x0 x1
     lassign [lrange $y [expr {$index - 1}] $index] y0 y1
     return [expr {$y0 + ($y1 - $y0) * ($at - $x0) / ($x1 - $x0)}]
