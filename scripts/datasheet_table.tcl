@@ -25,7 +25,7 @@ namespace eval datasheet {
         phase_noise {Phase noise at 1 MHz, Leeson estimate} {every corner, code 8, mid tune} {at most -112 dBc/Hz (stretch)} extracted
         model_agreement {Model against transistors, code 8, mid tune} {every corner} {at most 1%} {model and extracted}
         fine_overlap {Fine-tune overlap of adjacent codes} {every corner} {at least 0.25 step} model
-        bandsel_bench {Band-select searches that miss, Icarus and Verilator} {17 targets, model at every corner} {0} model
+        bandsel_bench {Band-select searches and fault cases that miss, Icarus and Verilator} {17 targets and 11 fault cases, model at every corner} {0} model
         bandsel_reset {Band-select outputs unknown after reset, Icarus} {both clocks running} {0} logic
         flow_setup {Band-select setup slack, routed} {slow and fast, 5% derate} {at least 0 ns} {routed logic}
         flow_hold {Band-select hold slack, routed} {slow and fast, 5% derate} {at least 0 ns} {routed logic}

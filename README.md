@@ -16,28 +16,28 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision 882042a (an earlier clean-clone run of 3fe6431 gave the same figures), and every transistor figure is on the core as extracted by Magic, with the other blocks from their SPICE netlists. The mismatch statistic and the forward-bias comparison name their own runs. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
+Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision 3c46cc2, which took 12.3 min on 8 cores, and every transistor figure is on the core as extracted by Magic with its parallel fingers merged, with the other blocks from their SPICE netlists. The mismatch statistic and the forward-bias comparison name their own runs. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.285 GHz | ff_cold |
 | f_top (code 0, minimum tune) | at least 2.53 GHz | 2.740 GHz | ss_hot |
 | centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.434 GHz | tt |
-| quad_centre | at most 3 deg | 0.005 deg | ss_cold |
-| quad_error | at most 3 deg | 0.006 deg | ss_cold, code 15, minimum tune |
-| quad_error_mismatch (8 seeds a code) | at most 3 deg | 1.94 deg | tt, code 0, sample 8 |
-| swing | at least 400 mVpp | 599 mVpp | ss_hot, code 15, maximum tune |
+| quad_centre (fundamental) | at most 3 deg | 0.013 deg | ff_cold |
+| quad_error (fundamental) | at most 3 deg | 0.038 deg | ss_cold, code 0, minimum tune |
+| quad_error_mismatch (fundamental, 8 seeds a code) | at most 3 deg | 1.60 deg | tt, code 15, sample 5 |
+| swing | at least 400 mVpp | 602 mVpp | ss_hot, code 15, maximum tune |
 | startup | at most 100 ns | 10.9 ns | ss_cold, code 15, maximum tune |
 | body_current | at most 2 uA | 1.40 uA | ff_hot, code 15 |
 | supply_current | at most 14 mA | 8.80 mA | tt, code 0, minimum tune |
 | model_agreement (model against transistors, code 8, mid tune) | at most 1% | 0.31% | ss_cold |
 | fine_overlap (on the model) | at least 0.25 step | 0.52 step | ss_cold |
-| bandsel_bench (17 targets, five corners' models, Icarus and Verilator) | 0 failures | 0 | |
+| bandsel_bench (17 targets and 11 fault cases, five corners' models, Icarus and Verilator) | 0 failures | 0 | |
 | bandsel_reset (Icarus) | 0 unknown outputs | 0 | |
-| flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 7.018 ns, 0.092 ns | |
+| flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 5.938 ns, 0.130 ns | |
 | flow_drc | 0 | 0 | |
 | phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.6 dBc/Hz, missed (a stretch row gates nothing) | ss_hot (-112.9 at tt) |
-| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.743 GHz | ss_cold, code 0, minimum tune |
+| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.742 GHz | ss_cold, code 0, minimum tune |
 
 The project adds rows of its own for faults found in the design reviews.
 
@@ -45,10 +45,11 @@ The project adds rows of its own for faults found in the design reviews.
 |---|---|---|---|
 | device_stress (every thin-oxide device on the tank or buffer swing) | at most 2.0 V | 1.72 V | ff_cold, code 15, minimum tune |
 | mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.021 V | ss_cold |
-| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.3 ns, missed, pending | ss_cold, 15 to 0 |
+| edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 2.35 deg | tt, code 15, sample 3 |
+| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.2 ns, missed, pending | ss_cold, 15 to 0 |
 | well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.681 to 0.695 V | ss_cold |
 | well_bias_hot | at most 0.5 V | 0.36 V | ff_hot, code 15 |
-| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.0 deg, 0.008 deg | ff_cold, ff_hot |
+| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.1 deg, 0.018 deg | ff_cold |
 | model_params_current (fresh fit against `model/params`) | at most 0.1% | 0% | every corner |
 
 The drawn core passes DRC in Magic and KLayout and LVS in netgen in the same run (326 devices, 19 ports), 133.6 um by 342 um, and `signoff/qvco_core.toml` reads SIGNOFF PASS.

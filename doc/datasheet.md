@@ -66,36 +66,37 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (
 
 ## Electrical characteristics
 
-The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision 882042a. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
+The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision 3c46cc2. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
 
 <!-- electrical table: begin -->
 | Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
 | Frequency, code 8, mid tune | tt | 2.434 (tt code=8 tune=0.5) | 2.434 | 2.434 (tt code=8 tune=0.5) | GHz | 2.40 to 2.48 GHz | extracted |
-| Quadrature error, code 8, mid tune | every corner | 0.001026 (ff_cold code=8 tune=0.5) | 0.003959 | 0.005359 (ss_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
+| Quadrature error, code 8, mid tune | every corner | 0.0009713 (ss_cold code=8 tune=0.5) | 0.008101 | 0.01331 (ff_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
 | Frequency, code 0, minimum tune | every corner | 2.74 (ss_hot code=0 tune=0) | 2.862 | 2.992 (ff_cold code=0 tune=0) | GHz | at least 2.53 GHz | extracted |
 | Frequency, code 15, maximum tune | every corner | 2.04 (ss_cold code=15 tune=1) | 2.156 | 2.285 (ff_cold code=15 tune=1) | GHz | at most 2.35 GHz | extracted |
-| Quadrature error, ends of code and tune | every corner | 0.0007116 (ff_cold code=0 tune=1) | 0.002626 to 0.004025 | 0.005503 (ss_cold code=15 tune=0) | deg | at most 3 deg | extracted |
-| Quadrature error with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.122 (tt code=0 tune=0.5 sample 6) | 0.122 to 1.94 | 1.94 (tt code=0 tune=0.5 sample 8) | deg | at most 3 deg | extracted |
-| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 598.5 (ss_hot code=15 tune=1) | 729 to 879.2 | 970.8 (ss_cold code=0 tune=0) | mVpp | at least 400 mVpp | extracted |
-| Supply current | tt, ends of code and tune | 8.765 (tt code=15 tune=1) | 8.765 to 8.8 | 8.8 (tt code=0 tune=0) | mA | at most 14 mA | extracted |
-| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 10.93 (ss_cold code=15 tune=1) | - | 10.93 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
+| Quadrature error, ends of code and tune | every corner | 0.000195 (ff_cold code=15 tune=1) | 0.0005847 to 0.02914 | 0.03765 (ss_cold code=0 tune=0) | deg | at most 3 deg | extracted |
+| Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.1324 (tt code=0 tune=0.5 sample 3) | 0.1324 to 1.603 | 1.603 (tt code=15 tune=0.5 sample 5) | deg | at most 3 deg | extracted |
+| Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.529 (tt code=15 tune=0.5 sample 4) | 0.529 to 2.347 | 2.347 (tt code=15 tune=0.5 sample 3) | deg | at most 3 deg | extracted |
+| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 602.1 (ss_hot code=15 tune=1) | 729 to 877.4 | 969.2 (ss_cold code=0 tune=0) | mVpp | at least 400 mVpp | extracted |
+| Supply current | tt, ends of code and tune | 8.765 (tt code=15 tune=1) | 8.765 to 8.799 | 8.799 (tt code=0 tune=0) | mA | at most 14 mA | extracted |
+| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 10.9 (ss_cold code=15 tune=1) | - | 10.9 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
 | Forward body current, both wells | ff_hot, codes 0 and 15 | 1.399 (ff_hot code=0 tune=0.5) | - | 1.404 (ff_hot code=15 tune=0.5) | uA | at most 2 uA | extracted |
-| Well above tail | ss_cold | 0.6806 (ss_cold code=0 tune=0.5) | - | 0.6947 (ss_cold code=15 tune=0.5) | V | 0.5 to 0.7 V | extracted |
+| Well above tail | ss_cold | 0.6807 (ss_cold code=0 tune=0.5) | - | 0.6946 (ss_cold code=15 tune=0.5) | V | 0.5 to 0.7 V | extracted |
 | Well above tail | ff_hot | 0.3512 (ff_hot code=0 tune=0.5) | - | 0.3593 (ff_hot code=15 tune=0.5) | V | at most 0.5 V | extracted |
-| Largest voltage across any thin-oxide device | every corner, ends of code and tune | 1.36 (ss_cold code=0 tune=0) | 1.423 to 1.565 | 1.724 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
-| Frequency within 0.1 step after a code change | ss_cold, mid tune | 26.29 (ss_cold tune=0.5) | - | 26.29 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
-| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -114.4 (ff_cold) | -112.9 | -110.6 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
-| Model against transistors, code 8, mid tune | every corner | 0.04848 (ff_hot) | 0.1623 | 0.3065 (ss_cold) | % | at most 1% | model and extracted |
-| Fine-tune overlap of adjacent codes | every corner | 0.5209 (ss_cold) | 0.8927 | 1.278 (ff_hot) | step | at least 0.25 step | model |
-| Band-select searches that miss, Icarus and Verilator | 17 targets, model at every corner | 0 | 0 | 0 | count | 0 | model |
+| Largest voltage across any thin-oxide device | every corner, ends of code and tune | 1.356 (ss_cold code=0 tune=0) | 1.421 to 1.565 | 1.723 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
+| Frequency within 0.1 step after a code change | ss_cold, mid tune | 26.21 (ss_cold tune=0.5) | - | 26.21 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
+| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -114.3 (ff_cold) | -112.9 | -110.6 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
+| Model against transistors, code 8, mid tune | every corner | 0.04309 (ff_hot) | 0.1677 | 0.3131 (ss_cold) | % | at most 1% | model and extracted |
+| Fine-tune overlap of adjacent codes | every corner | 0.5215 (ss_cold) | 0.889 | 1.273 (ff_hot) | step | at least 0.25 step | model |
+| Band-select searches and fault cases that miss, Icarus and Verilator | 17 targets and 11 fault cases, model at every corner | 0 | 0 | 0 | count | 0 | model |
 | Band-select outputs unknown after reset, Icarus | both clocks running | 0 | 0 | 0 | count | 0 | logic |
-| Band-select setup slack, routed | slow and fast, 5% derate | 7.018 | 7.018 | 7.018 | ns | at least 0 ns | routed logic |
-| Band-select hold slack, routed | slow and fast, 5% derate | 0.092 | 0.092 | 0.092 | ns | at least 0 ns | routed logic |
+| Band-select setup slack, routed | slow and fast, 5% derate | 5.938 | 5.938 | 5.938 | ns | at least 0 ns | routed logic |
+| Band-select hold slack, routed | slow and fast, 5% derate | 0.13 | 0.13 | 0.13 | ns | at least 0 ns | routed logic |
 | Band-select routing violations | sky130hd, routed | 0 | 0 | 0 | count | 0 | routed logic |
 <!-- electrical table: end -->
 
-Two rows miss their limit. The frequency settles within a tenth of a step 26.3 ns after the full-scale step from code 15 to code 0 at ss_cold, against 25 ns, after four recorded attempts to shorten it. The band-select search waits 200 ns after each code change, so it is not affected. The phase-noise estimate misses -112 dBc/Hz only at ss_hot (-110.6 dBc/Hz).
+Two rows miss their limit. The frequency settles within a tenth of a step 26.2 ns after the full-scale step from code 15 to code 0 at ss_cold, against 25 ns, after four recorded attempts to shorten it. The band-select search waits 200 ns after each code change, so it is not affected. The phase-noise estimate misses -112 dBc/Hz only at ss_hot (-110.6 dBc/Hz).
 
 Mismatch at mid tune on the extracted core (`make mismatch`, 48 fixed seeds at tt and 16 at ss_hot, revision 7fad018): the quadrature error of the fundamental has a standard deviation of 0.76 degrees at tt, codes 0 and 15, and 0.54 degrees at ss_hot, code 15, with a worst sample of 2.26 degrees. Each output's DC offset has a standard deviation of 2.4 to 3.4 mV at tt and up to 5.3 mV at ss_hot, and it moves the zero crossings but not the fundamental. Timed on zero crossings, the same samples read up to 3.07 degrees at tt and 3.32 degrees at ss_hot. If your mixer is driven through coupling capacitors it sees the fundamental; if it switches on the DC-coupled outputs' crossings, budget for the larger figure. The start-up time is measured from a 10 mV kick on one tank.
 
@@ -172,7 +173,7 @@ The bank code must be chosen once after power-up, and again when the temperature
 4. While `tune_min` is high, hold vtune at 0.2 V. It must get there within 10 us of `tune_min` rising.
 5. When `done` rises, read `lo_dead` and `out_of_band`. If both are low, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
 
-The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.3 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
+The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.2 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
 
 `target_count` is read once, on the `clk_ref` edge that sees `start` rise. A rising edge of `start` while `busy` is high is ignored, and the search keeps its first target. Asserting `rst_n` during a search ends it at once with every output low and `code` at 0.
 

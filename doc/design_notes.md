@@ -155,3 +155,15 @@ With the extracted core, one `lo` run (50 ns, one ngspice thread) took about 5 m
 With the 4 ps step and the model, band-select and flow benches, a clean-clone run of `bash .ci/run` of revision 3fe6431 with an empty HOME passed in 73 min 15 s on the machine's 8 cores. The measurement tests took about a minute, the rows of `insphase` 2863 s (48 min) and its three planted faults 1296 s (22 min), of which the varactor fault reruns the `model` bench at every corner. `signoff/qvco_core.toml` took under 4 min. The clean-clone run of the next revision, 882042a, passed in 68 min 22 s with the same figures, the rows of `insphase` taking 2685 s and its faults 1183 s. CI still runs well over its 30 minute aim, and most of it is the 41 extracted `lo` runs and the `model` bench at five corners, twice.
 
 One `pnoise` run at tt on revision bb74b63 (`signoff sim`, extracted core, one ngspice thread, nothing else running) took 2 min 59 s of wall time, against 3 min 0 s on revision 2224b7b before the biased tank and the noise shares were added, and 2 min 41 s at ss_hot. Nearly all of it is the 40 ns transient, which also carries the noise copy: in a scratch run of the same deck, ngspice spent about 162 s of its 168 s of analysis in it.
+
+With the finger-merged core and KLU, a clean-clone run of `bash .ci/run` of revision 3c46cc2 with an empty HOME passed in 12 min 18 s (738 s) on the machine's 8 cores, with every row, corner, point, seed and fault of the revision before and one fault more. The test command printed the time of each stage:
+
+| Stage | Time (s) |
+|---|---|
+| measurement tests (352) | 37 |
+| `signoff run signoff/insphase.toml` | 656 |
+| of which the rows (`spec`) | 411 |
+| of which the four planted faults | 244 |
+| `signoff/qvco_core.toml` (DRC, LVS, extraction, `lo` at three corners, LVS fault) | 40 |
+
+One `lo` point (tt, code 8, mid tune, 50 ns) took 23 s of wall time in that run, with eight simulations sharing the cores, against 29 s with one thread beside the unmerged netlist's 50 s (section Finger-merged extraction). The `pnoise` run at tt took 91 s there. Each fault reruns the shortest bench that catches it: the wide bbgen finger two `body` points at ff_hot, each band-select fault the `bandsel` bench (about 3 min, both simulators), and the half-width varactor the `model` bench, whose `.ac` run and five 30 ns transients take 85 s a corner with one thread (`signoff sim signoff/insphase.toml model --corner tt`), so the five corners run side by side in under 2 min. Bandsel is now the longest single bench of the faults. On 2 cores the same work would take roughly four times as long, about 50 min, inside the 120 minute cut.
