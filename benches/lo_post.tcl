@@ -36,8 +36,7 @@ if {[catch {
     # Crossing errors, which the buffers' output offset moves in opposite directions
     set edge_rise [measure::quadrature_deviation [measure::lag_deg $time $vi $vq $tstart rising]]
     set edge_fall [measure::quadrature_deviation [measure::lag_deg $time $vi $vq $tstart falling]]
-    set edge_error [lindex [measure::most [dict create \
-        rise [expr {abs($edge_rise)}] fall [expr {abs($edge_fall)}]]] 1]
+    set edge_error [expr {max(abs($edge_rise), abs($edge_fall))}]
     set offset_i [expr {[measure::mean $time $vi $tstart $tstop] * 1e3}]
     set offset_q [expr {[measure::mean $time $vq $tstart $tstop] * 1e3}]
 

@@ -214,16 +214,9 @@ if {[catch {
     # Find the biased tank's resonance where its susceptance turns from inductive to capacitive
     # The crossing nearest the impedance peak is taken.
     set f0_on {}
-    for {set index 1} {$index < [llength $grid]} {incr index} {
-        set before [lindex $admittance_im [expr {$index - 1}]]
-        set after [lindex $admittance_im $index]
-        if {$before < 0 && $after >= 0} {
-            set x0 [lindex $grid [expr {$index - 1}]]
-            set x1 [lindex $grid $index]
-            set crossing [expr {$x0 + ($x1 - $x0) * (-$before) / ($after - $before)}]
-            if {$f0_on eq "" || abs($crossing - $peak_on) < abs($f0_on - $peak_on)} {
-                set f0_on $crossing
-            }
+    foreach crossing [measure::crossings $grid $admittance_im rising] {
+        if {$f0_on eq "" || abs($crossing - $peak_on) < abs($f0_on - $peak_on)} {
+            set f0_on $crossing
         }
     }
     if {$f0_on eq ""} {

@@ -1,5 +1,7 @@
 # Finger merge of an extracted netlist
 
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
 namespace eval merge {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable sizes {w l ad as pd ps}
@@ -8,12 +10,7 @@ namespace eval merge {
 # Logical lines of a SPICE file as {line_number text}, comments dropped and
 # continuations joined
 proc merge::read_lines {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
     set lines {}
     set number 0
     foreach line [split $text \n] {

@@ -397,6 +397,19 @@ module bandsel_tb;
         end
     endtask
 
+    // Wait for a search on a stopped LO to end, check that every lane flagged it within the
+    // limit after since, and return the latest end
+    task automatic expect_dead(string name, real since, int limit_cycles, inout int cases,
+                               output real latest);
+        wait_done(SEARCH_LIMIT_CYCLES);
+        check_end(name, since, limit_cycles);
+        latest = last_end(since);
+        for (int lane = 0; lane < LANES; lane++) begin
+            check_case(name, lane, 8, 1'b1, 1'b1, 1'b0);
+            cases++;
+        end
+    endtask
+
     // Check a search that must end as a good one: the model's code, done and no flag
     function automatic void check_good(string name, int lane, real f_target);
         int threshold;
@@ -414,6 +427,7 @@ module bandsel_tb;
         real longest_ns;
         real code_0_ns;
         real dead_ns;
+        real ended;
         real stopped;
         real ignored_f;
         int  unknown;
@@ -421,6 +435,7 @@ module bandsel_tb;
         int  cases;
         int  cycles;
         bit  closed;
+        bit  opened;
 
         $display("simulator = %s", `SIMULATOR);
         for (int lane = 0; lane < LANES; lane++) begin
@@ -542,13 +557,7 @@ module bandsel_tb;
         #(20000.0);
         lo_on = 1'b0;
         stopped = $realtime;
-        wait_done(SEARCH_LIMIT_CYCLES);
-        check_end("lo_stopped_early", stopped, DEAD_LIMIT_CYCLES);
-        dead_ns = last_end(stopped);
-        for (int lane = 0; lane < LANES; lane++) begin
-            check_case("lo_stopped_early", lane, 8, 1'b1, 1'b1, 1'b0);
-            cases++;
-        end
+        expect_dead("lo_stopped_early", stopped, DEAD_LIMIT_CYCLES, cases, dead_ns);
 
         // lo_div stopping in the second window, when the code under trial is no longer 8
         lo_on = 1'b1;
@@ -557,13 +566,8 @@ module bandsel_tb;
         #(130000.0);
         lo_on = 1'b0;
         stopped = $realtime;
-        wait_done(SEARCH_LIMIT_CYCLES);
-        check_end("lo_stopped", stopped, DEAD_LIMIT_CYCLES);
-        if (last_end(stopped) > dead_ns) dead_ns = last_end(stopped);
-        for (int lane = 0; lane < LANES; lane++) begin
-            check_case("lo_stopped", lane, 8, 1'b1, 1'b1, 1'b0);
-            cases++;
-        end
+        expect_dead("lo_stopped", stopped, DEAD_LIMIT_CYCLES, cases, ended);
+        if (ended > dead_ns) dead_ns = ended;
 
         // lo_div stopping as the first window closes, so that the drain waits for it
         lo_on = 1'b1;
@@ -573,28 +577,18 @@ module bandsel_tb;
         if (!closed) fail("lo_stopped_drain tt window did not close");
         lo_on = 1'b0;
         stopped = $realtime;
-        wait_done(SEARCH_LIMIT_CYCLES);
-        check_end("lo_stopped_drain", stopped, DEAD_LIMIT_CYCLES);
-        if (last_end(stopped) > dead_ns) dead_ns = last_end(stopped);
-        for (int lane = 0; lane < LANES; lane++) begin
-            check_case("lo_stopped_drain", lane, 8, 1'b1, 1'b1, 1'b0);
-            cases++;
-        end
+        expect_dead("lo_stopped_drain", stopped, DEAD_LIMIT_CYCLES, cases, ended);
+        if (ended > dead_ns) dead_ns = ended;
 
         // A search started while lo_div is still stopped, with lo_div back a few cycles after
         // the first window would open. The search must end on the quiet LO before that window,
         // so that the count left by the stopped window never passes a trial.
         wait_idle("lo_back_in_window", SEARCH_LIMIT_CYCLES);
         pulse_start(started);
-        wait_window_or_done(TUNE_SETTLE_CYCLES + DEAD_LIMIT_CYCLES, closed);
+        wait_window_or_done(TUNE_SETTLE_CYCLES + DEAD_LIMIT_CYCLES, opened);
         repeat (5) @(posedge clk_ref);
         lo_on = 1'b1;
-        wait_done(SEARCH_LIMIT_CYCLES);
-        check_end("lo_back_in_window", started, DEAD_LIMIT_CYCLES);
-        for (int lane = 0; lane < LANES; lane++) begin
-            check_case("lo_back_in_window", lane, 8, 1'b1, 1'b1, 1'b0);
-            cases++;
-        end
+        expect_dead("lo_back_in_window", started, DEAD_LIMIT_CYCLES, cases, ended);
 
         // A search once lo_div runs again, which must clear lo_dead and count afresh
         lo_on = 1'b1;
@@ -615,12 +609,7 @@ module bandsel_tb;
         rst_n = 1'b1;
         repeat (4) @(negedge clk_ref);
         pulse_start(started);
-        wait_done(SEARCH_LIMIT_CYCLES);
-        check_end("lo_never_started", started, DEAD_LIMIT_CYCLES);
-        for (int lane = 0; lane < LANES; lane++) begin
-            check_case("lo_never_started", lane, 8, 1'b1, 1'b1, 1'b0);
-            cases++;
-        end
+        expect_dead("lo_never_started", started, DEAD_LIMIT_CYCLES, cases, ended);
 
         // Reset asserted in the first window, between clock edges
         lo_on = 1'b1;
