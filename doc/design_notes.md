@@ -166,4 +166,4 @@ With the finger-merged core and KLU, a clean-clone run of `bash .ci/run` of revi
 | of which the four planted faults | 244 |
 | `signoff/qvco_core.toml` (DRC, LVS, extraction, `lo` at three corners, LVS fault) | 40 |
 
-One `lo` point (tt, code 8, mid tune, 50 ns) took 23 s of wall time in that run, with eight simulations sharing the cores, against 29 s with one thread beside the unmerged netlist's 50 s (section Finger-merged extraction). The `pnoise` run at tt took 91 s there. Each fault reruns the shortest bench that catches it: the wide bbgen finger two `body` points at ff_hot, each band-select fault the `bandsel` bench (about 3 min, both simulators), and the half-width varactor the `model` bench, whose `.ac` run and five 30 ns transients take 85 s a corner with one thread (`signoff sim signoff/insphase.toml model --corner tt`), so the five corners run side by side in under 2 min. Bandsel is now the longest single bench of the faults. On 2 cores the same work would take roughly four times as long, about 50 min, inside the 120 minute cut.
+One `lo` point (tt, code 8, mid tune, 50 ns) took 23 s of wall time in that run, with eight simulations sharing the cores, against 29 s with one thread beside the unmerged netlist's 50 s (section Finger-merged extraction). The `pnoise` run at tt took 91 s there. Each fault reruns the shortest bench that catches it: the wide bbgen finger two `body` points at ff_hot, each band-select fault the `bandsel` bench (about 3 min, both simulators), and the half-width varactor the `model` bench, whose `.ac` run and five 30 ns transients take 85 s a corner with one thread (`signoff sim signoff/insphase.toml model --corner tt`), so the five corners run side by side in under 2 min. Bandsel is now the longest single bench of the faults. A second clean-clone run, of revision 1cfbe57 after a clean-up of the measurement and testbench code, passed in 800 s with the same figures (tests 49 s, `insphase` 710 s of which rows 424 s and faults 285 s, `qvco_core` 37 s). On 2 cores the same work would take roughly four times as long, about 50 min, inside the 120 minute cut.
