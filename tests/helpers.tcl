@@ -68,6 +68,20 @@ proc sample {columns duration step} {
     return $table
 }
 
+# Frequency points from first to last, log or linear
+proc sweep {spacing first last count} {
+    set frequencies {}
+    for {set index 0} {$index < $count} {incr index} {
+        set share [expr {double($index) / ($count - 1)}]
+        if {$spacing eq "log"} {
+            lappend frequencies [expr {$first * ($last / $first) ** $share}]
+        } else {
+            lappend frequencies [expr {$first + ($last - $first) * $share}]
+        }
+    }
+    return $frequencies
+}
+
 # Write a table the way wrdata does
 proc write_table {path table} {
     set handle [open $path w]
@@ -78,6 +92,21 @@ proc write_table {path table} {
         puts $handle [join [lmap column $columns {format " %.7e" [lindex $column $row]}] { }]
     }
     close $handle
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Spoil the last number on the fourth line of a file
+proc garble {path} {
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    lset lines 3 [regsub {e([-+][0-9]+)\s*$} [lindex $lines 3] {x\1}]
+    write_text $path [join $lines \n]
 }
 
 # Scratch folder for the whole file
@@ -101,6 +130,23 @@ proc constant {value t} {
     return $value
 }
 
+# Simulators
+
+# Run a deck in ngspice from dir, failing unless it writes every file of outputs
+proc run_ngspice {dir deck outputs} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found"
+    }
+    set saved [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b -o ngspice.log $deck} message]
+    cd $saved
+    foreach file $outputs {
+        if {$status || ![file exists [file join $dir $file]]} {
+            error "ngspice run failed: $message"
+        }
+    }
+}
 
 # Post scripts
 

@@ -638,21 +638,9 @@ wrdata wave.txt vi vq ti tq isup stress_switch
 }
 
 case "ngspice wave through lo_post" {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice not found"
-    }
     set dir [run_dir ngspice]
-    set handle [open [file join $dir lo.cir] w]
-    puts -nonewline $handle $deck
-    close $handle
-
-    set saved [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b -o ngspice.log lo.cir} message]
-    cd $saved
-    if {$status || ![file exists [file join $dir wave.txt]]} {
-        error "ngspice run failed: $message"
-    }
+    write_text [file join $dir lo.cir] $deck
+    run_ngspice $dir lo.cir wave.txt
 
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3

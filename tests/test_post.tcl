@@ -25,24 +25,6 @@ proc lorentzian {resistance quality centre frequency} {
     expr {$resistance / sqrt(1.0 + (2.0 * $quality * ($frequency - $centre) / $centre) ** 2)}
 }
 
-# Files
-
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Spoil the last number on the fourth line of a file
-proc garble {path} {
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-    lset lines 3 [regsub {e([-+][0-9]+)\s*$} [lindex $lines 3] {x\1}]
-    write_text $path [join $lines \n]
-}
-
 # Post scripts
 
 # Measure helpers
@@ -449,20 +431,6 @@ set room 300.15
 set f_osc 2.3e9
 set read_point [expr {$f_osc + 1e6}]
 set amp_text "amp_v = 1.000000e+00\nf_osc_ghz = 2.300000e+00\ntemp_c = 2.700000e+01\n"
-
-# Frequency points from first to last, log or linear
-proc sweep {spacing first last count} {
-    set frequencies {}
-    for {set index 0} {$index < $count} {incr index} {
-        set share [expr {double($index) / ($count - 1)}]
-        if {$spacing eq "log"} {
-            lappend frequencies [expr {$first * ($last / $first) ** $share}]
-        } else {
-            lappend frequencies [expr {$first + ($last - $first) * $share}]
-        }
-    }
-    return $frequencies
-}
 
 # Tank impedance on frequency points from first to last
 proc tank_table {spacing first last count {resistance 600.0}} {
@@ -920,21 +888,9 @@ print temp_c >> amp.txt
 }
 
 case "ngspice tanks and noise through pnoise_post" {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice not found"
-    }
     set dir [run_dir ngspice_pnoise]
     write_text [file join $dir tank.cir] $pnoise_deck
-
-    set saved [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b -o ngspice.log tank.cir} message]
-    cd $saved
-    foreach file {tank.txt noise.txt amp.txt tank_on.txt pair.txt sources.txt netlist.txt} {
-        if {$status || ![file exists [file join $dir $file]]} {
-            error "ngspice run failed: $message"
-        }
-    }
+    run_ngspice $dir tank.cir {tank.txt noise.txt amp.txt tank_on.txt pair.txt sources.txt netlist.txt}
 
     set figures [expect_figures [run_post pnoise_post.tcl $dir]]
     expect_near "f0_ghz" [dict get $figures f0_ghz] 2.44 2.44e-3
