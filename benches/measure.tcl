@@ -8,6 +8,17 @@ namespace eval measure {
     variable tail_fraction 0.2
     variable settle_tolerance 0.03
 
+    # Early growth window, from a multiple of the kick level to a share of the final amplitude
+    # Above a quarter of the final amplitude the pairs start to limit, and a tanh pair at a
+    # loop gain of 2 already reads about 1% low there.
+    variable growth_start_factor 3.0
+    variable growth_stop_fraction 0.25
+
+    # Fewest whole cycles in the growth window, and the largest difference between the growth
+    # rates of its two halves as a share of the whole window's rate
+    variable growth_min_cycles 4
+    variable growth_bend_limit 0.2
+
     # Largest change across a measurement window, and largest bend off its fitted line,
     # before the window counts as unsettled
     # Across 20 cycles (about 8 ns), 2 mV leaves a well that recovers with a time constant
@@ -856,6 +867,13 @@ proc measure::band_edges {x y level} {
     return $edges
 }
 
+# Resonance of an impedance magnitude as {frequency peak quality}, Q from the 3 dB bandwidth
+proc measure::resonance {frequency magnitude} {
+    lassign [peak $frequency $magnitude] centre top
+    lassign [band_edges $frequency $magnitude [expr {$top / sqrt(2.0)}]] low high
+    return [list $centre $top [expr {$centre / ($high - $low)}]]
+}
+
 # Index of the first point at or past x, failing outside the record
 proc measure::bracket {x at} {
     if {$at < [lindex $x 0] || $at > [lindex $x end]} {
@@ -978,6 +996,85 @@ proc measure::t90 {t v tkick} {
         set previous $point
     }
     error "t90: envelope never reaches 90% of its final level"
+}
+
+# Largest envelope peak of the first whole cycle after the kick
+proc measure::kick_level {t v tkick} {
+    set peaks [lmap point [envelope $t $v] {
+        if {[lindex $point 0] <= $tkick} continue
+        lindex $point 1
+    }]
+    if {[llength $peaks] < 2} {
+        error "kick level: [llength $peaks] half cycles after the kick at $tkick s"
+    }
+    return [tcl::mathfunc::max {*}[lrange $peaks 0 1]]
+}
+
+# Growth rate of the envelope in 1/s, from a line through the log of its half-cycle peaks
+# The first run of peaks after tstart that stays within [low, high] is fitted, so a decaying
+# envelope gives a negative rate. The rates of the run's two halves must agree.
+proc measure::growth_rate {t v tstart low high} {
+    variable growth_min_cycles
+    variable growth_bend_limit
+    if {$low <= 0 || $high <= $low} {
+        error "growth: no window from $low to $high"
+    }
+
+    # Take the first run of peaks inside the window
+    set points {}
+    foreach point [envelope $t $v] {
+        lassign $point time peak
+        if {$time <= $tstart} {
+            continue
+        }
+        if {$peak >= $low && $peak <= $high} {
+            lappend points [list $time [expr {log($peak)}]]
+        } elseif {[llength $points] > 0} {
+            break
+        }
+    }
+    set cycles [expr {max([llength $points] - 1, 0) / 2}]
+    if {$cycles < $growth_min_cycles} {
+        error [format "growth: %d whole cycles between %.3g and %.3g, need at least %d" \
+            $cycles $low $high $growth_min_cycles]
+    }
+
+    # Fit the whole run and each half
+    set rate [lindex [fit_line $points] 0]
+    if {$rate == 0} {
+        error "growth: envelope neither grows nor decays"
+    }
+    set half [expr {[llength $points] / 2}]
+    set early [lindex [fit_line [lrange $points 0 [expr {$half - 1}]]] 0]
+    set late [lindex [fit_line [lrange $points end-[expr {$half - 1}] end]] 0]
+    set bend [expr {abs($late - $early) / abs($rate)}]
+    if {$bend > $growth_bend_limit} {
+        error [format "growth: not exponential, the halves grow at %.3g and %.3g per ns" \
+            [expr {$early * 1e-9}] [expr {$late * 1e-9}]]
+    }
+    return $rate
+}
+
+# Growth rate of a kicked oscillator's envelope in 1/s, before the pairs limit
+proc measure::early_growth {t v tkick} {
+    variable growth_start_factor
+    variable growth_stop_fraction
+    set low [expr {$growth_start_factor * [kick_level $t $v $tkick]}]
+    set high [expr {$growth_stop_fraction * [final_amplitude $t $v]}]
+    if {$low >= $high} {
+        error [format "growth: no window, %g times the kick is %.3g V, above %g of the final amplitude at %.3g V" \
+            $growth_start_factor $low $growth_stop_fraction $high]
+    }
+    return [growth_rate $t $v $tkick $low $high]
+}
+
+# Small-signal loop gain of a parallel tank whose envelope grows at rate, 1 + 2 Q rate / omega0
+proc measure::loop_gain {rate centre quality} {
+    variable pi
+    if {$centre <= 0 || $quality <= 0} {
+        error "loop gain: tank at $centre Hz with Q $quality"
+    }
+    return [expr {1.0 + $quality * $rate / ($pi * $centre)}]
 }
 
 # Path of a file in the bench's run folder, or a message on stderr and exit 1

@@ -11,16 +11,27 @@ vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
 vkqp kqp 0 0
 vkqn kqn 0 0
 
+* Test current across tank I for the loaded-tank impedance, silent in the transient
+iac xdut.ti_n xdut.ti_p dc 0 ac 1
+
 * KLU gives the same figures faster; never in a deck that runs noise
 .options reltol=1e-4 method=gear klu
 .control
 set num_threads=1
-save xdut.ti_p xdut.ti_n
-tran 4p 100n 0 4p
-let ti = v(xdut.ti_p)-v(xdut.ti_n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save xdut.ti_p xdut.ti_n
+
+* Measure the loaded tank I with both cores off
+alter iref dc=0
+ac lin 1301 1.4g 4.0g
+let zmag = abs(v(xdut.ti_p)-v(xdut.ti_n))
+wrdata tank.txt zmag
+alter iref dc=50u
+
+tran 4p 100n 0 4p
+let ti = v(xdut.ti_p)-v(xdut.ti_n)
 wrdata wave.txt ti
 .endc
 .end

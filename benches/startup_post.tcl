@@ -17,6 +17,7 @@ if {![regexp {^[-+0-9.eE]+$} $kick_time] || ![string is double -strict $kick_tim
 }
 
 set wave [measure::run_file startup_post wave.txt]
+set impedance_file [measure::run_file startup_post tank.txt]
 
 if {[catch {
     set table [measure::read_table $wave]
@@ -24,9 +25,21 @@ if {[catch {
     set tank [measure::column $table ti]
     set t90 [measure::t90 $time $tank $kick_time]
     set amplitude [measure::final_amplitude $time $tank]
+
+    # Compare the early growth with the loaded tank's bandwidth, cores off
+    set impedance [measure::read_columns $impedance_file frequency]
+    lassign [measure::resonance [measure::column $impedance frequency] \
+        [measure::column $impedance zmag]] centre resistance quality
+    set growth [measure::early_growth $time $tank $kick_time]
+    set gain [measure::loop_gain $growth $centre $quality]
 } message]} {
     fail $message
 }
 
 puts [format "t90_ns = %.6g" [expr {$t90 * 1e9}]]
 puts [format "amp_final_v = %.6g" $amplitude]
+puts [format "loop_gain = %.6g" $gain]
+puts [format "growth_per_ns = %.6g" [expr {$growth * 1e-9}]]
+puts [format "tank_r_ohm = %.6g" $resistance]
+puts [format "tank_q = %.6g" $quality]
+puts [format "tank_f_ghz = %.6g" [expr {$centre * 1e-9}]]

@@ -130,6 +130,31 @@ proc constant {value t} {
     return $value
 }
 
+# Kicked tank whose envelope grows from kick as exp(rate t) and levels off at final
+# The fourth-power knee keeps the growth within 0.4% of exponential up to a quarter of final.
+proc growing_tank {kick final rate tkick frequency t} {
+    if {$t < $tkick} {
+        return 0.0
+    }
+    set elapsed [expr {$t - $tkick}]
+    set free [expr {$kick * exp($rate * $elapsed)}]
+    set envelope [expr {$free / (1.0 + ($free / $final) ** 4) ** 0.25}]
+    expr {$envelope * sin(2.0 * $::pi * $frequency * $elapsed)}
+}
+
+# Seconds from the kick until growing_tank reaches 90% of final
+proc growing_tank_t90 {kick final rate} {
+    expr {log((0.9 ** 4 / (1.0 - 0.9 ** 4)) ** 0.25 * $final / $kick) / $rate}
+}
+
+# Impedance magnitude of a parallel RLC tank on a linear grid
+proc rlc_table {resistance quality centre {first 1.4e9} {last 4.0e9} {count 1301}} {
+    set frequencies [sweep linear $first $last $count]
+    dict create frequency $frequencies zmag [lmap frequency $frequencies {
+        expr {$resistance / sqrt(1.0 + ($quality * ($frequency / $centre - $centre / $frequency)) ** 2)}
+    }]
+}
+
 # Simulators
 
 # Run a deck in ngspice from dir, failing unless it writes every file of outputs

@@ -573,15 +573,22 @@ case "lo_post fails on missing columns" {
     expect_post_failure [run_post lo_post.tcl $dir]
 }
 
+# Tank I growing by e every 3.33 ns from 1 mV to 0.4 V, and a 400 ohm tank of Q 8
+set startup_rate 0.3e9
 set startup_dir [run_dir startup_good]
-write_table [file join $startup_dir wave.txt] [dict create time [dict get $settled time] ti [dict get $settled v]]
+write_table [file join $startup_dir wave.txt] \
+    [sample [list ti [list growing_tank 1e-3 0.4 $startup_rate 1e-9 $f0]] 60e-9 4e-12]
+write_table [file join $startup_dir tank.txt] [rlc_table 400.0 8.0 $f0]
 
 case "startup_post with the default kick time" {
     set figures [expect_figures [run_post startup_post.tcl $startup_dir]]
-    expect_equal "figure names" [dict keys $figures] {t90_ns amp_final_v}
-    set expected [expr {$tau * log(10.0) * 1e9}]
+    expect_equal "figure names" [dict keys $figures] \
+        {t90_ns amp_final_v loop_gain growth_per_ns tank_r_ohm tank_q tank_f_ghz}
+    set expected [expr {[growing_tank_t90 1e-3 0.4 $startup_rate] * 1e9}]
     expect_near "t90_ns" [dict get $figures t90_ns] $expected [expr {0.02 * $expected}]
     expect_near "amp_final_v" [dict get $figures amp_final_v] 0.4 4e-3
+    expect_near "loop_gain" [dict get $figures loop_gain] \
+        [expr {1.0 + 8.0 * $startup_rate / ($pi * $f0)}] 0.01
 }
 
 case "startup_post takes the kick time from TKICK and from its argument" {
@@ -589,7 +596,7 @@ case "startup_post takes the kick time from TKICK and from its argument" {
     set from_env [expect_figures [run_post startup_post.tcl $startup_dir]]
     unset ::env(TKICK)
     set from_arg [expect_figures [run_post startup_post.tcl $startup_dir 2e-9]]
-    set expected [expr {$tau * log(10.0) * 1e9 - 1.0}]
+    set expected [expr {[growing_tank_t90 1e-3 0.4 $startup_rate] * 1e9 - 1.0}]
     expect_near "t90_ns from TKICK" [dict get $from_env t90_ns] $expected 0.25
     expect_near "t90_ns from argument" [dict get $from_arg t90_ns] $expected 0.25
 }
@@ -598,6 +605,7 @@ case "startup_post fails on an unsettled tank" {
     set dir [run_dir startup_growing]
     set wave [sample [list ti [list growing 1e7 1e-9 $f0]] 30e-9 4e-12]
     write_table [file join $dir wave.txt] $wave
+    write_table [file join $dir tank.txt] [rlc_table 400.0 8.0 $f0]
     expect_post_failure [run_post startup_post.tcl $dir]
 }
 
