@@ -47,6 +47,7 @@ The project adds rows of its own for faults found in the design reviews.
 | mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.021 V | ss_cold |
 | edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 2.35 deg | tt, code 15, sample 3 |
 | code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.2 ns, missed, pending | ss_cold, 15 to 0 |
+| loop_gain (small-signal, from the early growth of tank I and its bandwidth with the cores off) | at least 2 | 1.175, missed, pending, from one `signoff sim` run (design notes), ss_cold not yet run | ss_hot, code 15, maximum tune |
 | well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.681 to 0.695 V | ss_cold |
 | well_bias_hot | at most 0.5 V | 0.36 V | ff_hot, code 15 |
 | reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.1 deg, 0.018 deg | ff_cold |
@@ -139,7 +140,7 @@ The logic and the model are SystemVerilog.
 |---|---|---|
 | `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg` (the lag of the fundamental of Q behind that of I, less 90 degrees), `edge_error_deg` (the worse of the rising and falling zero-crossing errors), output offsets, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
 | `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2 |
-| `startup` | the same as `lo`, 100 ns, envelope of tank I | `t90_ns` |
+| `startup` | the same as `lo`, 100 ns, envelope of tank I, after an `.ac` sweep of tank I with both cores off | `t90_ns`, `loop_gain` (from the envelope's early growth and the tank's bandwidth), with `growth_per_ns`, `tank_r_ohm`, `tank_q` and `tank_f_ghz` beside it |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |
 | `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
 | `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient, and the biased tank of the noise copy with its pair's transfer | `l_1mhz_dbc`, a Leeson estimate, with `q_loaded_on`, `f_offset_mhz`, `tank_phase_deg` and the noise shares (`share_switch` and the rest) beside it |

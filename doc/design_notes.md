@@ -56,6 +56,24 @@ On the extracted core the well sat 0.41 V above the tail at ss_cold (0.62 V on t
 ## Start-up of the extracted core at ss_hot
 At ss_hot, code 15 and maximum tune, the extracted core grew only by 1.4 times every 5 ns from the kick and had not settled at 50 ns, because the extra tank capacitance lowers the frequency and with it the inductor's parallel resistance. The switching pair grew from 24 to 33 um and the injection pair from 8 to 11 um, at the same tail current.
 
+## Small-signal loop gain
+The `startup` bench prints `loop_gain`, the ratio of the cores' small-signal transconductance Gm to the loss G of the loaded tank I. A parallel tank with a negative conductance grows as exp(sigma t) with sigma = (Gm - G) / 2C, so Gm / G = 1 + 2 sigma R C = 1 + 2 Q sigma / omega0. Before its transient the deck runs an `.ac` sweep with the reference current off, so both cores are off, and drives tank I differentially with a 1 A source that is silent in the transient. The post script takes R as the peak of |Z|, omega0 at that peak and Q from the 3 dB bandwidth. R drops out of the result (2 Q sigma / omega0 is sigma / (pi B), with B the bandwidth in hertz), so the figure rests on the growth rate and the bandwidth.
+
+The growth rate sigma is the slope of a straight line through the log of the half-cycle peaks of tank I. The window runs from three times the kick level (the larger peak of the first whole cycle after the kick) to a quarter of the final amplitude, which keeps it clear of the kick's own transient and of the limiting. The script fails when the window holds fewer than four cycles, or when the growth rates of its two halves differ by more than a fifth of the whole window's rate. Two effects make the figure read slightly low. The tank's capacitance is taken with the cores off, and the early growth of a tanh pair already slows below a quarter of the final amplitude (a tank with Gm = 2G reads 1.98 in the measurement tests).
+
+One run at ss_hot, code 15, maximum tune, on the extracted core of revision 809cef0 (`signoff sim signoff/insphase.toml startup --corner ss_hot --samples 0 --at code=15 --at tune=1`, one ngspice thread, 47 s) gave these figures.
+
+| Figure | Value |
+|---|---|
+| `loop_gain` | 1.175 |
+| `growth_per_ns` | 0.2183 |
+| `tank_r_ohm` | 340.3 |
+| `tank_q` | 5.19 |
+| `tank_f_ghz` | 2.057 |
+| `t90_ns` | 24.57 |
+
+The kick level was 6.7 mV, so the window ran from 20 mV at 9.4 ns to 85 mV at 15.8 ns (13 cycles at 2.04 GHz), and its halves grew at 0.223 and 0.213 per ns. Fits over two cycles at a time show the rate rising from 0.05 to 0.22 per ns over the first 7 ns, while the kick on tank I alone sets up the quadrature mode, and falling below 0.20 per ns above about 85 mV. The design review's estimate near 1.1 (item 29) took a time constant of about 6.7 ns, which is close to the mean growth from the kick to 90% of the final amplitude (6.4 ns here) and so includes the set-up and the limiting. The small-signal time constant is 4.6 ns, and the tank's 2.057 GHz with 2.5 nH a side puts about 1.2 pF across tank I. The row `loop_gain` (at least 2 at ss_hot and ss_cold) is missed and stands in `signoff/pending`. ss_cold has not been run yet.
+
 ## Off bank bit at ss_cold
 The row `code_settling` (at most 25 ns at ss_cold) is still missed after four recorded attempts. Each was a `codestep` run at ss_cold, mid tune.
 
