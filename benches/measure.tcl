@@ -1055,12 +1055,16 @@ proc measure::growth_rate {t v tstart low high} {
     return $rate
 }
 
-# Growth rate of a kicked oscillator's envelope in 1/s, before the pairs limit
-proc measure::early_growth {t v tkick} {
+# Growth rate of a kicked oscillator's envelope in 1/s, before the pairs limit, against the
+# final amplitude of this record or of a longer run with a larger kick
+proc measure::early_growth {t v tkick {final {}}} {
     variable growth_start_factor
     variable growth_stop_fraction
+    if {$final eq ""} {
+        set final [final_amplitude $t $v]
+    }
     set low [expr {$growth_start_factor * [kick_level $t $v $tkick]}]
-    set high [expr {$growth_stop_fraction * [final_amplitude $t $v]}]
+    set high [expr {$growth_stop_fraction * $final}]
     if {$low >= $high} {
         error [format "growth: no window, %g times the kick is %.3g V, above %g of the final amplitude at %.3g V" \
             $growth_start_factor $low $growth_stop_fraction $high]

@@ -5,9 +5,10 @@
 .include benches/setup.spice
 .include benches/dut.spice
 
-* Kick of about 10 mV differential on tank I at 1 ns
-vkip kip 0 pwl(0 0 1n 0 1.1n 1.7)
-vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
+* Kick on tank I at 1 ns, about 7 mV differential at the tank for the start-up time
+.param kick=1.7
+vkip kip 0 pwl(0 0 1n 0 1.1n {kick})
+vkin kin 0 pwl(0 0 1n 0 1.1n {-kick})
 vkqp kqp 0 0
 vkqn kqn 0 0
 
@@ -33,5 +34,13 @@ alter iref dc=50u
 tran 4p 100n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)
 wrdata wave.txt ti
+
+* Rerun with a tenth of the kick for the growth rate, so that a fast start still leaves
+* several cycles of small-signal growth below a quarter of the final amplitude
+alterparam kick=0.17
+reset
+tran 4p 30n 0 4p
+let ti = v(xdut.ti_p)-v(xdut.ti_n)
+wrdata growth.txt ti
 .endc
 .end

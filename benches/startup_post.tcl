@@ -17,6 +17,7 @@ if {![regexp {^[-+0-9.eE]+$} $kick_time] || ![string is double -strict $kick_tim
 }
 
 set wave [measure::run_file startup_post wave.txt]
+set growth_file [measure::run_file startup_post growth.txt]
 set impedance_file [measure::run_file startup_post tank.txt]
 
 if {[catch {
@@ -26,11 +27,13 @@ if {[catch {
     set t90 [measure::t90 $time $tank $kick_time]
     set amplitude [measure::final_amplitude $time $tank]
 
-    # Compare the early growth with the loaded tank's bandwidth, cores off
+    # Compare the early growth after the small kick with the loaded tank's bandwidth, cores off
     set impedance [measure::read_columns $impedance_file frequency]
     lassign [measure::resonance [measure::column $impedance frequency] \
         [measure::column $impedance zmag]] centre resistance quality
-    set growth [measure::early_growth $time $tank $kick_time]
+    set small [measure::read_table $growth_file]
+    set growth [measure::early_growth [measure::column $small time] [measure::column $small ti] \
+        $kick_time $amplitude]
     set gain [measure::loop_gain $growth $centre $quality]
 } message]} {
     fail $message

@@ -20,11 +20,17 @@ proc two_rates {kick early_rate late_rate tswitch t} {
     expr {$kick * exp($early_rate * $elapsed + $bent) * sin(2.0 * $::pi * $::f0 * $elapsed)}
 }
 
-# Write a start-up run of a kicked tank and its impedance
-proc write_startup {name kick final rate resistance quality} {
+# Write a start-up run of a kicked tank, its rerun with a smaller kick and its impedance
+# The rerun's kick is a tenth of the first unless given, and it lasts growth_span seconds.
+proc write_startup {name kick final rate resistance quality {growth_kick {}} {growth_span 30e-9}} {
+    if {$growth_kick eq ""} {
+        set growth_kick [expr {$kick / 10.0}]
+    }
     set dir [run_dir $name]
     write_table [file join $dir wave.txt] \
         [sample [list ti [list growing_tank $kick $final $rate 1e-9 $::f0]] 40e-9 2e-12]
+    write_table [file join $dir growth.txt] \
+        [sample [list ti [list growing_tank $growth_kick $final $rate 1e-9 $::f0]] $growth_span 2e-12]
     write_table [file join $dir tank.txt] [rlc_table $resistance $quality $::f0]
     return $dir
 }
@@ -127,9 +133,29 @@ case "growth_rate fails on an empty or upturned window" {
     }
 }
 
-case "startup_post fails when the kick leaves no room below a quarter of the final amplitude" {
-    set dir [write_startup big_kick 0.05 0.4 [rate_for 1.5 8.0] 400.0 8.0]
+case "startup_post fails when the small kick leaves no room below a quarter of the final amplitude" {
+    set dir [write_startup big_kick 0.05 0.4 [rate_for 1.5 8.0] 400.0 8.0 0.05]
     expect_post_failure [run_post startup_post.tcl $dir] "*no window*"
+}
+
+# A rerun cut off while still growing must be judged against the first run's final amplitude
+case "startup_post reads the growth of a rerun that ends before it settles" {
+    set rate [rate_for 2.5 7.0]
+    set dir [write_startup cut_growth 7e-3 1.2 $rate 500.0 7.0 7e-4 4.6e-9]
+    set figures [expect_figures [run_post startup_post.tcl $dir]]
+    expect_near "loop_gain" [dict get $figures loop_gain] 2.5 0.03
+}
+
+case "startup_post fails on a missing growth record" {
+    set dir [write_startup no_growth 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
+    file delete [file join $dir growth.txt]
+    expect_post_failure [run_post startup_post.tcl $dir] "*missing file*"
+}
+
+case "startup_post fails on a garbled growth record" {
+    set dir [write_startup garbled_growth 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
+    garble [file join $dir growth.txt]
+    expect_post_failure [run_post startup_post.tcl $dir] "*non-numeric*"
 }
 
 case "startup_post fails on a missing tank table" {
@@ -162,7 +188,7 @@ foreach {name table pattern} [list \
 # negative conductance is 2 mS at small signal.
 case "ngspice tank with a negative conductance of twice its loss reads a loop gain of 2" {
     set dir [run_dir ngspice_loop_gain]
-    run_ngspice $dir [case_file loop_gain_tank.cir] {wave.txt tank.txt}
+    run_ngspice $dir [case_file loop_gain_tank.cir] {wave.txt growth.txt tank.txt}
     set figures [expect_figures [run_post startup_post.tcl $dir]]
 
     set capacitance 1.505e-12

@@ -8,8 +8,9 @@ ctank t 0 {cp}
 vgain gain 0 dc 1
 bneg t 0 i=-v(gain)*{gm*vs}*tanh(v(t)/{vs})
 
-* Kick of about 0.7 mV through 5 fF at 1 ns
-vkick kick 0 pwl(0 0 1n 0 1.1n 0.2)
+* Kick of about 0.7 mV through 5 fF at 1 ns, a tenth of it for the growth record
+.param kick=0.2
+vkick kick 0 pwl(0 0 1n 0 1.1n {kick})
 ckick kick t 5f
 
 * Test current for the tank impedance, silent in the transient
@@ -32,5 +33,11 @@ alter vgain dc=1
 tran 4p 50n 0 4p
 let ti = v(t)
 wrdata wave.txt ti
+
+alterparam kick=0.02
+reset
+tran 4p 30n 0 4p
+let ti = v(t)
+wrdata growth.txt ti
 .endc
 .end
