@@ -3,6 +3,7 @@
 .include spice/insphase.spice
 .include benches/mixer_load.spice
 .include benches/dut.spice
+.include benches/stress_nets.spice
 
 * Supply and reference, 50 uA with 1 MOhm in parallel
 vdd vdd 0 {vdd}
@@ -35,9 +36,11 @@ rc1 c1s code1 1k
 rc2 c2s code2 1k
 rc3 c3s code3 1k
 
-* Kick of about 10 mV differential on tank I at 1 ns
-vkip kip 0 pwl(0 0 1n 0 1.1n 1.7)
-vkin kin 0 pwl(0 0 1n 0 1.1n -1.7)
+* Kick of about 10 mV differential on tank I at 1 ns, its end handed to the post in kick.txt
+.param kick_start=1n kick_end=1.1n
+.csparam kick_end={kick_end}
+vkip kip 0 pwl(0 0 {kick_start} 0 {kick_end} 1.7)
+vkin kin 0 pwl(0 0 {kick_start} 0 {kick_end} -1.7)
 vkqp kqp 0 0
 vkqn kqn 0 0
 
@@ -53,9 +56,14 @@ let vq = v(loq_p)-v(loq_n)
 let code = (v(code0)+2*v(code1)+4*v(code2)+8*v(code3))/v(vdd)
 let bank_bit0 = v(xdut.xcore.xbi_xbit0_a)
 let supply = v(vdd)
+
+.include benches/stress.spice
+
+print kick_end > kick.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt vi vq code bank_bit0 supply
++ stress_sw stress_inj stress_cas stress_buf stress_bank stress_var
 .endc
 .end
