@@ -173,6 +173,11 @@ if {[catch {
         error "no step turns off bit $bank_bit, whose bank node is saved"
     }
 
+    # Take the device stress over every step, from the end of the kick
+    set kick_end [measure::kick_end [measure::run_file codestep_post kick.txt] \
+        [lindex $time 0] [lindex $steps 0 0] "the first step"]
+    lassign [measure::stress_figures [measure::stress_peaks $table $kick_end]] stress_figures stress_group
+
     set figures [list settle_ns [lindex [measure::most $settle] 1]]
     dict for {label value} $settle {
         lappend figures settle_ns_$label $value
@@ -188,10 +193,13 @@ if {[catch {
     dict for {label value} $bank_offsets {
         lappend figures bank_offset_mv_$label $value
     }
+    lappend figures {*}$stress_figures
 } message]} {
     fail $message
 }
 
+puts stderr [format "codestep_post: stress peak %.4f V in %s at %.3f ns" \
+    [dict get $figures stress_peak_v] $stress_group [dict get $figures stress_peak_ns]]
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
 }

@@ -58,11 +58,18 @@ if {[catch {
     # Check the tank envelope is flat across the window
     set envelope_drift [lindex [measure::check_envelope $table {ti tq} $tstart $tstop] 1]
 
-    # Device stress over the window
-    # The start-up transient is left out because its shape depends on the bench's initial conditions.
-    set stress [dict create]
-    foreach name [dict keys $table stress_*] {
-        dict set stress $name [measure::max_abs $time [dict get $table $name] $tstart $tstop]
+    # Take the device stress from the end of the kick, with the window's own peak beside it
+    # A thin-oxide limit holds at every instant, so the start-up overshoot counts. The kick
+    # itself is left out, because its size is the bench's choice.
+    set stress_group {}
+    if {[llength [dict keys $table stress_*]] > 0} {
+        set kick_end [measure::kick_end [measure::run_file lo_post kick.txt] \
+            [lindex $time 0] $tstart "the window"]
+        lassign [measure::stress_figures [measure::stress_peaks $table $kick_end]] \
+            stress_figures stress_group
+        set window_figures [lindex [measure::stress_figures \
+            [measure::stress_peaks $table $tstart $tstop]] 0]
+        lappend stress_figures stress_window_v [dict get $window_figures stress_peak_v]
     }
 
     set figures [list \
@@ -81,11 +88,8 @@ if {[catch {
         tank_amp_v $tank_least \
         tank_amp_max_v $tank_most \
         envelope_drift_pct $envelope_drift]
-    if {[dict size $stress] > 0} {
-        lappend figures stress_peak_v [lindex [measure::most $stress] 1]
-        dict for {name peak} $stress {
-            lappend figures ${name}_v $peak
-        }
+    if {$stress_group ne ""} {
+        lappend figures {*}$stress_figures
     }
 
     # Add the saturation margins of mirror and cascode devices when the deck writes them
@@ -149,6 +153,10 @@ if {[catch {
     fail $message
 }
 
+if {$stress_group ne ""} {
+    puts stderr [format "lo_post: stress peak %.4f V in %s at %.3f ns" \
+        [dict get $figures stress_peak_v] $stress_group [dict get $figures stress_peak_ns]]
+}
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
 }

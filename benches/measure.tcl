@@ -22,6 +22,9 @@ namespace eval measure {
     # A sine gives 1 and a square wave 0.81.
     variable min_fundamental_share 0.5
 
+    # Thin-oxide stress groups that every deck with stress columns writes
+    variable stress_groups {stress_sw stress_inj stress_cas stress_buf stress_bank stress_var}
+
     # Largest misfit, in cycles, of a window that counts as a whole number of cycles
     variable whole_cycle_tolerance 0.01
 
@@ -650,8 +653,15 @@ proc measure::cycle_pp {t v tstart {tstop {}}} {
 }
 
 proc measure::max_abs {t v tstart {tstop {}}} {
+    return [lindex [peak_abs $t $v $tstart $tstop] 1]
+}
+
+# Largest |v| in [tstart, tstop] and the first time it is reached, as {time peak}
+proc measure::peak_abs {t v tstart {tstop {}}} {
     lassign [slice $t $v $tstart $tstop] times values
-    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+    set magnitudes [lmap value $values {expr {abs($value)}}]
+    set peak [tcl::mathfunc::max {*}$magnitudes]
+    return [list [lindex $times [lsearch -exact -real $magnitudes $peak]] $peak]
 }
 
 proc measure::minimum {t v tstart {tstop {}}} {
@@ -885,6 +895,53 @@ proc measure::interpolate_log {x y at} {
     }
     set share [expr {log($at / $x0) / log($x1 / $x0)}]
     return [expr {exp(log($y0) + $share * log($y1 / $y0))}]
+}
+
+# Device stress
+
+# End of the kick in seconds, as the deck writes it into kick.txt, failing unless it falls
+# from the record's start tfirst to before tlimit, the start of what
+proc measure::kick_end {path tfirst tlimit what} {
+    set values [read_values $path]
+    if {![dict exists $values kick_end]} {
+        error "$path has no kick_end"
+    }
+    set kick_end [dict get $values kick_end]
+    if {$kick_end < $tfirst || $kick_end >= $tlimit} {
+        error [format "the kick ends at %.4g ns, not between the record's start and %s at %.4g ns" \
+            [expr {$kick_end * 1e9}] $what [expr {$tlimit * 1e9}]]
+    }
+    return $kick_end
+}
+
+# Peak of every stress group in [tstart, tstop] as a dict of column -> {time peak}
+# A missing group fails, and a stress column outside the groups is measured too.
+proc measure::stress_peaks {table tstart {tstop {}}} {
+    variable stress_groups
+    set time [column $table time]
+    set extra [lmap name [dict keys $table stress_*] {
+        if {$name in $stress_groups} continue
+        set name
+    }]
+    set peaks [dict create]
+    foreach name [concat $stress_groups $extra] {
+        dict set peaks $name [peak_abs $time [column $table $name] $tstart $tstop]
+    }
+    return $peaks
+}
+
+# Stress figures from stress_peaks, as {figures group}: stress_peak_v, the time of that peak in
+# ns and each group's peak, and the group that holds the peak
+proc measure::stress_figures {peaks} {
+    set values [dict map {name point} $peaks {lindex $point 1}]
+    lassign [most $values] group peak
+    set figures [list \
+        stress_peak_v $peak \
+        stress_peak_ns [expr {[lindex [dict get $peaks $group] 0] * 1e9}]]
+    dict for {name value} $values {
+        lappend figures ${name}_v $value
+    }
+    return [list $figures $group]
 }
 
 # Selection

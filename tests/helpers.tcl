@@ -101,6 +101,35 @@ proc constant {value t} {
     return $value
 }
 
+# Level that jumps to top from tstart to tstop, as a spike of device stress
+proc spike {level top tstart tstop t} {
+    expr {$t >= $tstart && $t <= $tstop ? $top : $level}
+}
+
+# Stress columns
+
+# Every stress group at a constant level, any of them replaced by the commands in changes
+proc stress_columns {{changes {}}} {
+    dict merge [dict create \
+        stress_sw {constant 1.1} \
+        stress_inj {constant 1.0} \
+        stress_cas {constant 0.6} \
+        stress_buf {constant 0.9} \
+        stress_bank {constant 1.2} \
+        stress_var {constant 0.8}] $changes
+}
+
+# Write the end of the kick into a run folder as the decks print it
+set kick_end 1.1e-9
+proc write_kick {dir {time {}}} {
+    if {$time eq ""} {
+        set time $::kick_end
+    }
+    set handle [open [file join $dir kick.txt] w]
+    puts $handle [format "kick_end = %.10e" $time]
+    close $handle
+}
+
 
 # Post scripts
 

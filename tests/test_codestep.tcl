@@ -80,8 +80,8 @@ proc bank_node {steps t} {
     expr {$level + 0.05 * sin(2.0 * [stepped_phase $steps $t])}
 }
 
-# Record of the whole bench, vq given as a command
-proc codestep_wave {steps {duration 54e-9} {vq {}}} {
+# Record of the whole bench, vq given as a command and any stress column changed by stress
+proc codestep_wave {steps {duration 54e-9} {vq {}} {stress {}}} {
     if {$vq eq ""} {
         set vq [list stepped_sine 0.35 -90 $steps]
     }
@@ -90,7 +90,8 @@ proc codestep_wave {steps {duration 54e-9} {vq {}}} {
         vq $vq \
         code [list code_level $steps] \
         bank_bit3 [list bank_node $steps] \
-        supply [list constant 1.8]] $duration 5e-12
+        supply [list constant 1.8] \
+        {*}[stress_columns $stress]] $duration 5e-12
 }
 
 # Deck's sequence from code 8 with the steps 16 ns apart, taus in ns and bank offsets in V
@@ -109,6 +110,7 @@ proc expected_settle_ns {tau_ns steps} {
 proc write_codestep {name wave} {
     set dir [run_dir $name]
     write_table [file join $dir wave.txt] $wave
+    write_kick $dir
     return $dir
 }
 
@@ -158,7 +160,7 @@ set good_dir [write_codestep good [codestep_wave $good_steps]]
 case "codestep_post settles each step as tau ln(steps / 0.1)" {
     set figures [expect_figures [run_post codestep_post.tcl $good_dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {settle_ns settle_ns_bit settle_ns_up settle_ns_down lag_deg_bit lag_deg_up lag_deg_down code_step_mhz f_code0_ghz f_code15_ghz bank_offset_mv bank_offset_mv_bit bank_offset_mv_down}
+        {settle_ns settle_ns_bit settle_ns_up settle_ns_down lag_deg_bit lag_deg_up lag_deg_down code_step_mhz f_code0_ghz f_code15_ghz bank_offset_mv bank_offset_mv_bit bank_offset_mv_down stress_peak_v stress_peak_ns stress_sw_v stress_inj_v stress_cas_v stress_buf_v stress_bank_v stress_var_v}
     expect_near "settle_ns_bit" [dict get $figures settle_ns_bit] [expected_settle_ns 1.2 8] 0.05
     expect_near "settle_ns_up" [dict get $figures settle_ns_up] [expected_settle_ns 0.9 15] 0.05
     expect_near "settle_ns_down" [dict get $figures settle_ns_down] [expected_settle_ns 1.0 15] 0.05
@@ -243,9 +245,72 @@ case "codestep_post fails on a start-up still drifting" {
         "*not settled in the start-up window*"
 }
 
+# Stress from the end of the kick
+
+# The steps of the sequence start at 6, 22 and 38 ns, and the kick ends at 1.1 ns
+case "codestep_post takes the stress peak through the steps and leaves out the kick" {
+    set wave [codestep_wave $good_steps 54e-9 {} {
+        stress_sw {spike 1.1 2.5 0.5e-9 1.0e-9}
+        stress_buf {spike 0.9 2.2 39.0e-9 39.1e-9}
+    }]
+    set result [run_post codestep_post.tcl [write_codestep stress_down $wave]]
+    set figures [expect_figures $result]
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 2.2 1e-6
+    expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] 39.0 0.01
+    expect_near "stress_buf_v" [dict get $figures stress_buf_v] 2.2 1e-6
+    expect_near "stress_sw_v" [dict get $figures stress_sw_v] 1.1 1e-6
+    expect_near "stress_var_v" [dict get $figures stress_var_v] 0.8 1e-6
+    if {![string match "*2.2000 V in stress_buf at 39.0*" [lindex $result 3]]} {
+        error "no note of the peak in stress_buf: [string trim [lindex $result 3]]"
+    }
+}
+
+case "codestep_post catches a stress spike in the start-up before the first step" {
+    set wave [codestep_wave $good_steps 54e-9 {} {stress_cas {spike 0.6 2.1 3.0e-9 3.1e-9}}]
+    set figures [expect_figures [run_post codestep_post.tcl [write_codestep stress_startup $wave]]]
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 2.1 1e-6
+    expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] 3.0 0.01
+}
+
+# The switching pair peaks after the 0 to 15 step and the bank switch after 15 to 0, one higher and then the other
+foreach {switching bank group time} {1.9 1.7 stress_sw 23.0 1.7 1.9 stress_bank 39.0} {
+    case "codestep_post names $group as the peak with the switching pair at $switching V and the bank at $bank V" {
+        set wave [codestep_wave $good_steps 54e-9 {} [list \
+            stress_sw [list spike 1.1 $switching 23.0e-9 23.1e-9] \
+            stress_bank [list spike 1.2 $bank 39.0e-9 39.1e-9]]]
+        set result [run_post codestep_post.tcl [write_codestep stress_$group $wave]]
+        set figures [expect_figures $result]
+        expect_near "stress_peak_v" [dict get $figures stress_peak_v] [expr {max($switching, $bank)}] 1e-6
+        expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] $time 0.01
+        expect_near "stress_sw_v" [dict get $figures stress_sw_v] $switching 1e-6
+        expect_near "stress_bank_v" [dict get $figures stress_bank_v] $bank 1e-6
+        if {![string match "* in $group at *" [lindex $result 3]]} {
+            error "the peak is not named $group: [string trim [lindex $result 3]]"
+        }
+    }
+}
+
 # Inputs
 
 set good_wave [measure::read_table [file join $good_dir wave.txt]]
+
+foreach name {stress_sw stress_inj stress_cas stress_buf stress_bank stress_var} {
+    case "codestep_post fails without $name" {
+        set dir [write_codestep no_$name [dict remove $good_wave $name]]
+        expect_post_failure [run_post codestep_post.tcl $dir] "*no column $name*"
+    }
+}
+
+foreach {name edit pattern} {
+    no_kick {file delete [file join $dir kick.txt]} "*missing file*kick.txt*"
+    kick_after_first_step {write_kick $dir 7e-9} "*kick ends at 7 ns*first step*"
+} {
+    case "codestep_post fails on $name" {
+        set dir [write_codestep codestep_$name $good_wave]
+        eval $edit
+        expect_post_failure [run_post codestep_post.tcl $dir] $pattern
+    }
+}
 
 foreach name {vi vq code supply bank_bit3} {
     case "codestep_post fails without $name" {

@@ -329,6 +329,17 @@ case "max_abs finds the larger side" {
     expect_near "peak" [measure::max_abs [dict get $wave time] [dict get $wave v] 1e-9] 0.8 1e-3
 }
 
+case "peak_abs gives the first time of the largest magnitude inside its window" {
+    set t {0 1e-9 2e-9 3e-9 4e-9}
+    set v {0.5 -2.0 1.0 2.0 -0.3}
+    expect_equal "whole record" [measure::peak_abs $t $v 0] {1e-9 2.0}
+    expect_equal "from 1.5 ns" [measure::peak_abs $t $v 1.5e-9] {3e-9 2.0}
+    expect_equal "to 2.5 ns" [measure::peak_abs $t $v 0 2.5e-9] {1e-9 2.0}
+    lassign [measure::peak_abs $t $v 3.5e-9] time peak
+    expect_equal "time from 3.5 ns" $time 3.5e-9
+    expect_near "interpolated peak from 3.5 ns" $peak 0.85 1e-12
+}
+
 case "mean of a supply current with ripple" {
     set wave [sample [list i [list sine 2e-3 [expr {2 * $f0}] 0 5e-3]] 6e-9 1e-12]
     set stop [expr {20.0 / (2 * $f0)}]
@@ -473,11 +484,12 @@ proc lo_wave {path duration {stress 1}} {
         tq [list sine 1.1 $::f0 -77 0] \
         isup [list sine 2e-3 [expr {2 * $::f0}] 0 5e-3]]
     if {$stress} {
-        lappend columns \
+        lappend columns {*}[stress_columns [list \
             stress_bank [list sine 1.2 $::f0 0 0.3] \
-            stress_varactor [list constant -1.7]
+            stress_var {constant -1.7}]]
     }
     write_table $path [sample $columns $duration 2e-12]
+    write_kick [file dirname $path]
 }
 
 case "lo_post prints every figure" {
@@ -485,7 +497,7 @@ case "lo_post prints every figure" {
     lo_wave [file join $dir wave.txt] 12e-9
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v stress_varactor_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_peak_ns stress_sw_v stress_inj_v stress_cas_v stress_buf_v stress_bank_v stress_var_v stress_window_v}
     expect_near "f_ghz" [dict get $figures f_ghz] 2.44 2.44e-3
     expect_near "phase_error_deg" [dict get $figures phase_error_deg] 3.0 0.01
     expect_near "lag_deg" [dict get $figures lag_deg] 87.0 0.01
@@ -620,6 +632,9 @@ vti tank_i 0 sin(0 0.6 2.44g 0 0 0)
 vtq tank_q 0 sin(0 0.6 2.44g 0 0 -92)
 vsup sup 0 dc 1.8
 rsup sup 0 180
+.param kick_end=1.1n
+.csparam kick_end={kick_end}
+vspike spike 0 pwl(0 0 0.5n 0 0.55n 2.5 0.6n 0 2n 0 2.05n 1.9 2.1n 0)
 .control
 set num_threads=1
 tran 2p 12n
@@ -628,11 +643,17 @@ let vq = v(qp) - v(qn)
 let ti = v(tank_i)
 let tq = v(tank_q)
 let isup = -i(vsup)
-let stress_switch = v(ip) - v(qn)
+let stress_sw = v(spike)
+let stress_inj = v(ip) - v(qn)
+let stress_cas = v(sup) / 2
+let stress_buf = v(ip) - v(in)
+let stress_bank = v(sup) * 0.6
+let stress_var = v(tank_i)
+print kick_end > kick.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt vi vq ti tq isup stress_switch
+wrdata wave.txt vi vq ti tq isup stress_sw stress_inj stress_cas stress_buf stress_bank stress_var
 .endc
 .end
 }
@@ -659,6 +680,13 @@ case "ngspice wave through lo_post" {
     expect_near "phase_error_deg" [dict get $figures phase_error_deg] 2.0 0.05
     expect_near "swing_mvpp" [dict get $figures swing_mvpp] 700.0 1.0
     expect_near "i_supply_ma" [dict get $figures i_supply_ma] 10.0 0.01
+
+    # The 2.5 V spike before the kick's end is left out, the 1.9 V one at 2.05 ns counts,
+    # and the window holds the bank's 1.08 V
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.9 1e-6
+    expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] 2.05 1e-6
+    expect_near "stress_window_v" [dict get $figures stress_window_v] 1.08 1e-6
+    expect_near "stress_inj_v" [dict get $figures stress_inj_v] [expr {0.35 * sin(44.0 * $pi / 180.0)}] 1e-3
 }
 
 file delete -force $scratch

@@ -124,7 +124,7 @@ proc lo_bias_wave {path tails headrooms {changes {}}} {
         ti [list sine 0.9 $::f0 10 0] \
         tq [list sine 1.1 $::f0 -77 0] \
         isup [list sine 2e-3 [expr {2 * $::f0}] 0 5e-3] \
-        stress_bank [list constant -1.7] \
+        {*}[stress_columns {stress_bank {constant -1.7}}] \
         well_i [list step 0.2 0.55 2e-9] \
         well_q [list ripple 0.1 0.45 0.02] \
         tail_i [lindex $tails 0] \
@@ -132,6 +132,7 @@ proc lo_bias_wave {path tails headrooms {changes {}}} {
         headroom_i [lindex $headrooms 0] \
         headroom_q [lindex $headrooms 1]]
     write_table $path [sample [dict merge $columns $changes] 12e-9 2e-12]
+    write_kick [file dirname $path]
 }
 
 # Tail means 0.30 and 0.27, headroom minima 0.55 and 0.57, each ordered one way and the other
@@ -146,7 +147,7 @@ case "lo_post prints the bias figures" {
         [list $lower_headroom $higher_headroom]
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v well_above_tail_v tail_v bbgen_headroom_v well_drift_mv}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_peak_ns stress_sw_v stress_inj_v stress_cas_v stress_buf_v stress_bank_v stress_var_v stress_window_v well_above_tail_v tail_v bbgen_headroom_v well_drift_mv}
     expect_near "well_above_tail_v" [dict get $figures well_above_tail_v] 0.5 1e-3
     expect_near "tail_v" [dict get $figures tail_v] 0.27 1e-4
     expect_near "bbgen_headroom_v" [dict get $figures bbgen_headroom_v] 0.55 1e-4
@@ -173,7 +174,7 @@ case "lo_post prints no bias figure for a deck without bias columns" {
         [dict remove $table well_i well_q tail_i tail_q headroom_i headroom_q]
     set figures [expect_figures [run_post lo_post.tcl $dir]]
     expect_equal "figure names" [dict keys $figures] \
-        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_bank_v}
+        {f_ghz phase_error_deg swing_mvpp i_supply_ma lag_deg edge_rise_deg edge_fall_deg edge_error_deg offset_i_mv offset_q_mv swing_i_mvpp swing_q_mvpp tank_amp_v tank_amp_max_v envelope_drift_pct stress_peak_v stress_peak_ns stress_sw_v stress_inj_v stress_cas_v stress_buf_v stress_bank_v stress_var_v stress_window_v}
 }
 
 case "lo_post fails on a partial set of bias columns" {
@@ -195,9 +196,9 @@ proc lo_saturation_wave {path columns} {
         ti [list sine 0.9 $::f0 10 0] \
         tq [list sine 1.1 $::f0 -77 0] \
         isup [list constant 5e-3] \
-        stress_sw [list sine 1.2 $::f0 0 0.3] \
-        stress_bank [list constant -1.7]]
+        {*}[stress_columns [list stress_sw [list sine 1.2 $::f0 0 0.3] stress_bank {constant -1.7}]]]
     write_table $path [sample [dict merge $base $columns] 12e-9 2e-12]
+    write_kick [file dirname $path]
 }
 
 foreach {label columns mirror cascode} {
@@ -221,6 +222,90 @@ case "lo_post prints each stress group's peak" {
     expect_near "stress_sw_v" [dict get $figures stress_sw_v] 1.5 2e-3
     expect_near "stress_bank_v" [dict get $figures stress_bank_v] 1.7 1e-6
     expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.7 1e-6
+}
+
+# Stress from the end of the kick in lo_post
+
+# The kick ends at 1.1 ns and the window opens at the 9th rising crossing, 3.69 ns, so a spike
+# at 2.0 ns lies in the start-up and one at 1.02 ns inside the kick's own edge. Without a spike
+# the peak is the bank's 1.7 V, held from the end of the kick.
+proc stress_case {name changes {kick {}}} {
+    set dir [run_dir $name]
+    lo_saturation_wave [file join $dir wave.txt] $changes
+    write_kick $dir $kick
+    return $dir
+}
+
+case "lo_post catches a stress spike in the start-up before the window" {
+    set result [run_post lo_post.tcl [stress_case lo_startup_spike {stress_inj {spike 1.0 2.3 2.0e-9 2.1e-9}}]]
+    set figures [expect_figures $result]
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 2.3 1e-6
+    expect_near "stress_inj_v" [dict get $figures stress_inj_v] 2.3 1e-6
+    expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] 2.0 0.005
+    expect_near "stress_window_v" [dict get $figures stress_window_v] 1.7 1e-6
+    if {![string match "*2.3000 V in stress_inj at 2.0*" [lindex $result 3]]} {
+        error "no note of the peak in stress_inj: [string trim [lindex $result 3]]"
+    }
+}
+
+case "lo_post leaves out a stress spike inside the kick" {
+    set figures [expect_figures [run_post lo_post.tcl \
+        [stress_case lo_kick_spike {stress_inj {spike 1.0 2.3 1.02e-9 1.08e-9}}]]]
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 1.7 1e-6
+    expect_near "stress_inj_v" [dict get $figures stress_inj_v] 1.0 1e-6
+    expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] 1.1 1e-6
+}
+
+case "lo_post takes the end of the kick from kick.txt" {
+    set figures [expect_figures [run_post lo_post.tcl \
+        [stress_case lo_early_kick {stress_inj {spike 1.0 2.3 1.02e-9 1.08e-9}} 0.9e-9]]]
+    expect_near "stress_peak_v" [dict get $figures stress_peak_v] 2.3 1e-6
+    expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] 1.02 0.005
+}
+
+# The switching pair peaks in the start-up and the buffer pair in the window, one higher and then the other
+foreach {switching buffer group time window} {
+    1.9 1.8 stress_sw 2.0 1.8
+    1.8 1.9 stress_buf 6.0 1.9
+} {
+    case "lo_post names $group as the peak with the switching pair at $switching V and the buffer pair at $buffer V" {
+        set result [run_post lo_post.tcl [stress_case lo_peak_$group [list \
+            stress_sw [list spike 1.1 $switching 2.0e-9 2.1e-9] \
+            stress_buf [list spike 0.9 $buffer 6.0e-9 6.1e-9] \
+            stress_bank {constant 1.2}]]]
+        set figures [expect_figures $result]
+        expect_near "stress_peak_v" [dict get $figures stress_peak_v] [expr {max($switching, $buffer)}] 1e-6
+        expect_near "stress_peak_ns" [dict get $figures stress_peak_ns] $time 0.005
+        expect_near "stress_sw_v" [dict get $figures stress_sw_v] $switching 1e-6
+        expect_near "stress_buf_v" [dict get $figures stress_buf_v] $buffer 1e-6
+        expect_near "stress_window_v" [dict get $figures stress_window_v] $window 1e-6
+        if {![string match "* in $group at *" [lindex $result 3]]} {
+            error "the peak is not named $group: [string trim [lindex $result 3]]"
+        }
+    }
+}
+
+foreach name {stress_sw stress_inj stress_cas stress_buf stress_bank stress_var} {
+    case "lo_post fails without $name" {
+        set dir [stress_case lo_no_$name {}]
+        set table [measure::read_table [file join $dir wave.txt]]
+        write_table [file join $dir wave.txt] [dict remove $table $name]
+        expect_post_failure [run_post lo_post.tcl $dir] "*no column $name*"
+    }
+}
+
+foreach {name edit pattern} {
+    no_kick {file delete [file join $dir kick.txt]} "*missing file*kick.txt*"
+    kick_without_end {write_text [file join $dir kick.txt] "kick_start = 1e-9\n"} "*no kick_end*"
+    kick_not_a_number {write_text [file join $dir kick.txt] "kick_end = soon\n"} "*line 1*"
+    kick_after_window_opens {write_kick $dir 5e-9} "*kick ends at 5 ns*"
+    kick_before_record {write_kick $dir -1e-9} "*kick ends at -1 ns*"
+} {
+    case "lo_post fails on $name" {
+        set dir [stress_case lo_$name {}]
+        eval $edit
+        expect_post_failure [run_post lo_post.tcl $dir] $pattern
+    }
 }
 
 case "lo_post fails on saturation columns without a tail cascode" {
