@@ -137,8 +137,8 @@ The logic and the model are SystemVerilog.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg` (the lag of the fundamental of Q behind that of I, less 90 degrees), `edge_error_deg` (the worse of the rising and falling zero-crossing errors), output offsets, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group, `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
-| `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2 |
+| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg` (the lag of the fundamental of Q behind that of I, less 90 degrees), `edge_error_deg` (the worse of the rising and falling zero-crossing errors), output offsets, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group from the end of the kick, with its time (`stress_peak_ns`) and the window's own peak (`stress_window_v`), `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
+| `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2, `stress_peak_v` and each stress group from the end of the kick through all three steps |
 | `startup` | the same as `lo`, 100 ns, envelope of tank I | `t90_ns` |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |
 | `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
@@ -147,7 +147,7 @@ The logic and the model are SystemVerilog.
 | `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets and eleven fault cases (targets outside the band, a stopped, returning or absent LO, reset and `start` during a search), in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us`, `search_code_0_us`, `lo_dead_us` |
 | `flow` | the stock OpenROAD flow on `bandsel` for sky130hd, slow and fast corners, 5% derate | `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |
 
-The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`), a varactor drawn at half its width (caught by `fine_overlap` through the model's fit), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
+The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. `lo` and `codestep` take their stress groups from the same two files: `benches/stress_nets.spice` saves the nets, and `benches/stress.spice`, included inside `.control` after the transient, computes the groups. Each of these decks also prints the end of its kick into `kick.txt`, from a single `.param`, and its post script measures stress only from that time. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`), a varactor drawn at half its width (caught by `fine_overlap` through the model's fit), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
 
 ## Documents
 

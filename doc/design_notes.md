@@ -146,6 +146,18 @@ In DRAIN the search waited for the counter's running flag to fall, and that flag
 
 The first watchdog watched only the windows and drains. With `lo_div` stopped in a window, the counter kept its running flag and count, and a later search whose LO came back a few cycles after its first window opened added the old count to the new one: the `bandsel` bench chose code 11 instead of flagging the LO at ff_hot and ff_cold (17 failures in each simulator, case `lo_back_in_window`). The `lo_div` domain is now held in reset whenever `busy` is low, and the settle waits are watched too, so no window opens on an LO that has been quiet for 32 cycles. The bench then passed its 85 searches and 55 case lines in both simulators (`tclsh benches/bandsel.tcl` on revision 51a3974).
 
+## Stress in the start-up and after code steps
+The stress rows took each group's peak over the settled 20-cycle window only, while a thin-oxide limit holds at every instant. `lo` now takes each group's peak from the end of the kick to the end of the record and prints the window's peak beside it as `stress_window_v`. `codestep` measures the same groups over its whole record after the kick, which spans the three code steps, for the row `code_step_stress` at ff_cold. Each deck prints the end of its kick into `kick.txt` from the parameter that places the kick, so the post script cannot start from another time. The kick itself is left out.
+
+The stress expressions moved from `lo.sp` into `benches/stress.spice`, which both decks include inside `.control`, with the nets they read saved by `benches/stress_nets.spice`. Every figure of one `lo` point (ff_cold, code 0, minimum tune, extracted core) stayed the same to the six printed digits. The waveform changed in the last written digit at a few samples, by at most 10 nV, because the kick's corner times are now parameters, and a scratch copy of the new deck with those times written as numbers matched the old deck exactly. Behavioural sources computing the same groups inside the simulation were tried first. They moved the phase error and the envelope drift in the sixth digit and read up to 75 uV away from the same expressions evaluated after the run, so they were not kept.
+
+| Run (ff_cold, extracted core) | Peak after the kick | Group and time | Peak in the window |
+|---|---|---|---|
+| `lo`, code 0, minimum tune | 1.455 V | switching pair, 6.50 ns | 1.411 V, switching pair |
+| `codestep`, mid tune | 1.743 V | bank switch of bit 0, 12.13 ns, at code 1 | |
+
+In `lo` the peak comes from the start-up overshoot. The tank envelope peaks 6 to 7 ns into the run at 1.158 V, 4.4% above its 1.110 V in the window. In `codestep` the peak is the on bank switch of bit 0 at code 1 before the first step, which already sees 1.68 V at the operating point with its gate at vdd, and it stays at 1.742 V from 8 to 20 ns, so this peak is a settled level. After the step from 15 to 0 the switching pair reaches 1.463 V (112 ns) and the buffer pair 1.492 V (104.7 ns), against 1.37 V and 1.35 V at code 0 after the first step.
+
 ## Budgets still open
 These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
 
