@@ -9,8 +9,8 @@ xli ti_p ti_n vdd tank_ind
 xlq tq_p tq_n vdd tank_ind
 xcore ti_p ti_n tq_p tq_n tail_i tail_q well_i well_q vg vmid vsd von vtune
 + code0 code1 code2 code3 vdd 0 qvco_core
-xti tail_i vbn vcasc 0 tail
-xtq tail_q vbn vcasc 0 tail
+xti tail_i vbn vcasc code0 code1 code2 code3 0 tail
+xtq tail_q vbn vcasc code0 code1 code2 code3 0 tail
 xbias iref vbn vcasc vg vbg vmid vsd von ibb vdd 0 bias
 xbb ibb bb_i bb_q vdd bbgen
 vwell_i bb_i well_i 0

@@ -22,3 +22,9 @@ ckqn kqn1 xdut.tq_n 5f
 .param wells_tied=0
 rtie_i xdut.well_i 0 {wells_tied > 0 ? 1 : 1e15}
 rtie_q xdut.well_q 0 {wells_tied > 0 ? 1 : 1e15}
+
+* Extra capacitance on each node of tank I alone, for the quadrature sensitivity row
+* (tank_i_extra=1.3f is 0.1% of the tank's 1.3 pF a side at code 15, mid tune). None by default.
+.param tank_i_extra=0
+cxi_p xdut.ti_p 0 {tank_i_extra}
+cxi_n xdut.ti_n 0 {tank_i_extra}

@@ -21,8 +21,8 @@ iac xdut.ti_n xdut.ti_p dc 0 ac 1
 * noiseless 1 Ohm sense resistor, so each volt of noise is an ampere into the tank
 xncore sp sn sqp sqn ntail_i ntail_q nwell_i nwell_q nvg nvmid nvsd nvon vtune
 + code0 code1 code2 code3 vdd 0 qvco_core
-xnti ntail_i nvbn nvcasc 0 tail
-xntq ntail_q nvbn nvcasc 0 tail
+xnti ntail_i nvbn nvcasc code0 code1 code2 code3 0 tail
+xntq ntail_q nvbn nvcasc code0 code1 code2 code3 0 tail
 xnbias nref nvbn nvcasc nvg nvbg nvmid nvsd nvon nibb vdd 0 bias
 xnbb nibb nwell_i nwell_q vdd bbgen
 xnwpi nwell_i ntail_i 0 well_parasitics

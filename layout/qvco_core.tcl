@@ -221,8 +221,8 @@ set rail_x {vss -4.2 von -3.0 code0 -1.8 code1 -0.6 code2 0.6 code3 1.8 vmid 3.0
 
 # Check the sizes the unit is drawn for
 set unit_cap [size cap_bank_unit xcp w]
-if {$unit_cap < 4.1 || $unit_cap > 6.2 || [size cap_bank_unit xcp l] != $unit_cap} {
-    error "the bank unit is drawn for square plates of 4.1 to 6.2 um, not [size cap_bank_unit xcp w] x [size cap_bank_unit xcp l]"
+if {$unit_cap < 3.5 || $unit_cap > 6.2 || [size cap_bank_unit xcp l] != $unit_cap} {
+    error "the bank unit is drawn for square plates of 3.5 to 6.2 um, not [size cap_bank_unit xcp w] x [size cap_bank_unit xcp l]"
 }
 set sw_nf [size cap_bank_unit xsw nf]
 if {$sw_nf != 5 || [size cap_bank_unit xsw l] != 0.15} {

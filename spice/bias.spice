@@ -2,9 +2,10 @@
 
 .subckt bias iref vbn vcasc vg vbg vmid vsd von ibb vdd vss
 
-* Reference, low-voltage cascode so its bottom device sees the tail's drain voltage
-xmrc iref vcasc rmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Reference, low-voltage cascode so its bottom device sees the tail's drain voltage.
+* The cascode runs at the tail cascodes' density, so xmr and the tail bottoms share one Vds.
+xmrc iref vcasc rmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmr rmid vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -26,14 +27,14 @@ xmcb vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 nf=1
 xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Ladder for the pair gates, buffer gates, bank off-state, varactor and bank on-state
-* levels (0.78, 0.74, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
+* Ladder for the buffer gates, pair gates, bank off-state, varactor and bank on-state
+* levels (0.75, 0.71, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
 * rises and the gate-drain voltage falls at the high supply.
 * About 6.6 kOhm in all (0.27 mA), because a full-scale code step draws about 1.4 pC
 * from vmid or von, which must recover within a few ns to hold the frequency.
-xl0 vdd vg vss sky130_fd_pr__res_high_po w=2.85 l=11.33
-xl1 vg vbg vss sky130_fd_pr__res_high_po w=2.85 l=1.67
-xl2 vbg vmid vss sky130_fd_pr__res_high_po w=2.85 l=13
+xl0 vdd vbg vss sky130_fd_pr__res_high_po w=2.85 l=13
+xl1 vbg vg vss sky130_fd_pr__res_high_po w=2.85 l=1.94
+xl2 vg vmid vss sky130_fd_pr__res_high_po w=2.85 l=11.06
 xl3 vmid vsd vss sky130_fd_pr__res_high_po w=2.85 l=13
 xl4 vsd von vss sky130_fd_pr__res_high_po w=2.85 l=4.75
 xl5 von vss vss sky130_fd_pr__res_high_po w=2.85 l=7.75

@@ -33,8 +33,8 @@ xcore ti_p ti_n tq_p tq_n tail_i tail_q well_i well_q vg vmid vsd von vtune
 + code0 code1 code2 code3 vdd vss qvco_core
 
 * Tails, bias and body bias
-xti tail_i vbn vcasc vss tail
-xtq tail_q vbn vcasc vss tail
+xti tail_i vbn vcasc code0 code1 code2 code3 vss tail
+xtq tail_q vbn vcasc code0 code1 code2 code3 vss tail
 xbias iref vbn vcasc vg vbg vmid vsd von ibb vdd vss bias
 xbb ibb well_i well_q vdd bbgen
 

@@ -36,8 +36,8 @@ xrl2 xin gin vss sky130_fd_pr__res_high_po w=0.35 l=3
 * Fixed tank capacitance, about 0.65 pF a side, that centres code 8 at mid tune on the
 * extracted core.
 * Two plates in opposite directions keep p and n alike.
-xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
-xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
+xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 
 * Replica n+/p-well junction: a gate-off nfet with source and gate on the tail, so the
 * well sits one junction voltage above the tail at bbgen's fixed current. Only the source
