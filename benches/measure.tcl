@@ -9,10 +9,9 @@ namespace eval measure {
     variable settle_tolerance 0.03
 
     # Early growth window, from a multiple of the kick level to a share of the final amplitude
-    # Above a quarter of the final amplitude the pairs start to limit, and a tanh pair at a
-    # loop gain of 2 already reads about 1% low there.
+    # A core with a loop gain near 3 starts to limit at about a tenth of its final amplitude.
     variable growth_start_factor 3.0
-    variable growth_stop_fraction 0.25
+    variable growth_stop_fraction 0.1
 
     # Fewest whole cycles in the growth window, and the largest difference between the growth
     # rates of its two halves as a share of the whole window's rate

@@ -35,9 +35,9 @@ tran 4p 100n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)
 wrdata wave.txt ti
 
-* Rerun with a tenth of the kick for the growth rate, so that a fast start still leaves
-* several cycles of small-signal growth below a quarter of the final amplitude
-alterparam kick=0.17
+* Rerun with a thousandth of the kick for the growth rate, so that a fast start still leaves
+* several cycles of small-signal growth below a tenth of the final amplitude
+alterparam kick=0.0017
 reset
 tran 4p 30n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)

@@ -21,10 +21,10 @@ proc two_rates {kick early_rate late_rate tswitch t} {
 }
 
 # Write a start-up run of a kicked tank, its rerun with a smaller kick and its impedance
-# The rerun's kick is a tenth of the first unless given, and it lasts growth_span seconds.
+# The rerun's kick is a thousandth of the first unless given, and it lasts growth_span seconds.
 proc write_startup {name kick final rate resistance quality {growth_kick {}} {growth_span 30e-9}} {
     if {$growth_kick eq ""} {
-        set growth_kick [expr {$kick / 10.0}]
+        set growth_kick [expr {$kick / 1000.0}]
     }
     set dir [run_dir $name]
     write_table [file join $dir wave.txt] \
@@ -133,7 +133,7 @@ case "growth_rate fails on an empty or upturned window" {
     }
 }
 
-case "startup_post fails when the small kick leaves no room below a quarter of the final amplitude" {
+case "startup_post fails when the small kick leaves no room below a tenth of the final amplitude" {
     set dir [write_startup big_kick 0.05 0.4 [rate_for 1.5 8.0] 400.0 8.0 0.05]
     expect_post_failure [run_post startup_post.tcl $dir] "*no window*"
 }

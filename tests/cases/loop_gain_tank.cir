@@ -8,7 +8,7 @@ ctank t 0 {cp}
 vgain gain 0 dc 1
 bneg t 0 i=-v(gain)*{gm*vs}*tanh(v(t)/{vs})
 
-* Kick of about 0.7 mV through 5 fF at 1 ns, a tenth of it for the growth record
+* Kick of about 0.7 mV through 5 fF at 1 ns, a thousandth of it for the growth record
 .param kick=0.2
 vkick kick 0 pwl(0 0 1n 0 1.1n {kick})
 ckick kick t 5f
@@ -34,7 +34,7 @@ tran 4p 50n 0 4p
 let ti = v(t)
 wrdata wave.txt ti
 
-alterparam kick=0.02
+alterparam kick=0.0002
 reset
 tran 4p 30n 0 4p
 let ti = v(t)
