@@ -28,9 +28,11 @@ namespace eval measure {
     # Least mean vector length of the per-cycle lags before Q counts as unlocked
     variable min_lag_coherence 0.9
 
-    # Least share of a signal's AC power at the carrier before it counts as unlocked
-    # A sine gives 1 and a square wave 0.81.
-    variable min_fundamental_share 0.5
+    # Least share of a signal's AC power at the carrier and its harmonics before it counts
+    # as unlocked. A sine gives 1 and a square wave 0.95, while a Q that slips a quarter cycle
+    # across the window keeps 0.81, because its power spreads off the harmonics of I's period.
+    variable min_carrier_share 0.9
+    variable carrier_harmonics 7
 
     # Thin-oxide stress groups that every deck with stress columns writes
     variable stress_groups {stress_sw stress_inj stress_cas stress_buf stress_bank stress_var}
@@ -573,32 +575,38 @@ proc measure::fundamental {t v frequency tstart tstop} {
     return [list [expr {hypot($real, $imag)}] [expr {atan2($imag, $real) * 180.0 / $pi}]]
 }
 
-# Share of the AC power of v in [tstart, tstop] that its fundamental carries
-proc measure::fundamental_share {t v amplitude tstart tstop} {
+# Share of the AC power of v in [tstart, tstop] at frequency and its harmonics
+proc measure::carrier_share {t v frequency tstart tstop} {
+    variable carrier_harmonics
     set level [mean $t $v $tstart $tstop]
     set power [mean $t [lmap value $v {expr {($value - $level) ** 2}}] $tstart $tstop]
     if {$power <= 0} {
         error "fundamental: signal is flat"
     }
-    return [expr {$amplitude * $amplitude / 2.0 / $power}]
+    set carried 0.0
+    for {set harmonic 1} {$harmonic <= $carrier_harmonics} {incr harmonic} {
+        set amplitude [lindex [fundamental $t $v [expr {$harmonic * $frequency}] $tstart $tstop] 0]
+        set carried [expr {$carried + $amplitude * $amplitude / 2.0}]
+    }
+    return [expr {$carried / $power}]
 }
 
 # Lag of the fundamental of vq behind that of vi in degrees, in [0, 360), over the same
 # whole cycles of vi in [tstart, tstop]
 proc measure::fundamental_lag_deg {t vi vq tstart tstop} {
-    variable min_fundamental_share
+    variable min_carrier_share
 
     set cycles [whole_cycles $t $vi $tstart $tstop]
     set frequency [expr {$cycles / ($tstop - $tstart)}]
     set phases [dict create]
     foreach name {I Q} v [list $vi $vq] {
         lassign [fundamental $t $v $frequency $tstart $tstop] amplitude phase
-        set share [fundamental_share $t $v $amplitude $tstart $tstop]
+        set share [carrier_share $t $v $frequency $tstart $tstop]
 
         # Refuse a signal whose power is not at the carrier, as when Q is not locked to I
-        if {$share < $min_fundamental_share} {
-            error [format "fundamental: %s carries %.3f of its power at the carrier, need %.2f" \
-                $name $share $min_fundamental_share]
+        if {$share < $min_carrier_share} {
+            error [format "fundamental: %s carries %.3f of its power at the carrier and its harmonics, need %.2f" \
+                $name $share $min_carrier_share]
         }
         dict set phases $name $phase
     }

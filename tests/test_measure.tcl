@@ -241,6 +241,11 @@ case "square wave with a duty-cycle error" {
     expect_near "falling-crossing lag" \
         [measure::lag_deg $t [dict get $wave vi] [dict get $wave vq] 0 falling] 108.0 0.05
     expect_near "fundamental lag" [fundamental_lag $wave] 99.0 0.02
+
+    # A square wave with edges a twentieth of a cycle long keeps 0.861 of its power at the
+    # fundamental and 0.990 up to the seventh harmonic
+    lassign [measure::window $t [dict get $wave vi] 10] tstart tstop
+    expect_near "share of I" [measure::carrier_share $t [dict get $wave vi] $f0 $tstart $tstop] 0.990 0.003
 }
 
 case "fundamental of a known sine" {
@@ -253,8 +258,7 @@ case "fundamental of a known sine" {
     # The window opens where 0.1 + 0.35 sin(x) crosses zero rising, at x = -asin(0.1 / 0.35),
     # so the phase of cos(x - 90) read from there is -90 less that angle
     expect_near "phase" $phase [expr {-90.0 - asin(0.1 / 0.35) * 180.0 / $pi}] 0.05
-    expect_near "share" [measure::fundamental_share $t [dict get $wave v] $amplitude $tstart $tstop] \
-        1.0 1e-3
+    expect_near "share" [measure::carrier_share $t [dict get $wave v] $f0 $tstart $tstop] 1.0 1e-3
 }
 
 case "fundamental lag fails on a window that is not a whole number of cycles" {
@@ -278,6 +282,44 @@ case "fundamental lag fails on a window that is too short" {
         $tstart $tstop}
     expect_error "empty window" {measure::fundamental_lag_deg $t [dict get $wave vi] [dict get $wave vq] \
         $tstop $tstart}
+}
+
+# The last 10 cycles of the 6 ns waves run from the 4th to the 14th rising crossing of vi
+set fundamental_start [expr {4.0 / $f0}]
+set fundamental_span [expr {10.0 / $f0}]
+
+# Q lagging by 90 degrees plus slip cycles more at the end of the window than at its start
+proc slipping {amplitude slip t} {
+    set lag [expr {90.0 + 360.0 * $slip * ($t - $::fundamental_start) / $::fundamental_span}]
+    sine $amplitude $::f0 [expr {-$lag}] 0 $t
+}
+
+# Sine limited to level on both sides
+proc clipped {amplitude level phase_deg t} {
+    expr {max(-$level, min($level, [sine $amplitude $::f0 $phase_deg 0 $t]))}
+}
+
+# A frequency off by slip cycles over the window leaves sinc(slip)^2 of the power at the carrier,
+# and a sine puts none at the harmonics
+case "fundamental lag fails on a Q that slips a quarter cycle across the window" {
+    set wave [sample [list vi [list sine 0.35 $f0 0 0] vq [list slipping 0.35 0.25]] 6e-9 2e-12]
+    set t [dict get $wave time]
+    set vq [dict get $wave vq]
+    lassign [measure::window $t [dict get $wave vi] 10] tstart tstop
+    expect_near "window start" $tstart $fundamental_start 1e-13
+    set sinc [expr {sin($pi / 4.0) / ($pi / 4.0)}]
+    expect_near "share" [measure::carrier_share $t $vq $f0 $tstart $tstop] \
+        [expr {$sinc * $sinc}] 0.005
+    expect_failure "quarter-cycle slip" "*fundamental: Q carries*" {fundamental_lag $wave}
+}
+
+case "fundamental lag of a Q clipped at 70% of its peak" {
+    set wave [sample [list vi [list sine 0.35 $f0 0 0] vq [list clipped 0.35 0.245 -90]] 6e-9 2e-12]
+    set t [dict get $wave time]
+    set vq [dict get $wave vq]
+    lassign [measure::window $t [dict get $wave vi] 10] tstart tstop
+    expect_near "share" [measure::carrier_share $t $vq $f0 $tstart $tstop] 1.0 0.002
+    expect_near "fundamental lag" [fundamental_lag $wave] 90.0 0.01
 }
 
 case "fundamental lag fails on a flat Q" {
