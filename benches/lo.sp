@@ -40,6 +40,7 @@ save vdd loi_p loi_n loq_p loq_n xdut.ti_p xdut.ti_n xdut.tq_p xdut.tq_n i(vdd) 
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbb.xmpi.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbb.xmpi.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xbb.xmpq.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xbb.xmpq.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xti.xmcas.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtq.xmcas.msky130_fd_pr__nfet_01v8[id]
 tran 4p 50n 0 4p
 
 * Differential outputs and tanks
@@ -58,6 +59,10 @@ let tail_i = v(xdut.tail_i)
 let tail_q = v(xdut.tail_q)
 let headroom_i = v(vdd)-v(xdut.well_i)
 let headroom_q = v(vdd)-v(xdut.well_q)
+
+* Tail current of each core, through its cascode
+let itail_i = @m.xdut.xti.xmcas.msky130_fd_pr__nfet_01v8[id]
+let itail_q = @m.xdut.xtq.xmcas.msky130_fd_pr__nfet_01v8[id]
 
 * Mirror and cascode devices, drain-source voltage above saturation
 let sat_tail_bot_i = @m.xdut.xti.xmbot.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xti.xmbot.msky130_fd_pr__nfet_01v8[vdsat]
@@ -79,7 +84,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt vi vq ti tq isup stress_sw stress_inj stress_cas stress_buf stress_bank stress_var
-+ well_i well_q tail_i tail_q headroom_i headroom_q
++ well_i well_q tail_i tail_q headroom_i headroom_q itail_i itail_q
 + sat_tail_bot_i sat_tail_cas_i sat_tail_bot_q sat_tail_cas_q sat_ref sat_ref_cas sat_rail sat_bbgen_ref sat_buf_tail_i sat_buf_tail_q sat_casc_feed sat_bbgen_i sat_bbgen_q
 .endc
 .end

@@ -106,6 +106,17 @@ if {[catch {
         lappend figures \
             mirror_margin_v [lindex [measure::least $saturation] 1] \
             cascode_margin_v [lindex [measure::least $cascodes] 1]
+        set bbgen [dict filter $saturation key sat_bbgen_\[iq\]]
+        if {[dict size $bbgen] > 0} {
+            lappend figures bbgen_margin_v [lindex [measure::least $bbgen] 1]
+        }
+    }
+
+    # Add each core's tail current when the deck writes it
+    foreach name {itail_i itail_q} figure {i_tail_i_ma i_tail_q_ma} {
+        if {[dict exists $table $name]} {
+            lappend figures $figure [expr {[measure::mean $time [dict get $table $name] $tstart $tstop] * 1e3}]
+        }
     }
 
     # Add the well bias figures when the deck writes them

@@ -197,6 +197,29 @@ foreach {label columns mirror cascode} {
     }
 }
 
+foreach {label columns expected} {
+    "I's the lower" {sat_bbgen_i {constant 0.12} sat_bbgen_q {constant 0.31}} 0.12
+    "Q's the lower" {sat_bbgen_i {constant 0.31} sat_bbgen_q {ripple 0.3 0.12 0.01}} 0.12
+} {
+    case "lo_post reads the bbgen output margin with $label" {
+        set dir [run_dir lo_bbgen]
+        lo_saturation_wave [file join $dir wave.txt] \
+            [dict merge {sat_tail_cas_i {constant 0.5} sat_ref {constant 0.07}} $columns]
+        set figures [expect_figures [run_post lo_post.tcl $dir]]
+        expect_near "bbgen_margin_v" [dict get $figures bbgen_margin_v] $expected 1e-4
+        expect_near "mirror_margin_v" [dict get $figures mirror_margin_v] 0.07 1e-4
+    }
+}
+
+case "lo_post prints each core's tail current in mA" {
+    set dir [run_dir lo_tail_current]
+    lo_saturation_wave [file join $dir wave.txt] \
+        {sat_tail_cas_i {constant 0.1} itail_i {constant 2.525e-3} itail_q {ripple 1e-3 1.4e-3 1e-4}}
+    set figures [expect_figures [run_post lo_post.tcl $dir]]
+    expect_near "i_tail_i_ma" [dict get $figures i_tail_i_ma] 2.525 1e-4
+    expect_near "i_tail_q_ma" [dict get $figures i_tail_q_ma] 1.4 2e-3
+}
+
 case "lo_post prints each stress group's peak" {
     set dir [run_dir lo_stress_groups]
     lo_saturation_wave [file join $dir wave.txt] {sat_tail_cas_i {constant 0.1}}
