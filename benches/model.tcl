@@ -76,6 +76,8 @@ proc model_grid {name params_file} {
 }
 
 if {[catch {
+    set model::inductance [model::tank_inductance [file join $root spice tank_ind.spice]]
+
     # Bank weights and varactor from the admittance of tank I
     progress "admittance at [llength [model::ac_points]] points"
     set folder [run_deck ac [model::ac_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root]]

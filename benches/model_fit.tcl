@@ -5,8 +5,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval model {
     variable pi [expr {acos(-1.0)}]
 
-    # Tank inductance a side, as drawn in tank_ind
-    variable inductance 2.5e-9
+    # Tank inductance a side, read from tank_ind by the bench
+    variable inductance {}
 
     # Frequency of the admittance probe, the centre of the band
     variable probe_hz 2.44e9
@@ -348,6 +348,36 @@ proc model::fit_inverse_square {capacitances frequencies} {
     lassign [line $capacitances $ys] p0 p1
     set errors [lmap c $capacitances y $ys {expr {($p0 + $p1 * $c - $y) / $y}}]
     return [list $p0 $p1 $errors]
+}
+
+# Inductance of each side of tank_ind, from its L elements, which must agree
+proc model::tank_inductance {path} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set values {}
+    set inside 0
+    foreach line [split [measure::read_text $path] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt { set inside [expr {[lindex $words 1] eq "tank_ind"}] }
+            .ends { set inside 0 }
+            l* {
+                if {!$inside} continue
+                if {[llength $words] != 4
+                        || ![regexp {^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)h?$} [lindex $words 3] -> mantissa unit]
+                        || ![string is double -strict $mantissa]} {
+                    error "$path: inductor line \"[string trim $line]\" has no plain value"
+                }
+                lappend values [expr {$mantissa * ($unit eq "" ? 1.0 : [dict get $scale $unit])}]
+            }
+        }
+    }
+    if {[llength $values] != 2} {
+        error "$path: tank_ind has [llength $values] inductors, expected one a side"
+    }
+    if {abs([lindex $values 0] - [lindex $values 1]) > 1e-6 * [lindex $values 0]} {
+        error "$path: the two sides of tank_ind differ, [join $values { and }] H"
+    }
+    return [lindex $values 0]
 }
 
 # Tank parameters from the bit weights, the varactor sweep and the four end runs

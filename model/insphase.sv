@@ -4,7 +4,7 @@
 
 module insphase_model #(
     // Tank, a side
-    parameter real L_H = 2.5e-9,
+    parameter real L_H = 4e-9,
     parameter real C_FIX_F = 1.2e-12,
     parameter real C_BIT0_F = 54e-15,
     parameter real C_BIT1_F = 108e-15,

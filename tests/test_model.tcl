@@ -10,6 +10,47 @@ source [file join $root tests helpers.tcl]
 set known [dict create L_H 2.5e-9 C_FIX_F 1.25e-12 K_QUAD 1.02 VDD 1.8 \
     C_BIT0_F 50e-15 C_BIT1_F 100e-15 C_BIT2_F 200e-15 C_BIT3_F 400e-15 \
     C_VAR_SPAN_F 100e-15 VAR_MID_V 1.0 VAR_WIDTH_V 0.5]
+set model::inductance [dict get $known L_H]
+
+# Inductance of tank_ind
+
+# Write a tank_ind file with the given inductor lines
+proc tank_file {name lines} {
+    set path [file join [run_dir tank_$name] tank_ind.spice]
+    write_text $path "* Tank\n.subckt tank_ind p n ct\n[join $lines \n]\n.ends tank_ind\n"
+    return $path
+}
+
+foreach {label lines expected} {
+    "4 nH with a suffix" {{lp p xp 4n} {rp xp ct 7.665} {ln n xn 4n} {rn xn ct 7.665}} 4e-9
+    "2.5 nH as an exponent" {{lp p xp 2.5e-9} {ln n xn 2.5e-9}} 2.5e-9
+    "3.5 nH with a unit" {{Lp p xp 3.5nH} {Ln n xn 3.5NH}} 3.5e-9
+} {
+    case "tank_inductance reads $label" {
+        expect_near "inductance" [model::tank_inductance [tank_file ok $lines]] $expected 1e-15
+    }
+}
+
+foreach {label lines pattern} {
+    "sides that differ" {{lp p xp 4n} {ln n xn 3.5n}} "*differ*"
+    "one side only" {{lp p xp 4n} {rp xp ct 7.665}} "*1 inductors*"
+    "no plain value" {{lp p xp {l_value}} {ln n xn 4n}} "*no plain value*"
+} {
+    case "tank_inductance fails on $label" {
+        expect_failure $label $pattern {model::tank_inductance [tank_file bad $lines]}
+    }
+}
+
+case "tank_inductance fails on a missing file" {
+    expect_error "missing" {model::tank_inductance [file join [run_dir tank_missing] tank_ind.spice]}
+}
+
+case "tank_inductance reads the tank that insphase uses" {
+    set value [model::tank_inductance [file join $root spice tank_ind.spice]]
+    if {$value < 1e-9 || $value > 10e-9} {
+        error "spice/tank_ind.spice gives $value H"
+    }
+}
 
 proc known_bits {} {
     lmap bit {0 1 2 3} {dict get $::known C_BIT${bit}_F}
