@@ -91,6 +91,15 @@ foreach device {xdumo1 xdumi1} {
 if {$finger_w < 4.0 || $finger_w > 6.0} {
     error "the core row's bars are drawn for fingers of 4 to 6 um, not $finger_w"
 }
+if {[size lc_core xmsw1 l] != 0.15} {
+    error "the core row's gate contacts are drawn for l=0.15, not l=[size lc_core xmsw1 l]"
+}
+foreach device {xmsw1 xminj1} {
+    set nf [size lc_core $device nf]
+    if {$nf < 2 || $nf % 2} {
+        error "$device has nf=$nf, but the core row draws its fingers in pairs around one drain"
+    }
+}
 
 # Pick the poly resistor generator by width
 proc poly_resistor {w} {
@@ -112,6 +121,9 @@ proc snake {length} {
     }
     error "res_high_po l=$length is too short to bend"
 }
+
+# Offset of a poly resistor's guard ring from its centre line
+proc ring_x {w} { return [expr {$w/2.0 + 0.565}] }
 
 # Offset of a snake's end contacts from its centre
 proc snake_end {nx} { return [expr {($nx - 1)/2.0*0.83}] }
@@ -210,7 +222,18 @@ proc edge {shape part side} {
 # Unrelated m3 keeps this far from any capm (capm.11)
 set capm_clear 1.34
 
-set spine_x 10.93
+# Set the core row's width and what stands beside it: the row's guard ring, the tail
+# links, the deep n-well and the tank spines, which the bank and varactor follow
+set sw_pairs [expr {[size lc_core xmsw1 nf]/2}]
+set inj_pairs [expr {[size lc_core xminj1 nf]/2}]
+set row_nf [expr {4*($sw_pairs + $inj_pairs) + 4}]
+set row_l [size lc_core xmsw1 l]
+set row_pitch [finger_pitch $row_l]
+set row_half [expr {$row_nf*$row_pitch/2.0}]
+set row_ring_x [expr {$row_half + 0.57}]
+set tail_x [expr {$row_half + 1.4}]
+set dnw_x [expr {$tail_x + 2.3}]
+set spine_x [expr {$dnw_x + 2.43}]
 set spine_w 3.2
 
 # ---------------------------------------------------------------------------
@@ -362,11 +385,11 @@ foreach side {-1 1} {
     vwire m1 $x 2.0 [expr {$unit_ring_bottom + 0.3}] 0.29
 }
 
-# Draw rails and tank spines
+# Draw rails and tank spines, each spine with a pad back onto its top plate
 foreach {net x} $rail_x { vwire m4 $x 0 $unit_h 0.5 }
 foreach side {-1 1} {
     set x [expr {$spine_x*$side}]
-    rect m4 [expr {$x-0.8}] 6.1 [expr {$x+0.8}] 8.8
+    rect m4 [expr {min($spine_x - 0.8, $plate_outer - 1.2)*$side}] 6.1 [expr {$x+0.8*$side}] 8.8
     via 4 $x 8.0
     vwire m5 $x 0 $unit_h $spine_w
 }
@@ -418,6 +441,9 @@ foreach {side name flip} {-1 xcp 0 1 xcn 1} {
     lappend var_plate [mim $name [expr {$var_xc*$side}] $var_yc $var_cap_w $var_cap_l $flip]
 }
 set var_capm_top [edge [lindex $var_plate 0] capm y2]
+if {$spine_x + 0.8 > [edge [lindex $var_plate 1] capm x2] - 0.5} {
+    error "the tank spines at x=+-$spine_x are beyond the varactor's coupling MIMs"
+}
 place sky130_fd_pr__nfet_01v8 xvp -$fet_x $fet_y 0 w $var_finger l $var_fet_l nf $var_fet_nf
 place sky130_fd_pr__nfet_01v8 xvn $fet_x $fet_y 0 w $var_finger l $var_fet_l nf $var_fet_nf
 place $var_res xrp -$res_x $res_y 0 w [size varactor xrp w] l $var_leg snake 1 nx $var_nx
@@ -478,21 +504,46 @@ set var_h [expr {max($var_capm_top + 3.0, $res_y + $res_ring_y + 0.6)}]
 # ---------------------------------------------------------------------------
 # LC core, symmetric about x = 0, p side on the left
 
+# Check the sizes the core is drawn for
+foreach {device low high} {xcc1 6 24 xci1 3 16 xtrim1 3 12} {
+    foreach key {w l} {
+        set value [size lc_core $device $key]
+        if {$value < $low || $value > $high} {
+            error "the core's $device is drawn for plates of $low to $high um, not $key=$value"
+        }
+    }
+}
+if {[size lc_core xrl1 l] < 1.0 || [size lc_core xrl1 l] > 10.0} {
+    error "the core's xrl1 is drawn for l=1 to 10 um, not l=[size lc_core xrl1 l]"
+}
+
 load qvco_lc_core
 set row_y 26.0
-set sw_nf [size lc_core xmsw1 nf]
-set inj_nf [size lc_core xminj1 nf]
-set row_l [size lc_core xmsw1 l]
-set row_pitch [finger_pitch $row_l]
-set row_nf [expr {2*($sw_nf + $inj_nf) + 4}]
 set half_w [expr {$finger_w/2.0}]
-if {$sw_nf != 6 || $inj_nf != 2 || $row_pitch != 0.48} {
-    error "the core row is drawn for A B A Ip In B A B with 6 and 2 fingers of l=0.15"
-}
 place sky130_fd_pr__nfet_01v8 xmrow 0 $row_y 0 w $finger_w l $row_l nf $row_nf
 
-# Finger pairs left to right: dummy, A B A Ip In B A B, dummy (A = xmsw1, B = xmsw2)
-set groups {dummy sw1 sw2 sw1 inj1 inj2 sw2 sw1 sw2 dummy}
+# Order the row's groups of two fingers (A = xmsw1, B = xmsw2, Ip = xminj1, In = xminj2).
+# The left half alternates A and B from its end, then Ip and In towards the centre, and
+# the right half mirrors it. A device with an even number of groups mirrors onto itself,
+# so A and B (or Ip and In) share one centroid. With an odd number, A mirrors onto B or
+# Ip onto In, because any other mirror image would give the two devices different sizes:
+#   6/2    A B A Ip In B A B
+#   10/6   A B A B A Ip In Ip In Ip In B A B A B
+#   12/8   A B A B A B Ip In Ip In In Ip In Ip B A B A B A
+#   12/6   A B A B A B Ip In Ip In Ip In B A B A B A
+proc row_order {sw_pairs inj_pairs} {
+    set left {}
+    for {set i 0} {$i < $sw_pairs} {incr i} { lappend left [lindex {sw1 sw2} [expr {$i % 2}]] }
+    for {set i 0} {$i < $inj_pairs} {incr i} { lappend left [lindex {inj1 inj2} [expr {$i % 2}]] }
+    set swap {}
+    if {$sw_pairs % 2} { lappend swap sw1 sw2 sw2 sw1 }
+    if {$inj_pairs % 2} { lappend swap inj1 inj2 inj2 inj1 }
+    return [concat $left [string map $swap [lreverse $left]]]
+}
+
+# Groups left to right, a dummy group at each end
+set groups [concat dummy [row_order $sw_pairs $inj_pairs] dummy]
+puts "qvco_core: core row [string map {sw1 A sw2 B inj1 Ip inj2 In} $groups]"
 set gate_net {dummy tail sw1 gp sw2 gn inj1 gip inj2 gin}
 set drain_net {dummy {} sw1 p sw2 n inj1 p inj2 n}
 proc strip_x {j} { global row_nf row_pitch; return [expr {($j - $row_nf/2.0)*$row_pitch}] }
@@ -507,14 +558,15 @@ foreach net {gp gn gip gin} step {0 1 2 3} {
 }
 
 # Each gate net leaves the row on the side of its cross-coupling MIM and bias resistor
-set link_x [dict create tail 6.2 gp 7.1 gn -7.1 gip -8.0 gin 8.0]
+set link_x [dict create tail $tail_x gp [expr {$tail_x + 0.9}] gn [expr {-$tail_x - 0.9}] \
+    gip [expr {-$tail_x - 1.8}] gin [expr {$tail_x + 1.8}]]
 
 # Draw the drain and source bars. The end strips and the dummies' middle strips
 # float, so that no finger has its source and drain on one net.
 hwire m2 -$spine_x [strip_x $row_nf] [dict get $bar_y p] 0.5
 hwire m2 [strip_x 0] $spine_x [dict get $bar_y n] 0.5
-hwire m2 -6.2 6.2 [dict get $bar_y tail_top] 0.5
-hwire m2 -6.2 6.2 [dict get $bar_y tail_bottom] 0.5
+hwire m2 -$tail_x $tail_x [dict get $bar_y tail_top] 0.5
+hwire m2 -$tail_x $tail_x [dict get $bar_y tail_bottom] 0.5
 for {set j 2} {$j < $row_nf} {incr j 2} {
     via 1 [strip_x $j] [dict get $bar_y tail_top]
     via 1 [strip_x $j] [dict get $bar_y tail_bottom]
@@ -567,12 +619,12 @@ foreach net {gp gn gip gin} {
 # Link the tail bars on both ends, down to the replica
 set tail_y [expr {[dict get $track_bottom gin] - 1.0}]
 foreach side {-1 1} {
-    set x [expr {6.2*$side}]
+    set x [expr {$tail_x*$side}]
     via 2 $x [dict get $bar_y tail_top]
     via 2 $x [dict get $bar_y tail_bottom]
     vwire m3 $x $tail_y [dict get $bar_y tail_top] 0.4
 }
-hwire m3 -6.2 6.2 $tail_y 0.5
+hwire m3 -$tail_x $tail_x $tail_y 0.5
 
 # Widen the replica's diffusion to the schematic's junction areas, beyond the
 # 0.29 um that the generator draws on each side
@@ -605,16 +657,17 @@ stack 0 $tail_y 1 3 h
 set dnw_bottom 4.0
 set dnw_top [expr {max(32.0, [dict get $track_top gin] + 0.9)}]
 set well_tie_y [expr {$row_y - $half_w - 0.4}]
-box values -8.5 $dnw_bottom 8.5 $dnw_top
+set dnw_ring_x [expr {$dnw_x + 0.03}]
+box values -$dnw_x $dnw_bottom $dnw_x $dnw_top
 units internal
 sky130::deep_nwell_draw
 units microns
 foreach side {-1 1} {
-    ringtap [expr {5.37*$side}] $well_tie_y
-    via 1 [expr {5.37*$side}] $well_tie_y
-    ringtap [expr {8.53*$side}] $well_tie_y
-    via 1 [expr {8.53*$side}] $well_tie_y
-    hwire m2 [expr {5.37*$side}] [expr {8.53*$side}] $well_tie_y 0.3
+    foreach x [list $row_ring_x $dnw_ring_x] {
+        ringtap [expr {$x*$side}] $well_tie_y
+        via 1 [expr {$x*$side}] $well_tie_y
+    }
+    hwire m2 [expr {$row_ring_x*$side}] [expr {$dnw_ring_x*$side}] $well_tie_y 0.3
 }
 
 # Drop the drains onto the tank spines through wide via blocks
@@ -629,13 +682,13 @@ foreach side {-1 1} {
 # Well bypass below the deep n-well: well on the top plate, tail on the bottom
 # plate, both tied at the ring's bottom edge
 set ring_bottom [expr {$dnw_bottom - 0.03}]
-set tie_x 6.2
+set tie_x $tail_x
 set cw_w [size lc_core xcw w]
 set cw_l [size lc_core xcw l]
 set cw_top [expr {$ring_bottom - 0.25 - $capm_clear - 0.05}]
 set cw [mim xcw 0 [expr {$cw_top - $cw_l/2.0}] $cw_w $cw_l]
 if {[edge $cw capm x1] > -$tie_x - 0.5 || [edge $cw capm x2] < $tie_x + 0.5} {
-    error "xcw is too narrow for its ties"
+    error "xcw is too narrow for its ties at x=+-$tie_x, which the core row's width sets"
 }
 ringtap_h -$tie_x $ring_bottom
 stack -$tie_x $ring_bottom 1 4
@@ -654,7 +707,7 @@ set link_via_y [expr {$dnw_top + 1.0}]
 set cc_w [size lc_core xcc1 w]
 set cc_l [size lc_core xcc1 l]
 set cc_bottom [expr {$link_via_y + 0.25 + $capm_clear}]
-set cc_x [expr {$cc_w/2.0 + 0.93 + 0.6}]
+set cc_x [expr {max($cc_w/2.0 + 0.93 + 0.6, [dict get $link_x gp] + 1.23 - $cc_w/2.0)}]
 set cc(-1) [mim xcc2 -$cc_x [expr {$cc_bottom + $cc_l/2.0}] $cc_w $cc_l 1]
 set cc(1) [mim xcc1 $cc_x [expr {$cc_bottom + $cc_l/2.0}] $cc_w $cc_l]
 foreach {side net} {-1 gn 1 gp} {
@@ -669,8 +722,9 @@ foreach {side net} {-1 gn 1 gp} {
 foreach side {-1 1} {
     set strip_out [edge $cc($side) strip [expr {$side < 0 ? "x1" : "x2"}]]
     set strip_in [edge $cc($side) strip [expr {$side < 0 ? "x2" : "x1"}]]
-    set x_in [expr {($spine_x - 1.53)*$side}]
-    rect m4 $strip_out [expr {$cc_bottom - 2.3}] $x_in [expr {$cc_bottom - 0.3}]
+    set x_in [expr {min(abs($strip_in), $spine_x - 1.53)*$side}]
+    set x_out [expr {max(abs($strip_out), $spine_x + 1.53)*$side}]
+    rect m4 $x_out [expr {$cc_bottom - 2.3}] $x_in [expr {$cc_bottom - 0.3}]
     rect m4 $strip_out [expr {$cc_bottom - 0.3}] $strip_in [expr {$cc_bottom + 0.2}]
     rect via4 [expr {($spine_x - 1.2)*$side}] [expr {$cc_bottom - 2.17}] [expr {($spine_x + 1.2)*$side}] [expr {$cc_bottom - 0.43}]
 }
@@ -706,19 +760,25 @@ foreach {name flip} {xtrim1 0 xtrim2 1} {
 }
 
 # Bias and injection columns outside the spines: xrb beside the spine, then
-# xrl under xri, which share their ring line at the injection node
+# xrl under xri, which share their ring line at the injection node. Magic refuses
+# a ring line that partly overlaps another cell's, so rings of unequal widths are
+# drawn 0.44 um apart instead and joined by an li bridge.
 set rb_l [size lc_core xrb1 l]
 set ri_l [size lc_core xri1 l]
 set rl_l [size lc_core xrl1 l]
-set column_rb [expr {max($cc_x + $cc_w/2.0 + 0.93, $spine_x + $spine_w/2.0) + 1.0}]
-set column_ri [expr {$column_rb + 2.5}]
+set rb_ring [ring_x [size lc_core xrb1 w]]
+set ri_ring [ring_x [size lc_core xri1 w]]
+set rl_ring [ring_x [size lc_core xrl1 w]]
+set column_rb [expr {max($cc_x + $cc_w/2.0 + 0.93, $spine_x + $spine_w/2.0) + $rb_ring + 0.26}]
+set column_ri [expr {$column_rb + $rb_ring + max($ri_ring, $rl_ring) + 1.02}]
 set rb_y [expr {([dict get $track_top gp] + [dict get $track_top gn])/2.0 + $rb_l/2.0 + 1.0}]
 set rl_y [expr {([dict get $track_top gip] + [dict get $track_top gin])/2.0 + $rl_l/2.0 + 1.0}]
 set junction_y [expr {$rl_y + $rl_l/2.0 + 2.645}]
-set ri_y [expr {$junction_y + $ri_l/2.0 + 2.645}]
+set ring_gap [expr {$rl_ring == $ri_ring ? 0.0 : 0.44}]
+set ri_y [expr {$junction_y + $ring_gap + $ri_l/2.0 + 2.645}]
 set ci_w [size lc_core xci1 w]
 set ci_l [size lc_core xci1 l]
-set ci_x [expr {$column_ri + 0.25 + $capm_clear + $ci_w/2.0 + 0.73}]
+set ci_x [expr {$column_ri + max(0.25 + $capm_clear, $rl_ring + 0.3) + $ci_w/2.0 + 0.73}]
 foreach {side suffix other rb_net ri_net} {-1 1 2 gn gip 1 2 1 gp gin} {
     set xb [expr {$column_rb*$side}]
     set xi [expr {$column_ri*$side}]
@@ -736,6 +796,9 @@ foreach {side suffix other rb_net ri_net} {-1 1 2 gn gip 1 2 1 gp gin} {
     # Join xrl, xri and the xci top plate at the injection node
     vwire m1 $xi [expr {$rl_y + $rl_l/2.0 + 1.0}] [expr {$ri_y - $ri_l/2.0 - 1.0}] 0.3
     stack $xi $junction_y 1 4
+    if {$ring_gap > 0} {
+        rect li [expr {$xi - 0.085}] $junction_y [expr {$xi + 0.085}] [expr {$junction_y + $ring_gap}]
+    }
     set ci [mim xci$suffix [expr {$ci_x*$side}] $junction_y $ci_w $ci_l [expr {$side < 0}]]
     set near [expr {$side < 0 ? "x2" : "x1"}]
     hwire m4 $xi [expr {[edge $ci capm $near] + 0.5*$side}] $junction_y 0.5
@@ -755,8 +818,8 @@ foreach {side suffix other rb_net ri_net} {-1 1 2 gn gip 1 2 1 gp gin} {
     set rise($side) [list \
         $xb [expr {$rb_y + $rb_l/2.0 + 1.0}] vg \
         $xi [expr {$ri_y + $ri_l/2.0 + 1.0}] vg \
-        [expr {$xb - 0.74*$side}] [expr {$rb_y + $rb_l/2.0 + 1.6}] vss \
-        [expr {$xi + 0.74*$side}] [expr {$ri_y + $ri_l/2.0 + 1.6}] vss]
+        [expr {$xb - $rb_ring*$side}] [expr {$rb_y + $rb_l/2.0 + 1.6}] vss \
+        [expr {$xi + $ri_ring*$side}] [expr {$ri_y + $ri_l/2.0 + 1.6}] vss]
     foreach {x y net} $rise($side) {
         if {$net eq "vss"} { ringtap $x $y }
         via 1 $x $y
@@ -765,7 +828,7 @@ foreach {side suffix other rb_net ri_net} {-1 1 2 gn gip 1 2 1 gp gin} {
 
 # Raise bias ends and ring ties to m3 pads under the vg bar and the wide vss
 # shield, which the top cell draws across both halves
-set vg_y [expr {max($trim_top + $capm_clear + 0.25, $ri_y + $ri_l/2.0 + 2.645 + 0.6)}]
+set vg_y [expr {max(max($trim_top, $ci_top) + $capm_clear + 0.25, $ri_y + $ri_l/2.0 + 2.645 + 0.6)}]
 set shield_tie_y [expr {$vg_y + 1.2}]
 foreach side {-1 1} {
     foreach {x y net} $rise($side) {
@@ -889,8 +952,9 @@ dict for {net x} $spines { label_port $net metal5 $x [expr {$top_y - 1.0}] }
 # Label the core nodes
 label_port tail_i metal3 -$half_x [expr {$core_y + $tail_y}]
 label_port tail_q metal3 $half_x [expr {$core_y + $tail_y}]
-label_port well_i metal2 [expr {-$half_x - 6.9}] [expr {$core_y + $well_tie_y}]
-label_port well_q metal2 [expr {$half_x + 6.9}] [expr {$core_y + $well_tie_y}]
+set well_x [expr {($row_ring_x + $dnw_ring_x)/2.0}]
+label_port well_i metal2 [expr {-$half_x - $well_x}] [expr {$core_y + $well_tie_y}]
+label_port well_q metal2 [expr {$half_x + $well_x}] [expr {$core_y + $well_tie_y}]
 
 # Name the inner nets that the benches probe, with the schematic's flattened names.
 # The labels sit in the top cell over the halves' own wiring, so Magic's flat
