@@ -25,9 +25,13 @@ signoff: layout
 	$(SIGNOFF) run signoff/qvco_core.toml
 
 # Drawn core from the kit's device generators, extracted with its fingers merged
+# Magic exits 0 after a script error, so the old views are removed first and the
+# missing GDS stops the build instead of an extraction of stale views
 layout:
+	rm -rf build/layout
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl </dev/null
+	@test -f build/layout/qvco_core.gds || { echo "layout: layout/qvco_core.tcl stopped before writing its GDS" >&2; exit 1; }
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
 	tclsh scripts/merge_fingers.tcl build/pex/qvco_core_fingers.spice build/pex/qvco_core.spice \
 		spice/qvco_core.spice qvco_core
