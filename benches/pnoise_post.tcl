@@ -143,11 +143,7 @@ if {[catch {
     }
 
     # Find the loaded tank resonance and its 3 dB bandwidth
-    set frequency [measure::column $tank frequency]
-    set impedance [measure::column $tank zmag]
-    lassign [measure::peak $frequency $impedance] f0 rp
-    lassign [measure::band_edges $frequency $impedance [expr {$rp / sqrt(2.0)}]] low high
-    set q [expr {$f0 / ($high - $low)}]
+    lassign [measure::resonance [measure::column $tank frequency] [measure::column $tank zmag]] f0 rp q
 
     # Compare the device noise with the tank's own thermal noise
     # The density is read at f_osc + 1 MHz, not at 1 MHz, because Leeson's noise factor is

@@ -6,11 +6,11 @@
 .include benches/dut.spice
 
 * Force Q leading I at full amplitude through the kick network for 30 ns, then release
-* over 2 ns. 20 V through 5 fF injects about 1.5 mA, more than the core's own coupling.
+* over 2 ns. 40 V through 5 fF injects about 3 mA, more than the cores' own injection pairs.
 * The forcing runs near each corner's own code-8 frequency, picked by the supply, so
 * that the reverse state reaches full amplitude.
-.param force_v=20
-.param force_f={vdd < 1.7 ? 2.29g : (vdd > 1.9 ? 2.55g : 2.41g)}
+.param force_v=40
+.param force_f={vdd < 1.7 ? 2.34g : (vdd > 1.9 ? 2.52g : 2.43g)}
 venv env 0 pwl(0 0 1n 1 30n 1 32n 0)
 bkip kip 0 v={force_v*v(env)*sin(2*pi*force_f*time)}
 bkin kin 0 v={-force_v*v(env)*sin(2*pi*force_f*time)}

@@ -28,19 +28,21 @@ xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Ladder for the buffer gates, pair gates, bank off-state, varactor and bank on-state
-* levels (0.75, 0.71, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
+* levels (0.76, 0.69, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail
 * rises and the gate-drain voltage falls at the high supply.
-* About 6.6 kOhm in all (0.27 mA), because a full-scale code step draws about 1.4 pC
-* from vmid or von, which must recover within a few ns to hold the frequency.
-xl0 vdd vbg vss sky130_fd_pr__res_high_po w=2.85 l=13
-xl1 vbg vg vss sky130_fd_pr__res_high_po w=2.85 l=1.94
-xl2 vg vmid vss sky130_fd_pr__res_high_po w=2.85 l=11.06
-xl3 vmid vsd vss sky130_fd_pr__res_high_po w=2.85 l=13
-xl4 vsd von vss sky130_fd_pr__res_high_po w=2.85 l=4.75
-xl5 von vss vss sky130_fd_pr__res_high_po w=2.85 l=7.75
+* About 3.4 kOhm in all (0.54 mA), with 2 pF on vmid and von, because a full-scale code
+* step pulls the off-state bank nodes from von to vmid, and vmid must recover within a few
+* ns to hold the frequency. At twice the resistance and a quarter of the capacitance, vmid
+* fell to 0.45 V at ss_cold and the step took over 30 ns to settle.
+xl0 vdd vbg vss sky130_fd_pr__res_high_po w=5.73 l=13
+xl1 vbg vg vss sky130_fd_pr__res_high_po w=5.73 l=2.97
+xl2 vg vmid vss sky130_fd_pr__res_high_po w=5.73 l=10.03
+xl3 vmid vsd vss sky130_fd_pr__res_high_po w=5.73 l=13
+xl4 vsd von vss sky130_fd_pr__res_high_po w=5.73 l=4.75
+xl5 von vss vss sky130_fd_pr__res_high_po w=5.73 l=7.75
 xcl0 vg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcl1 vbg vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcl2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcl2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcl3 vsd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcl4 von vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcl4 von vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends bias

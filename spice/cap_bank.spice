@@ -2,9 +2,9 @@
 
 * One LSB cell
 .subckt cap_bank_unit p n code vmid von vdd vss
-xcp p a sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 31 fF, a step of about 54 fF per side once the off-state residue is taken off
-xcn n b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ same plate as xcp so p and n match
-xsw a code b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34 $ about 80 Ohm on, enough for a code-15 Q near 40 without more off-state capacitance. Odd nf keeps a and b symmetric
+xcp p a sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, a step of about 27 fF per side once the off-state residue is taken off
+xcn n b sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ same plate as xcp so p and n match
+xsw a code b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34 $ about 100 Ohm on at tt and 200 at ss_hot, a unit Q near 20 at code 15 without more off-state capacitance. Odd nf keeps a and b symmetric
 xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kOhm, so an off bit's nodes charge to vmid in a few ns before the tank swing pumps them below ground. It costs about 8% of the off-state bank Q
 xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xra
 

@@ -2,42 +2,45 @@
 
 .subckt lc_core p n injp injn tail well vg vss
 
-* Switching pair, 33 um in 5.5 um fingers at 1.2 mA a side. Widened from 24 um because the
-* extracted tank starts slowly at ss_hot, code 15, where its parallel resistance is least.
-xmsw1 p gp tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
+* Switching pair, 66 um in 5.5 um fingers. Wide for its 0.85 mA a side at code 15, so its
+* gm per ampere is high where the loop gain is least (ss_hot) and the tail current, which
+* sets the amplitude and stress at ff_cold, can stay low.
+xmsw1 p gp tail well sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=12
++ ad=9.57 as=11.165 pd=69.48 ps=81.06
+xmsw2 n gn tail well sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=12
++ ad=9.57 as=11.165 pd=69.48 ps=81.06
+
+* Injection pair, half the switching width. At a third, 0.1% of extra capacitance on one
+* tank turned the quadrature by 0.86 degree; at two thirds the cores fell into an unlocked
+* mode at code 0.
+xminj1 p gip tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
 + ad=4.785 as=6.38 pd=34.74 ps=46.32
-xmsw2 n gn tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
+xminj2 n gin tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
 + ad=4.785 as=6.38 pd=34.74 ps=46.32
 
-* Injection pair, one third of the switching width
-xminj1 p gip tail well sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2
-+ ad=1.595 as=3.19 pd=11.58 ps=23.16
-xminj2 n gin tail well sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2
-+ ad=1.595 as=3.19 pd=11.58 ps=23.16
-
-* Cross coupling, 12 x 12 um (about 290 fF), several times the pair's gate capacitance
-xcc1 gp n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcc2 gn p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Cross coupling, 16 x 16 um (about 520 fF), about four times the pair's gate capacitance
+xcc1 gp n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc2 gn p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Switching gate bias, 20 kOhm keeps the tank loss negligible
 xrb1 vg gp vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb2 vg gn vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Injection coupling and bias
-xci1 xip injp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xci2 xin injn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xci1 xip injp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci2 xin injn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xri1 vg xip vss sky130_fd_pr__res_high_po w=0.35 l=20
 xri2 vg xin vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* Injection lag, about 40 degrees by hand: 3.8 kOhm against about 15 fF of gate
-xrl1 xip gip vss sky130_fd_pr__res_high_po w=0.35 l=3
-xrl2 xin gin vss sky130_fd_pr__res_high_po w=0.35 l=3
+* Injection lag, about 35 degrees at 2.45 GHz: 0.74 kOhm against about 60 fF of gate. A lag
+* near 10 degrees left the rotation undecided at code 0.
+xrl1 xip gip vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrl2 xin gin vss sky130_fd_pr__res_high_po w=1.41 l=2
 
-* Fixed tank capacitance, about 0.65 pF a side, that centres code 8 at mid tune on the
-* extracted core.
+* Fixed tank capacitance, about 0.19 pF a side, that centres the band on the extracted core
 * Two plates in opposite directions keep p and n alike.
-xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xtrim1 p n sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xtrim2 n p sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 
 * Replica n+/p-well junction: a gate-off nfet with source and gate on the tail, so the
 * well sits one junction voltage above the tail at bbgen's fixed current. Only the source
