@@ -5,8 +5,8 @@
 xcp p a sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, a step of about 27 fF per side once the off-state residue is taken off
 xcn n b sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ same plate as xcp so p and n match
 xsw a code b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34 $ about 100 Ohm on at tt and 200 at ss_hot, a unit Q near 20 at code 15 without more off-state capacitance. Odd nf keeps a and b symmetric
-xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 19 kOhm, so an off bit's nodes charge to vmid in a few ns before the tank swing pumps them below ground. It costs about 8% of the off-state bank Q
-xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=20 $ same as xra
+xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=36 $ about 34 kOhm, so an off bit's nodes charge to vmid in a few ns before the tank swing pumps them below ground. It costs about 8% of the off-state bank Q
+xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=36 $ same as xra
 
 * On-state level
 xbn bias code von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel to keep vmid leakage low when hot

@@ -2,11 +2,11 @@
 
 .subckt tail out vbn vcasc code0 code1 code2 code3 vss
 
-* Base, 64 fingers of the bias block's 4/0.5 reference finger (25 uA) for 1.6 mA at code 0
-xmbot mid vbn vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=64
-+ ad=37.12 as=38.28 pd=274.56 ps=283.14
+* Base, 80 fingers of the bias block's 4/0.5 reference finger (25 uA) for 2.0 mA at code 0
+xmbot mid vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80
++ ad=46.4 as=47.56 pd=343.2 ps=351.78
 
-* Code segments of 2, 4, 8 and 16 fingers, 50 uA a code step up to 2.35 mA at code 15.
+* Code segments of 2, 4, 8 and 16 fingers, 50 uA a code step up to 2.75 mA at code 15.
 * The tank resistance falls from code 0 to code 15, and the current rises against it, so
 * the loop gain holds at code 15 without raising the amplitude and stress at code 0.
 xmb0 seg0 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
@@ -31,6 +31,6 @@ xms3 seg3 code3 mid vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16
 
 * Cascode at half the bottom's current density at code 15, so its saturation voltage and
 * the tail's lowest working voltage stay low at ss, 105 C, where the forward bias is weakest
-xmcas out vcasc mid vss sky130_fd_pr__nfet_01v8 w=752 l=0.5 nf=188
-+ ad=109.04 as=110.2 pd=806.52 ps=815.1
+xmcas out vcasc mid vss sky130_fd_pr__nfet_01v8 w=880 l=0.5 nf=220
++ ad=127.6 as=128.76 pd=943.8 ps=952.38
 .ends tail
