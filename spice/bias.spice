@@ -23,9 +23,9 @@ xmp1 vcasc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 xmcb vcasc vcasc vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 nf=1
 + ad=0.75 as=0.75 pd=5.78 ps=5.78
 
-* Body-bias reference, one 25 uA finger sunk from bbgen
-xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Body-bias reference, a quarter of the 25 uA finger (6.25 uA) sunk from bbgen
+xmbb ibb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ladder for the buffer gates, pair gates, bank off-state, varactor and bank on-state
 * levels (0.76, 0.69, 0.5, 0.25 and 0.15 of vdd). The pair gates follow vdd, so the tail

@@ -5,7 +5,7 @@
 xcp p a sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 35 fF, a step of about 27 fF per side once the off-state residue is taken off
 xcn n b sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ same plate as xcp so p and n match
 xsw a code b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=5 ad=1.392 as=1.392 pd=11.34 ps=11.34 $ about 100 Ohm on at tt and 200 at ss_hot, a unit Q near 20 at code 15 without more off-state capacitance. Odd nf keeps a and b symmetric
-xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=36 $ about 34 kOhm, so an off bit's nodes charge to vmid in a few ns before the tank swing pumps them below ground. It costs about 8% of the off-state bank Q
+xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=36 $ about 34 kOhm. An off unit's MIM puts it almost straight across the tank, so at 19 kOhm the seven off units of code 8 took about a fifth of the tank's resistance. The half-size unit still recharges to vmid in a few ns
 xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=36 $ same as xra
 
 * On-state level
