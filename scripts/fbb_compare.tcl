@@ -9,6 +9,7 @@ namespace eval fbb {
     # Columns of the table: bench, figure, heading
     variable columns {
         startup t90_ns {t90 (ns)}
+        startup loop_gain {loop gain}
         lo swing_mvpp {swing (mVpp)}
         lo tank_amp_v {tank amplitude (V)}
         lo tail_v {tail (V)}

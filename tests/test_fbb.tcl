@@ -18,7 +18,8 @@ proc write_all {root} {
     foreach corner {ss_cold ss_hot} offset {0 100} {
         foreach bias {fbb vss} step {1 2} {
             set base [expr {$offset + $step}]
-            write_run $root startup $corner $bias "t90_ns = [expr {$base + 0.5}]\namp_final_v = 0.6\n"
+            write_run $root startup $corner $bias \
+                "t90_ns = [expr {$base + 0.5}]\namp_final_v = 0.6\nloop_gain = [expr {$base * 0.1 + 2}]\n"
             write_run $root lo $corner $bias [join [list \
                 "swing_mvpp = [expr {$base * 10}]" \
                 "tank_amp_v = [expr {$base * 0.01}]" \
@@ -42,10 +43,10 @@ case "fbb table puts each run's figures in its own row" {
     set folder [run_dir table]
     write_all $folder
     set table [fbb::table $folder]
-    expect_equal "ss_cold fbb" [table_row $table ss_cold forward-biased] {1.5 10 0.01 0.001 -0.0001 0.002}
-    expect_equal "ss_cold vss" [table_row $table ss_cold {tied to vss}] {2.5 20 0.02 0.002 -0.0002 0.004}
-    expect_equal "ss_hot fbb" [table_row $table ss_hot forward-biased] {101.5 1010 1.01 0.101 -0.0101 0.202}
-    expect_equal "ss_hot vss" [table_row $table ss_hot {tied to vss}] {102.5 1020 1.02 0.102 -0.0102 0.204}
+    expect_equal "ss_cold fbb" [table_row $table ss_cold forward-biased] {1.5 2.1 10 0.01 0.001 -0.0001 0.002}
+    expect_equal "ss_cold vss" [table_row $table ss_cold {tied to vss}] {2.5 2.2 20 0.02 0.002 -0.0002 0.004}
+    expect_equal "ss_hot fbb" [table_row $table ss_hot forward-biased] {101.5 12.1 1010 1.01 0.101 -0.0101 0.202}
+    expect_equal "ss_hot vss" [table_row $table ss_hot {tied to vss}] {102.5 12.2 1020 1.02 0.102 -0.0102 0.204}
 }
 
 case "fbb table fails on a missing run" {
