@@ -178,7 +178,8 @@ proc measure::read_values {path} {
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
-        if {[string trim $line] eq ""} {
+        # Skip blank lines and the notes that a post script prints beside its figures
+        if {[string trim $line] eq "" || [regexp {^\w+_post: } $line]} {
             continue
         }
         if {![regexp "^\\s*(\\w+)\\s*=\\s*(${number})\\s*\$" $line -> name value]} {

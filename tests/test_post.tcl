@@ -89,6 +89,16 @@ case "read_values reads ngspice print lines" {
     expect_near "temp_c" [dict get $values temp_c] -40.0 1e-12
 }
 
+case "read_values skips a post script's notes and nothing else" {
+    set path [file join $scratch post_notes.log]
+    write_text $path "lo_post: stress peak 1.5119 V in stress_sw at 5.988 ns\nf_ghz = 2.07537\nswing_mvpp = 812.4\n"
+    expect_equal "figures" [measure::read_values $path] {f_ghz 2.07537 swing_mvpp 812.4}
+    write_text $path "lo_post stress peak 1.5 V\nf_ghz = 2.07537\n"
+    expect_failure "an untagged note" "*line 1*" {measure::read_values $path}
+    write_text $path "f_ghz = 2.07537\nrow f_bottom: met\n"
+    expect_failure "another tag" "*line 2*" {measure::read_values $path}
+}
+
 foreach name {amp_garbled amp_f_osc_garbled amp_twice amp_not_a_number} {
     case "read_values fails on $name.txt" {
         expect_error $name {measure::read_values [file join $cases $name.txt]}

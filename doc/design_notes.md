@@ -59,23 +59,12 @@ At ss_hot, code 15 and maximum tune, the extracted core grew only by 1.4 times e
 ## Small-signal loop gain
 The `startup` bench prints `loop_gain`, the ratio of the cores' small-signal transconductance Gm to the loss G of the loaded tank I. A parallel tank with a negative conductance grows as exp(sigma t) with sigma = (Gm - G) / 2C, so Gm / G = 1 + 2 sigma R C = 1 + 2 Q sigma / omega0. Before its transient the deck runs an `.ac` sweep with the reference current off, so both cores are off, and drives tank I differentially with a 1 A source that is silent in the transient. The post script takes R as the peak of |Z|, omega0 at that peak and Q from the 3 dB bandwidth. R drops out of the result (2 Q sigma / omega0 is sigma / (pi B), with B the bandwidth in hertz), so the figure rests on the growth rate and the bandwidth.
 
-The growth rate sigma is the slope of a straight line through the log of the half-cycle peaks of tank I. The window runs from three times the kick level (the larger peak of the first whole cycle after the kick) to a quarter of the final amplitude, which keeps it clear of the kick's own transient and of the limiting. The script fails when the window holds fewer than four cycles, or when the growth rates of its two halves differ by more than a fifth of the whole window's rate. Two effects make the figure read slightly low. The tank's capacitance is taken with the cores off, and the early growth of a tanh pair already slows below a quarter of the final amplitude (a tank with Gm = 2G reads 1.98 in the measurement tests).
+The growth rate sigma is the slope of a straight line through the log of the half-cycle peaks of tank I. After the 100 ns run that gives `t90_ns`, the deck runs 30 ns again with a thousandth of the kick and writes that record to `growth.txt`. The window runs from three times the small kick's level (the larger peak of the first whole cycle after it) to a tenth of the final amplitude of the full run, which keeps it clear of the kick's own transient and of the limiting. The script fails when the window holds fewer than four cycles, or when the growth rates of its two halves differ by more than a fifth of the whole window's rate. The tank's capacitance is taken with the cores off, which makes the figure read slightly low (a tank with Gm = 2G reads 1.98 in the measurement tests).
 
-One run at ss_hot, code 15, maximum tune, on the extracted core of revision 809cef0 (`signoff sim signoff/insphase.toml startup --corner ss_hot --samples 0 --at code=15 --at tune=1`, one ngspice thread, 47 s) gave these figures.
-
-| Figure | Value |
-|---|---|
-| `loop_gain` | 1.175 |
-| `growth_per_ns` | 0.2183 |
-| `tank_r_ohm` | 340.3 |
-| `tank_q` | 5.19 |
-| `tank_f_ghz` | 2.057 |
-| `t90_ns` | 24.57 |
-
-The kick level was 6.7 mV, so the window ran from 20 mV at 9.4 ns to 85 mV at 15.8 ns (13 cycles at 2.04 GHz), and its halves grew at 0.223 and 0.213 per ns. Fits over two cycles at a time show the rate rising from 0.05 to 0.22 per ns over the first 7 ns, while the kick on tank I alone sets up the quadrature mode, and falling below 0.20 per ns above about 85 mV. The design review's estimate near 1.1 (item 29) took a time constant of about 6.7 ns, which is close to the mean growth from the kick to 90% of the final amplitude (6.4 ns here) and so includes the set-up and the limiting. The small-signal time constant is 4.6 ns, and the tank's 2.057 GHz with 2.5 nH a side puts about 1.2 pF across tank I. The row `loop_gain` (at least 2 at ss_hot and ss_cold) is missed and stands in `signoff/pending`. ss_cold has not been run yet.
+The first form of the fit used the 10 mV kick itself and stopped at a quarter of the final amplitude. On the old core, one run at ss_hot, code 15, maximum tune (revision 809cef0, `signoff sim signoff/insphase.toml startup --corner ss_hot --samples 0 --at code=15 --at tune=1`) read 1.175, with R 340 Ohm, Q 5.19 and 0.218 per ns of growth, against the design review's estimate near 1.1. On the 4 nH tank the envelope grows by about three times a cycle, so that window held only two or three cycles and the fit failed. A run with a tenth of the kick still held three. In the growth record of a scratch run at ss_cold (wider pairs, 3.0 mA a core at code 15), the rate rose through about two cycles while the kick set up the quadrature mode, held between 2.95 and 3.12 per ns from 0.4 mV to 0.13 V, and fell above that as the pairs limit. A thousandth of the kick (about 12 uV on the tank) gave clean peaks, and a tenth of the final amplitude ends the fit before the limiting.
 
 ## Off bank bit at ss_cold
-The row `code_settling` (at most 25 ns at ss_cold) is still missed after four recorded attempts. Each was a `codestep` run at ss_cold, mid tune.
+The row `code_settling` (at most 25 ns at ss_cold) was missed after four recorded attempts and is met since the fifth. Each was a `codestep` run at ss_cold, mid tune.
 
 | Attempt | Bank and bias | Result |
 |---|---|---|
@@ -83,8 +72,9 @@ The row `code_settling` (at most 25 ns at ss_cold) is still missed after four re
 | 2 | pull-up 1/0.5, 28 kOhm bias resistors (schematic) | 0.106 step off at 21 ns after 15 to 0 |
 | 3 | ladder cut to 6.6 kOhm, windows 40 ns | 26.4 ns on the schematic, 26.8 ns on the extracted core |
 | 4 | bias resistors 19 kOhm (extracted core) | 26.3 ns on 15 to 0, 19.8 ns on 0 to 15, 0 ns on 1 to 0 |
+| 5 | 4 nH tank with the half-size unit, ladder at 3.4 kOhm (5.73 um segments), 2 pF on vmid and von (extracted core) | 23.0 ns on 15 to 0 (sign-off run of revision c04f12f), 23.2 ns with the bias resistors at 34 kOhm (revision 0526923) |
 
-Two causes were found. An off node is pumped below ground by the tank swing through its capacitor, which forward-biases the switch's junction until the bias resistor has recharged it, and a full-scale step draws about 1.4 pC from vmid, which the ladder must restore. The slowest case is the full-scale step to code 0, when all fifteen units turn off at once. The band-select search will wait at least this time after each code change. The row stays in `signoff/pending` with its best figure.
+Two causes were found. An off node is pumped below ground by the tank swing through its capacitor, which forward-biases the switch's junction until the bias resistor has recharged it, and a full-scale step pulls fifteen units' nodes from von to vmid, which the ladder must restore. The slowest case is the full-scale step to code 0, when all fifteen units turn off at once. On the 4 nH tank with the 6.6 kOhm ladder the step no longer settled in its 40 ns window (0.13 step off at 28 ns, scratch core of wider pairs): a copy of the deck that saved the bias nodes showed vmid falling from 0.81 to 0.45 V at the step and recovering with a time constant near 8 ns, the frequency following it, because the larger swing pumps the off nodes harder. The stiffer ladder and bypass hold vmid above 0.59 V, and the off-state junction capacitance, which sets the bank's off residue, then settles within the row. The band-select search waits eight reference cycles (200 ns) after each code change.
 
 ## Finger-merged extraction
 Magic extracts every finger of the core as a device of its own, 428 MOSFETs in all, and most of the run time of a `lo` point went into them. `make layout` now extracts the core from its `.mag` views with capacitance and coupling but no resistance (`layout/extract.tcl`), and `scripts/merge_fingers.tcl` joins the fingers that share gate, bulk, model, length and the same two diffusion nets into one device with the summed width, areas, perimeters and `nf`. Magic's own merge writes `m=`, which would give all copies one mismatch draw, so the step refuses any `m` and the kit's mismatch term, which scales with the total width, sees the same device as before. The merged netlist holds 172 MOSFETs, the other 154 devices and all 1761 parasitic capacitors, and signoff simulates it through the core's `extracted` key after checking it against the schematic and Magic's capacitance.
@@ -169,7 +159,7 @@ The stress rows took each group's peak over the settled 20-cycle window only, wh
 
 The stress expressions moved from `lo.sp` into `benches/stress.spice`, which both decks include inside `.control`, with the nets they read saved by `benches/stress_nets.spice`. Every figure of one `lo` point (ff_cold, code 0, minimum tune, extracted core) stayed the same to the six printed digits. The waveform changed in the last written digit at a few samples, by at most 10 nV, because the kick's corner times are now parameters, and a scratch copy of the new deck with those times written as numbers matched the old deck exactly. Behavioural sources computing the same groups inside the simulation were tried first. They moved the phase error and the envelope drift in the sixth digit and read up to 75 uV away from the same expressions evaluated after the run, so they were not kept.
 
-| Run (ff_cold, extracted core) | Peak after the kick | Group and time | Peak in the window |
+| Run (ff_cold, extracted 2.5 nH core of revision 9b32782) | Peak after the kick | Group and time | Peak in the window |
 |---|---|---|---|
 | `lo`, code 0, minimum tune | 1.455 V | switching pair, 6.50 ns | 1.411 V, switching pair |
 | `codestep`, mid tune | 1.743 V | bank switch of bit 0, 12.13 ns, at code 1 | |
