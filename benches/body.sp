@@ -47,7 +47,7 @@ ckqn tq_n 0 5f
 .control
 set num_threads=1
 save ti_p ti_n well_i well_q tail_i tail_q vdd i(vwell_i) i(vwell_q)
-tran 4p 40n 0 4p
+tran 4p 60n 0 4p
 let ti = v(ti_p)-v(ti_n)
 let iwell_i = i(vwell_i)
 let iwell_q = i(vwell_q)

@@ -6,9 +6,10 @@
 .param bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)}
 
-* Supply and reference, 50 uA with 1 MOhm in parallel
+* Supply and reference, 50 uA with 1 MOhm in parallel (iref_ua moves it for a margin run)
+.param iref_ua=50
 vdd vdd 0 {vdd}
-iref 0 irefs 50u
+iref 0 irefs {iref_ua*1u}
 rrefs irefs 0 1meg
 vref irefs iref 0
 

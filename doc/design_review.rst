@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, and rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
+The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core, and rows 30 to 34 from the review of the landing that moved the quadrature figure to the fundamental. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +130,13 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 23
      - The tanks' own imbalance is amplified by a weak coupling: 2 fF more on tank I alone (about 0.1%, tt, code 15, mid tune) moved the quadrature error by 0.63 degrees. The injection pair is a third of the switching width and takes about a quarter of the tail current.
      - high
-     - *open*. A stronger coupling (ratio toward 0.5), longer pair devices, and a mismatch budget by device group, each group's share found by removing its mismatch alone.
-     - ``make mismatch`` with each group's share, 48 seeds at tt and 16 at ss_hot, and a bench point with 0.1% more capacitance on one tank.
+     - The injection pair is half the switching width (33 against 66 um) with about 35 degrees of lag, so 1.3 fF more on each node of tank I (0.1%) turns the fundamental by 0.23 degree at tt, code 15, mid tune. Longer pair devices and a mismatch budget by device group are not built yet.
+     - Row ``quad_sensitivity`` (at most 0.3 degree, a ``lo`` point with ``tank_i_extra``). ``make mismatch`` with each group's share is not rerun on this circuit.
    * - 24
      - The tank is lossier than its comments say. At ss_hot, code 15, maximum tune the cores-off tank is 340 Ohm differential (the inductor alone 436 Ohm, the bank switches about 1.7 kOhm), the switching pair does not steer its whole current, and the tank reaches only 0.338 V. The bank spans more than the rows need at the costly end, while ``f_bottom`` keeps 2.8% and ``f_top`` 8.3% of margin.
      - medium-high
-     - *open*. Wider bank switches traded against ``code_settling``, the range rebalanced so both ends keep similar margins, and a pair that steers its whole current at the weakest corner.
-     - ``lo`` and ``pnoise`` at ss_hot, code 15, and the biased tank's Q and resistance that ``pnoise`` now prints.
+     - A 4 nH inductor at the same Q, the trim and bank units cut to keep the band, and a larger varactor share, so the cores-off tank at ss_hot, code 15, maximum tune is about 580 Ohm and reaches 0.98 V. The bank's off-state bias resistors rose to 34 kOhm. ``f_bottom`` keeps 3.8% and ``f_top`` 5.1%.
+     - ``lo`` and ``pnoise`` at every corner, and the margins of ``f_bottom`` and ``f_top`` in the design notes.
    * - 25
      - The band-select search could hang: in DRAIN it waited for the counter's running flag, which froze high when ``lo_div`` stopped in a window. A dead LO ended with done and code 0, and a target outside the band with code 0 or 15, all without a flag.
      - medium-high
@@ -160,5 +160,30 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 29
      - The weakest point has almost no loop gain: at ss_hot, code 15, maximum tune the envelope grows with a time constant of about 6.7 ns, a small-signal loop gain near 1.1 against a budget of 2.5, and the crossing ff, 1.98 V, 105 C with res and cap high starts slower still (33.3 ns). A fixed tail current cannot fix it alone, because the tank resistance rises about fourfold from ss_hot, code 15 to ff_cold, code 0, where the stress is already 1.72 V.
      - high
-     - *open*. More tank resistance at code 15 (row 24) and a tail current that follows the need, with the bank code or by an amplitude calibration that picks a tail-current code with the band.
-     - A loop-gain figure printed by ``startup`` at ss_hot and ss_cold, code 15, maximum tune, and at the crossing; ``device_stress`` at ff_cold.
+     - More tank resistance (row 24), wider pairs for more transconductance per ampere, and a tail that the code pins switch, 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15. The loop gain reads 2.58 at ss_hot and 3.22 at ss_cold.
+     - Row ``loop_gain`` (at least 2 at ss_hot and ss_cold, code 15, maximum tune) from the early growth after a small kick and the cores-off tank, with known-answer tests; the same figure at the crossings in ``make crossings``; ``device_stress`` at ff_cold.
+   * - 30
+     - The planned fixes for the weak corner could not reach a loop gain of 2: the 340 Ohm tank was 78% inductor, wider bank switches gave about 1.22, a stronger coupling on the same tail about 1.0, and the whole current budget in the tails about 1.45.
+     - high
+     - The inductor is 4 nH a side at the specification's Q, with the trim and bank units cut to keep the band, and the tail follows the code. Current alone reached a loop gain of 2.1 at ss_hot but took the pair to 2.03 V at ff_cold, code 15, so the pairs were widened (66 and 33 um) and the current set to 2.75 mA at code 15.
+     - Row ``loop_gain``; ``device_stress`` and ``code_step_stress`` at ff_cold (1.85 V and 1.80 V); the steps and their figures in the design notes. With the reference current 20% low at ss_hot (``iref_ua=40``, single runs of ``startup`` and ``lo``) the loop gain reads 2.17 and the swing 745 mVpp.
+   * - 31
+     - The body-bias generator was nearly out of headroom at ff_cold, code 0: 0.187 V under vdd, and its output pfets 0.022 V above saturation.
+     - medium-high
+     - The pair gates sit at 0.69 vdd, the well bias is lower (below), and bbgen gives each well one unit finger fed from a quarter of the reference finger, so its outputs run in the same regime as its reference. A 0.42/8 output for the same current kept only 0.08 V above saturation at ss_cold, code 0.
+     - ``bbgen_headroom_v`` and ``bbgen_margin_v`` printed by ``lo`` at every point: least 0.317 V and 0.254 V, 0.342 V and 0.272 V at ff_cold, code 0.
+   * - 32
+     - Stress was judged only in the settled window, never through start-up or a code step.
+     - medium
+     - Each stress group's peak is taken from the end of the kick to the end of the record, and ``codestep`` writes the same groups through its three steps.
+     - ``device_stress`` over the whole record; row ``code_step_stress`` at ff_cold; tests with spikes before and after the kick's end.
+   * - 33
+     - The fundamental's lag accepted a Q that slips: a share of 0.5 passed about 0.44 cycle of slip across the window.
+     - low-medium
+     - Q must keep at least 0.9 of its AC power at I's carrier and its harmonics up to the seventh. A quarter-cycle slip keeps 0.81, while a square wave keeps 0.95 or more, so a distorted but locked output still passes.
+     - Known-answer tests: a quarter-cycle slip fails, a clipped sine and a square wave with a duty-cycle error pass with their known shares.
+   * - 34
+     - The cold well bias sat on its row's bound (0.695 V at ss_cold, 0.699 V at the crossing ff_cold with res and cap high), above the specification's 0.6 V.
+     - medium
+     - The well current fell from 0.6 to about 0.15 uA; the well's voltage falls about 29 mV a decade of current.
+     - ``well_bias_cold`` at ss_cold (0.604 to 0.609 V); ``make crossings`` at ff_cold with res and cap high.

@@ -13,10 +13,12 @@ namespace eval datasheet {
         f_bottom {Frequency, code 15, maximum tune} {every corner} {at most 2.35 GHz} extracted
         quad_error {Quadrature error, ends of code and tune} {every corner} {at most 3 deg} extracted
         quad_error_mismatch {Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
+        quad_sensitivity {Quadrature error with 0.1% more capacitance on tank I alone, code 15, mid tune} {tt} {at most 0.3 deg} extracted
         edge_error {Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
         swing {Differential swing at each buffer output, into the mixer load} {every corner, ends of code and tune} {at least 400 mVpp} extracted
         supply_current {Supply current} {tt, ends of code and tune} {at most 14 mA} extracted
         startup {Start-up to 90% from a 10 mV kick, code 15, maximum tune} {ss_cold} {at most 100 ns} extracted
+        loop_gain {Small-signal loop gain, code 15, maximum tune} {ss_hot and ss_cold} {at least 2} extracted
         body_current {Forward body current, both wells} {ff_hot, codes 0 and 15} {at most 2 uA} extracted
         well_bias_cold {Well above tail} {ss_cold} {0.5 to 0.7 V} extracted
         well_bias_hot {Well above tail} {ff_hot} {at most 0.5 V} extracted

@@ -146,28 +146,18 @@ case "startup_post reads the growth of a rerun that ends before it settles" {
     expect_near "loop_gain" [dict get $figures loop_gain] 2.5 0.03
 }
 
-case "startup_post fails on a missing growth record" {
-    set dir [write_startup no_growth 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
-    file delete [file join $dir growth.txt]
-    expect_post_failure [run_post startup_post.tcl $dir] "*missing file*"
-}
+foreach {label file} {"growth record" growth.txt "tank table" tank.txt} {
+    case "startup_post fails on a missing $label" {
+        set dir [write_startup missing_$file 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
+        file delete [file join $dir $file]
+        expect_post_failure [run_post startup_post.tcl $dir] "*missing file*"
+    }
 
-case "startup_post fails on a garbled growth record" {
-    set dir [write_startup garbled_growth 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
-    garble [file join $dir growth.txt]
-    expect_post_failure [run_post startup_post.tcl $dir] "*non-numeric*"
-}
-
-case "startup_post fails on a missing tank table" {
-    set dir [write_startup no_tank 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
-    file delete [file join $dir tank.txt]
-    expect_post_failure [run_post startup_post.tcl $dir] "*missing file*"
-}
-
-case "startup_post fails on a garbled tank table" {
-    set dir [write_startup garbled_tank 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
-    garble [file join $dir tank.txt]
-    expect_post_failure [run_post startup_post.tcl $dir] "*non-numeric*"
+    case "startup_post fails on a garbled $label" {
+        set dir [write_startup garbled_$file 1e-3 0.4 [rate_for 1.5 8.0] 400.0 8.0]
+        garble [file join $dir $file]
+        expect_post_failure [run_post startup_post.tcl $dir] "*non-numeric*"
+    }
 }
 
 foreach {name table pattern} [list \

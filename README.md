@@ -108,13 +108,13 @@ Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire 
 
 | Block | Function |
 |---|---|
-| `lc_core` | Switching pair (33 um) and injection pair (11 um) in a deep n-well p-well, MIM-coupled gates, injection lag resistor, trim MIM, replica n+/p-well junction, 1.8 pF well bypass to the tail |
-| `cap_bank` | 4-bit binary bank of 15 identical units (about 54 fF step), off-state nodes pulled to vdd/2 by a low-threshold nfet, on-state nodes at 0.15 vdd |
-| `varactor` | MIM-coupled inversion-mode nfet_01v8 gate capacitors, source and drain at vdd/4 |
-| `tank_ind` | 2.5 nH a side with series loss for a Q of 8 at 2.44 GHz, the only ideal part |
-| `tail` | Cascoded tail mirror, 2.4 mA, cascode at half density |
-| `bias` | Reference mirror with cascode, cascode bias, and a 6.6 kOhm ladder for the pair gates (0.78 vdd), buffer gates (0.74 vdd), vdd/2, vdd/4 and 0.15 vdd |
-| `bbgen` | 0.6 uA into each well node |
+| `lc_core` | Switching pair (66 um) and injection pair (33 um, about 35 degrees of lag) in a deep n-well p-well, MIM-coupled gates, trim MIM, replica n+/p-well junction, 1.8 pF well bypass to the tail |
+| `cap_bank` | 4-bit binary bank of 15 identical units (about 28 fF step), off-state nodes pulled to vdd/2 by a low-threshold nfet through 34 kOhm, on-state nodes at 0.15 vdd |
+| `varactor` | MIM-coupled inversion-mode nfet_01v8 gate capacitors, about 4 steps of span, source and drain at vdd/4 |
+| `tank_ind` | 4 nH a side with series loss for a Q of 8 at 2.44 GHz, the only ideal part |
+| `tail` | Cascoded tail mirror whose segments the code pins switch: 1.4 mA at code 0, 2.4 mA at code 8, 2.75 mA at code 15 |
+| `bias` | Reference mirror with cascode, cascode bias, and a 3.4 kOhm ladder for the buffer gates (0.76 vdd), pair gates (0.69 vdd), vdd/2, vdd/4 and 0.15 vdd, with 2 pF on vdd/2 and 0.15 vdd |
+| `bbgen` | About 0.15 uA into each well node, so the well sits near 0.6 V above the tail at -40 C |
 | `lo_buf` | CML buffer, 1.6 mA, res_high_po loads |
 
 The logic and the model are SystemVerilog.
@@ -138,9 +138,9 @@ The logic and the model are SystemVerilog.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled | `f_ghz`, `phase_error_deg` (the lag of the fundamental of Q behind that of I, less 90 degrees), `edge_error_deg` (the worse of the rising and falling zero-crossing errors), output offsets, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group from the end of the kick, with its time (`stress_peak_ns`) and the window's own peak (`stress_window_v`), `mirror_margin_v`, `cascode_margin_v`, tank amplitude, tail and well voltages, drifts |
+| `lo` | `insphase` with mixer loads, code held from the operating point, a 100 mV kick on tank I, 50 ns, last 20 cycles, which must have settled; `tank_i_extra` adds a capacitor on each node of tank I alone | `f_ghz`, `phase_error_deg` (the lag of the fundamental of Q behind that of I, less 90 degrees), `edge_error_deg` (the worse of the rising and falling zero-crossing errors), output offsets, `swing_mvpp`, `i_supply_ma`, `stress_peak_v` and each stress group from the end of the kick, with its time (`stress_peak_ns`) and the window's own peak (`stress_window_v`), `mirror_margin_v`, `cascode_margin_v`, `bbgen_margin_v`, each core's tail current (`i_tail_i_ma`, `i_tail_q_ma`), tank amplitude, tail and well voltages, `bbgen_headroom_v`, drifts |
 | `codestep` | the same LO running while the code steps 1 to 0, 0 to 15 and 15 to 0 through 1 kOhm with 100 ps edges, 40 ns apart | `settle_ns` (frequency within a tenth of a step), the lag after each step, the bank node's offset from vdd/2, `stress_peak_v` and each stress group from the end of the kick through all three steps |
-| `startup` | the same as `lo`, 100 ns, envelope of tank I, after an `.ac` sweep of tank I with both cores off | `t90_ns`, `loop_gain` (from the envelope's early growth and the tank's bandwidth), with `growth_per_ns`, `tank_r_ohm`, `tank_q` and `tank_f_ghz` beside it |
+| `startup` | the same as `lo`, 100 ns, envelope of tank I, after an `.ac` sweep of tank I with both cores off, then 30 ns again with a thousandth of the kick | `t90_ns`, `loop_gain` (from the small kick's early growth and the tank's bandwidth), with `growth_per_ns`, `tank_r_ohm`, `tank_q` and `tank_f_ghz` beside it |
 | `body` | the blocks of `insphase` with an ammeter at each well node | `i_body_ua`, `well_above_tail_v`, `bbgen_headroom_v` |
 | `reverse` | Q forced to lead at full amplitude for 30 ns, then released | `forced_lag_deg`, `phase_error_deg` at the end |
 | `pnoise` | loaded tank from `.ac`, device noise from `.noise`, amplitude from a transient, and the biased tank of the noise copy with its pair's transfer | `l_1mhz_dbc`, a Leeson estimate, with `q_loaded_on`, `f_offset_mhz`, `tank_phase_deg` and the noise shares (`share_switch` and the rest) beside it |
@@ -148,7 +148,7 @@ The logic and the model are SystemVerilog.
 | `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets and eleven fault cases (targets outside the band, a stopped, returning or absent LO, reset and `start` during a search), in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us`, `search_code_0_us`, `lo_dead_us` |
 | `flow` | the stock OpenROAD flow on `bandsel` for sky130hd, slow and fast corners, 5% derate | `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |
 
-The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. `lo` and `codestep` take their stress groups from the same two files: `benches/stress_nets.spice` saves the nets, and `benches/stress.spice`, included inside `.control` after the transient, computes the groups. Each of these decks also prints the end of its kick into `kick.txt`, from a single `.param`, and its post script measures stress only from that time. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias finger sized ten times too wide (caught by `body_current`), a varactor drawn at half its width (caught by `fine_overlap` through the model's fit), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
+The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. `lo` and `codestep` take their stress groups from the same two files: `benches/stress_nets.spice` saves the nets, and `benches/stress.spice`, included inside `.control` after the transient, computes the groups. Each of these decks also prints the end of its kick into `kick.txt`, from a single `.param`, and its post script measures stress only from that time. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias output device copied from the reference line (caught by `body_current`), a varactor drawn at half its width (caught by `model_params_current`, because the fresh fit of the model no longer agrees with the committed parameters, while the fine-tune overlap of about three steps still meets its row), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
 
 ## Documents
 

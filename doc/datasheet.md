@@ -96,35 +96,35 @@ The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of 
 | Band-select routing violations | sky130hd, routed | 0 | 0 | 0 | count | 0 | routed logic |
 <!-- electrical table: end -->
 
-Two rows miss their limit. The frequency settles within a tenth of a step 26.2 ns after the full-scale step from code 15 to code 0 at ss_cold, against 25 ns, after four recorded attempts to shorten it. The band-select search waits 200 ns after each code change, so it is not affected. The phase-noise estimate misses -112 dBc/Hz only at ss_hot (-110.6 dBc/Hz).
+Every row meets its limit, the phase-noise estimate included. Each core's tail current follows the bank code: 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15 (1.40, 2.36 and 2.69 mA at tt, figures `i_tail_i_ma` of `lo`), so the supply current rises with the code. The small-signal loop gain is measured from the growth of the tank's envelope after a kick of about 12 uV, against the tank's bandwidth with both cores off.
 
-Mismatch at mid tune on the extracted core (`make mismatch`, 48 fixed seeds at tt and 16 at ss_hot, revision 7fad018): the quadrature error of the fundamental has a standard deviation of 0.76 degrees at tt, codes 0 and 15, and 0.54 degrees at ss_hot, code 15, with a worst sample of 2.26 degrees. Each output's DC offset has a standard deviation of 2.4 to 3.4 mV at tt and up to 5.3 mV at ss_hot, and it moves the zero crossings but not the fundamental. Timed on zero crossings, the same samples read up to 3.07 degrees at tt and 3.32 degrees at ss_hot. If your mixer is driven through coupling capacitors it sees the fundamental; if it switches on the DC-coupled outputs' crossings, budget for the larger figure. The start-up time is measured from a 10 mV kick on one tank.
+The fixed-seed rows above are the only mismatch runs on this circuit. The longer sweep (`make mismatch`, 48 seeds at tt and 16 at ss_hot) was last run on the 2.5 nH core of revision 7fad018. There the fundamental's error had a standard deviation of 0.76 degrees at tt and 0.54 degrees at ss_hot, and the zero crossings, which the outputs' DC offsets move, read up to 3.32 degrees. If your mixer is driven through coupling capacitors it sees the fundamental; if it switches on the DC-coupled outputs' crossings, budget for the larger figure. The start-up time is measured from a 10 mV kick on one tank.
 
 ## Phase-noise estimate
 
 The phase noise is a Leeson estimate, because ngspice has no periodic noise analysis, and its row is a stretch goal that gates nothing. The `pnoise` bench takes the Q and parallel resistance of tank I with both cores off from a `.ac` run, and the tank amplitude and f_osc from a transient. A `.noise` run on a copy of the cores, tails and bias, whose tank nodes are held at vdd through 1 Ohm, gives the device noise current into tank I at f_osc + 1 MHz. The noise factor compares that current with the thermal noise of the cores-off tank resistance.
 
-Beside `l_1mhz_dbc` the bench prints the figures below, so that you can judge the estimate. The values are from `signoff sim signoff/insphase.toml pnoise --corner tt --samples 0` on revision bb74b63, with the extracted core, at code 8 and mid tune.
+Beside `l_1mhz_dbc` the bench prints the figures below, so that you can judge the estimate. The values are from the tt run of the sign-off of revision ef0eeab, with the extracted core, at code 8 and mid tune.
 
 | Figure | Meaning | tt |
 |---|---|---|
-| `l_1mhz_dbc` | Leeson estimate at 1 MHz from the carrier | -112.9 dBc/Hz |
-| `tank_q`, `tank_rp_ohm` | Tank I with both cores off, as the estimate uses it | 6.28, 489 Ohm |
-| `noise_factor` | One plus the device noise over the tank's thermal noise | 8.05 |
-| `q_loaded_on`, `rp_loaded_on_ohm` | Tank I of the copy with its loads and the cores biased, the switching pair's transconductance taken out | 5.11, 395 Ohm |
-| `f0_on_ghz` | Frequency where that tank's susceptance crosses zero | 2.4035 GHz |
-| `f_offset_mhz` | f_osc less `f0_on_ghz` | +30.2 MHz |
-| `tank_phase_deg` | Phase of that tank's impedance at f_osc, negative above resonance | -7.2 deg |
-| `share_switch` | Switching pairs and their gate-bias resistors | 45.9% |
-| `share_injection` | Injection pairs with their lag and bias resistors | 39.9% |
-| `share_tail` | Tail current sources | 0.0009% |
+| `l_1mhz_dbc` | Leeson estimate at 1 MHz from the carrier | -113.4 dBc/Hz |
+| `tank_q`, `tank_rp_ohm` | Tank I with both cores off, as the estimate uses it | 6.08, 748 Ohm |
+| `noise_factor` | One plus the device noise over the tank's thermal noise | 13.3 |
+| `q_loaded_on`, `rp_loaded_on_ohm` | Tank I of the copy with its loads and the cores biased, the switching pair's transconductance taken out | 4.28, 514 Ohm |
+| `f0_on_ghz` | Frequency where that tank's susceptance crosses zero | 2.3304 GHz |
+| `f_offset_mhz` | f_osc less `f0_on_ghz` | +92.7 MHz |
+| `tank_phase_deg` | Phase of that tank's impedance at f_osc, negative above resonance | -18.5 deg |
+| `share_switch` | Switching pairs and their gate-bias resistors | 44.5% |
+| `share_injection` | Injection pairs with their lag and bias resistors | 39.5% |
+| `share_tail` | Tail current sources | below 0.0001% |
 | `share_bias` | Bias block, body-bias generator, reference resistor and well parasitics | below 0.0001% |
-| `share_tank` | Thermal noise of the cores-off tank resistance, bank and varactor devices | 14.2% |
+| `share_tank` | Thermal noise of the cores-off tank resistance, bank and varactor devices | 16.0% |
 | `share_other` | Every other source, such as the row-end dummies, the replica junction and the bench's own sources | below 0.0001% |
 
-The shares split the density of the noise current into tank I at f_osc + 1 MHz, the tank's thermal noise included, and add to 100%. Each noise source is assigned by its nets in ngspice's flattened netlist, and the bench fails when the sources do not add up to the total of the `.noise` run within 1%. In the same run the injection lag and bias resistors give 24.7 points of the injection share, more than the injection pairs themselves (a scratch sort of that run's sources by element).
+The shares split the density of the noise current into tank I at f_osc + 1 MHz, the tank's thermal noise included, and add to 100%. Each noise source is assigned by its nets in ngspice's flattened netlist, and the bench fails when the sources do not add up to the total of the `.noise` run within 1%.
 
-With the cores biased, tank I has about 19% less Q and resistance than with the cores off, and the estimate does not use these values. The QVCO runs 30 MHz above the biased tank's resonance, 0.13 of its half bandwidth f0/(2Q).
+With the cores biased, tank I has about 30% less Q and resistance than with the cores off, and the estimate does not use these values. The QVCO runs 93 MHz above the biased tank's resonance, 0.34 of its half bandwidth f0/(2Q), because the injection pair is half the switching pair's width and its gate lags by about 35 degrees.
 
 The estimate leaves out the following:
 
@@ -132,8 +132,8 @@ The estimate leaves out the following:
 - Up-conversion of the tail's noise. At the operating point the tail's noise is common mode and cancels in tank I, which is why `share_tail` is close to zero. While oscillating, tail noise near 2 f_osc is converted into phase noise, and tail noise at low frequency moves the amplitude and, through the varactors, the frequency.
 - Flicker noise. Leeson's formula is applied without a 1/f^3 region, so a flicker corner near or above 1 MHz would raise the phase noise at that offset.
 - AM-PM conversion. Amplitude noise is turned into phase noise by the voltage dependence of the varactors, the bank and the pairs' capacitances.
-- The coupling. The tanks run off resonance, where the slope of the tank's phase against frequency, which sets how noise turns into phase, falls by the square of the cosine of `tank_phase_deg` (1.6% at 7.2 degrees). Tank Q of the copy is held, so noise that reaches tank I from the Q core through the injection pair is missing, as is any correlation between the two cores.
-- The biased tank. The estimate uses the cores-off Q and resistance. The bank and varactor devices are counted twice, with their loss in the tank resistance and their channel noise among the devices (1.8 points of `share_tank` at tt).
+- The coupling. The tanks run off resonance, where the slope of the tank's phase against frequency, which sets how noise turns into phase, falls by the square of the cosine of `tank_phase_deg` (10% at 18.5 degrees). Tank Q of the copy is held, so noise that reaches tank I from the Q core through the injection pair is missing, as is any correlation between the two cores.
+- The biased tank. The estimate uses the cores-off Q and resistance. The bank and varactor devices are counted twice, with their loss in the tank resistance and their channel noise among the devices (1.8 points of `share_tank` at tt on the 2.5 nH core of revision bb74b63, a scratch sort of that run's sources).
 - Large-signal values. The tank figures are small-signal at the operating point, so the offset from resonance also holds the shift of the capacitances under the large swing, not only that of the coupling.
 
 ## Frequency against code and tune
@@ -152,16 +152,16 @@ The curves are the real-number model's frequency grid printed by the `model` ben
 
 ## Forward body bias
 
-The wells of the switching and injection pairs sit one junction voltage above the tail, 0.68 to 0.69 V at ss_cold and 0.36 V at ff_hot. `make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core, with the design's well bias and with each well tied to vss in the bench:
+The wells of the switching and injection pairs sit one junction voltage above the tail, at about 0.15 uA a well: 0.60 to 0.61 V at ss_cold and 0.24 to 0.25 V at ff_hot. `make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core of revision 53ada47, with the design's well bias and with each well tied to vss in the bench:
 
-| Corner | Wells | t90 (ns) | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
-|---|---|---|---|---|---|
-| ss_cold | forward-biased | 10.9 | 805 | 0.609 | 0.346 |
-| ss_cold | tied to vss | 9.2 | 808 | 0.377 | 0.114 |
-| ss_hot | forward-biased | 24.8 | 600 | 0.520 | 0.123 |
-| ss_hot | tied to vss | 21.6 | 622 | 0.393 | -0.006 |
+| Corner | Wells | t90 (ns) | Loop gain | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | forward-biased | 3.33 | 3.22 | 953 | 0.644 | 0.385 |
+| ss_cold | tied to vss | 2.66 | 3.51 | 944 | 0.436 | 0.177 |
+| ss_hot | forward-biased | 3.86 | 2.58 | 936 | 0.564 | 0.170 |
+| ss_hot | tied to vss | 3.40 | 2.65 | 924 | 0.457 | 0.051 |
 
-Forward bias raises the tail by 0.13 to 0.23 V. At ss_hot that keeps the tail cascode in saturation, which it leaves with the wells tied to vss. It does not shorten start-up or add swing in this design.
+Forward bias raises the tail by 0.11 to 0.21 V. At ss_hot that keeps the tail cascode 0.17 V above saturation, against 0.05 V with the wells tied to vss, which lets the pair gates sit low enough to hold the pairs' stress at ff_cold. It does not add loop gain, shorten start-up or add swing in this design.
 
 ## Band selection
 
@@ -173,7 +173,7 @@ The bank code must be chosen once after power-up, and again when the temperature
 4. While `tune_min` is high, hold vtune at 0.2 V. It must get there within 10 us of `tune_min` rising.
 5. When `done` rises, read `lo_dead` and `out_of_band`. If both are low, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
 
-The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 26.2 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
+The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 23.8 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
 
 `target_count` is read once, on the `clk_ref` edge that sees `start` rise. A rising edge of `start` while `busy` is high is ignored, and the search keeps its first target. Asserting `rst_n` during a search ends it at once with every output low and `code` at 0.
 

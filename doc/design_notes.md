@@ -63,6 +63,56 @@ The growth rate sigma is the slope of a straight line through the log of the hal
 
 The first form of the fit used the 10 mV kick itself and stopped at a quarter of the final amplitude. On the old core, one run at ss_hot, code 15, maximum tune (revision 809cef0, `signoff sim signoff/insphase.toml startup --corner ss_hot --samples 0 --at code=15 --at tune=1`) read 1.175, with R 340 Ohm, Q 5.19 and 0.218 per ns of growth, against the design review's estimate near 1.1. On the 4 nH tank the envelope grows by about three times a cycle, so that window held only two or three cycles and the fit failed. A run with a tenth of the kick still held three. In the growth record of a scratch run at ss_cold (wider pairs, 3.0 mA a core at code 15), the rate rose through about two cycles while the kick set up the quadrature mode, held between 2.95 and 3.12 per ns from 0.4 mV to 0.13 V, and fell above that as the pairs limit. A thousandth of the kick (about 12 uV on the tank) gave clean peaks, and a tenth of the final amplitude ends the fit before the limiting.
 
+## Loop gain, coupling and range at the weak corner
+The drawn core of revision 3c46cc2 met every row, but at ss_hot, code 15, maximum tune its loop gain was 1.18 (section Small-signal loop gain) and its tank reached 0.34 V. Its 340 Ohm tank was 78% inductor, so the tank's resistance came first from the inductance. The inductor is now 4 nH a side at the same Q of 8 at 2.44 GHz (7.665 Ohm). The trim MIM fell from 9.05 to 4.7 um a plate, the bank unit from 5.45 to 4 um (a step near 28 fF a side) with 8 um switches, and the varactor grew from 58 to 78 um with 26.5 um MIMs. The cores-off tank at that point is now about 580 Ohm. A narrower range with a larger varactor share keeps code 8 at mid tune in the band while both ends keep similar margins: with the binary bank alone, a range narrow enough for margins of 3.5% at each end put code 8 near 2.38 GHz at tt.
+
+Each core's tail is switched by the code pins. A base of 1.4 mA, set by 56 fingers of the bias block's 25 uA reference finger, is always on. Segments of 2, 4, 8 and 40 fingers join the shared cascode through nfet switches gated by `code0` to `code3`, which gives 2.4 mA at code 8 and 2.75 mA at code 15. The pairs are wide for their current (switching 66 um, injection 33 um), so that the loop gain at the slow corners comes from transconductance per ampere while the amplitude at ff_cold, which the current sets, stays inside the stress limit. The injection pair is half the switching width, and its gate lags by about 35 degrees (0.74 kOhm against about 60 fF). The pair gates sit at 0.69 vdd.
+
+These steps led there. Each row is one or a few single runs (`signoff sim`, one corner, one point). Steps 2 to 5 ran on a scratch copy of the merged extraction in which the pairs, the cross-coupling and injection MIMs and the lag resistor were resized before the row was redrawn. Those copies leave out the wiring of the longer row, which later took about 33 fF a side and cost 0.4 um of trim plate.
+
+| Step | Change | Loop gain, ss_hot, code 15, maximum tune | Stress, ff_cold (V) | Quadrature sensitivity (deg) | Finding |
+|---|---|---|---|---|---|
+| 0 | 2.5 nH core, 2.4 mA fixed tail (revision 809cef0) | 1.18 | 1.72 in the window | 0.63 (review) | tank 0.34 V at ss_hot |
+| 1 | 4 nH, smaller bank and trim, 74 um varactor, tail 1.5 to 3.0 mA, gate tap 0.71 vdd | 2.12 | 2.03, code 15, minimum tune | 0.855 | stress over 2.0 V, and a weaker coupling than before |
+| 2 | switching 66 um, injection 44 um, lag 0.26 kOhm (about 12 degrees), scratch | fit refused | 1.84 | 0.092 | two modes grow together, and at code 0 the tanks do not lock |
+| 3 | injection 33 um, scratch | fit refused | 1.89 | 0.066 | code 0 still unlocked |
+| 4 | lag 0.74 kOhm (about 35 degrees), scratch | 2.98 | 1.93 | 0.159 | locked at every code |
+| 5 | tail 1.4 to 2.525 mA, scratch | 2.60 | 1.76 | 0.169 | swing 690 mVpp at ff_hot, code 0, maximum tune |
+| 6 | drawn at step 5, tail 1.6 to 2.35 mA, gate tap 0.69 vdd, 3.4 kOhm ladder (sign-off run of revision c04f12f) | 2.30 | 1.71 | 0.256 | phase-noise estimate -111.0 dBc/Hz at ss_hot |
+| 7 | bank bias resistors 19 to 34 kOhm | | | 0.258 | -111.3 dBc/Hz |
+| 8 | tail 1.8 to 2.55 mA | 2.44 | 1.76 | 0.245 | -111.8 dBc/Hz |
+| 9 | tail 2.0 to 2.75 mA (sign-off run of revision 0526923) | 2.59 | 1.85 | 0.234 | -112.3 dBc/Hz, but bbgen keeps 0.26 V under vdd and its outputs 0.05 V above saturation at ss_cold, code 0 |
+| 10 | tail 1.4, 2.4 and 2.75 mA at codes 0, 8 and 15, bbgen outputs of one unit finger fed 6.25 uA (revision 53ada47) | 2.58 | 1.85 | 0.235 | every target met (table below) |
+
+The coupling works against the tanks' mismatch. In a parallel QVCO the quadrature error for a relative tank offset dC/C grows as Q dC/C over the injection strength m, and a lag in the injection trades part of m for mode selection. At a third of the switching width (step 1) 0.1% on one tank gave 0.86 degree. Two thirds with little lag (step 2) cut that tenfold but let the reverse mode grow too, which the loop-gain fit refused as a growth rate that fell 22% within the window and which left code 0 unlocked. Half the width with 35 degrees of lag keeps the rotation decided at every corner and code and reads 0.23 degree. The forced reverse start of the `reverse` bench needed twice its old drive (40 V through the 5 fF kick capacitors) and each corner's new code-8 frequency to hold Q leading against the stronger injection.
+
+The targets, on the extracted core. The sign-off figures are from the run of revision ef0eeab (`signoff run signoff/insphase.toml`, every row passed). The crossing is in the crossings record.
+
+| Figure | Before | Target | Now | Where |
+|---|---|---|---|---|
+| Loop gain, code 15, maximum tune | 1.18 at ss_hot | at least 2 at ss_hot, ss_cold and the crossing ff, 1.98 V, 105 C, res and cap high | 2.58 at ss_hot, 3.22 at ss_cold | crossing: crossings record |
+| Tank amplitude, ss_hot, code 15, maximum tune | 0.340 V | at least 0.5 V | 0.984 V | |
+| Swing, every corner and point | 602 mVpp | at least 700 mVpp | 711 mVpp | ff_hot, code 0, maximum tune |
+| Quadrature sensitivity (row `quad_sensitivity`) | about 0.63 deg | at most 0.3 deg | 0.235 deg | tt, code 15, mid tune |
+| Phase-noise estimate at 1 MHz | -110.6 dBc/Hz at ss_hot | at most -112, aim -114 | -112.3 to -113.9 dBc/Hz | worst ss_hot; the aim is missed |
+| f_bottom and f_top margins | 2.8% and 8.3% | each at least 3%, within 2% of each other | 3.8% (2.260 GHz, ff_hot) and 5.1% (2.658 GHz, ss_cold) | |
+| Supply current at tt | 8.80 mA | at most 11 mA | 9.46 mA | code 15, minimum tune |
+| `device_stress` through the whole record, and `code_step_stress` | 1.72 V in the window | at most 2.0 V, aim 1.9 V | 1.85 V and 1.80 V | ff_cold, code 15, minimum tune; ff_cold code steps |
+| bbgen headroom and output margin, ff_cold, code 0 | 0.187 V and 0.022 V | at least 0.3 V and 0.1 V | 0.342 V and 0.272 V (least anywhere 0.317 V and 0.254 V) | |
+| Well above the tail at -40 C | 0.695 V at ss_cold | 0.55 to 0.65 V | 0.600 to 0.613 V at ss_cold, 0.606 to 0.625 V at ff_cold | |
+| `mirror_saturation` | 0.021 V | at least 0.05 V | 0.055 V | ss_cold, code 15, maximum tune |
+| `code_settling` | 26.2 ns, pending | at most 25 ns | 23.8 ns | ss_cold |
+| Every other row | met | met | met | |
+
+The loop gain of 2 was first reached by current alone (step 1), which took the stress at ff_cold over 2.0 V, because the amplitude there follows the current while the loop gain at ss_hot follows the transconductance. Widening the pairs raised the transconductance per ampere by about a quarter (66 against 33 um at the same current, DC sweeps of one device at ss_hot), so the same loop gain needs less current and less amplitude at ff_cold.
+
+The cold well bias came down by cutting the body-bias current. At ss_cold the well sits 0.69 V above the tail at 0.6 uA a well and falls by about 29 mV a decade of current (a DC sweep of one core's wells, schematic): about 0.15 uA gives 0.60 to 0.61 V. The well's drift over the window of the `body` bench stays under its 2 mV bound. At this current the replica's small-signal resistance against the well's capacitance is a time constant of some hundreds of nanoseconds (an estimate from the junction's slope, not a run), so the well follows a change of the tail through its 1.8 pF bypass, not through the replica. The body current is 0.31 uA at ff_hot.
+
+The tank's amplitude now runs from 0.76 V (ff_hot, code 0, maximum tune) to 1.29 V (ff_cold, code 15, minimum tune), against the plan's 0.5 to 0.9 V, and the stress at those points stays at or under 1.85 V.
+
+### Phase noise
+At ss_hot, code 8, mid tune, the switching pairs give 44% of the noise current into tank I, the injection pairs 39% and the tank's own losses 17% (`pnoise` of revision ef0eeab). The 4 nH tank raised the carrier's power at a given current, but with the wider pairs the noise factor was about 10 at ss_hot, so the first circuit on this tank read -111.0 dBc/Hz there, against -110.6 on the 2.5 nH core. The bank's off-state bias resistors then took about a fifth of the tank's resistance at code 8 (each off unit's MIM, 2 kOhm at the carrier, puts its 19 kOhm almost straight across the tank). At 34 kOhm the cores-off Q at ss_hot rose from 5.54 to 5.67 and the estimate to -111.3 dBc/Hz. More current at code 8 (2.0, 2.2 and then 2.4 mA a core) brought it to -111.8 and -112.3 dBc/Hz, each step about 0.5 dB. The aim of -114 dBc/Hz is reached only at ss_cold (-113.9). The estimate still takes the pairs' noise at the balanced operating point, which counts their full transconductance for the whole cycle.
+
 ## Off bank bit at ss_cold
 The row `code_settling` (at most 25 ns at ss_cold) was missed after four recorded attempts and is met since the fifth. Each was a `codestep` run at ss_cold, mid tune.
 
@@ -126,16 +176,18 @@ The eight sign-off seeds at tt, code 15, mid tune, on the finger-merged extracte
 The shares add to about 100%, so the groups act independently. The fundamental's error comes from the core: the switching and injection pairs give about 60% of its variance, and the resistors and the tail mirrors most of the rest, through the two cores' bias and injection strength. The buffers add nothing to the fundamental, but their input pairs set the output offsets, so they dominate the crossing figure (worst 2.35 degrees with them and 1.89 without). An earlier statement that the pairs and the buffers dominate came from five seeds timed on rising crossings, which mixed the two figures.
 
 ## Forward bias compared with wells tied to vss
-`make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core, with the design's well bias and with each well tied to vss through 1 Ohm in the bench. The `lo` runs were made before the bank's bias resistors fell from 28 to 19 kOhm, which matters little at code 15, where every bit is on. The `startup` runs are of the present revision.
+`make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core of revision 53ada47 (4 nH tank, code-following tail), with the design's well bias and with each well tied to vss through 1 Ohm in the bench.
 
-| Corner | Wells | t90 (ns) | Swing (mVpp) | Tank amplitude (V) | Tail (V) | Cascode Vds - Vdsat (V) |
-|---|---|---|---|---|---|---|
-| ss_cold | forward-biased | 10.9 | 805 | 0.478 | 0.609 | 0.346 |
-| ss_cold | tied to vss | 9.2 | 808 | 0.497 | 0.377 | 0.114 |
-| ss_hot | forward-biased | 24.8 | 600 | 0.339 | 0.520 | 0.123 |
-| ss_hot | tied to vss | 21.6 | 622 | 0.356 | 0.393 | -0.006 |
+| Corner | Wells | t90 (ns) | Loop gain | Swing (mVpp) | Tank amplitude (V) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | forward-biased | 3.33 | 3.22 | 953 | 1.055 | 0.644 | 0.385 |
+| ss_cold | tied to vss | 2.66 | 3.51 | 944 | 1.079 | 0.436 | 0.177 |
+| ss_hot | forward-biased | 3.86 | 2.58 | 936 | 0.984 | 0.564 | 0.170 |
+| ss_hot | tied to vss | 3.40 | 2.65 | 924 | 0.997 | 0.457 | 0.051 |
 
-Forward bias lifts the tail by 0.23 V at ss_cold and 0.13 V at ss_hot. At ss_hot that is what keeps the tail cascode in saturation: with the wells tied to vss it sits 6 mV into triode, so the mirror ratio is lost and the row `mirror_saturation` would fail. The design spends this headroom on a properly biased cascoded tail at 2.4 mA instead of the first circuit's 2.8 mA with its bottom devices in triode. Forward bias does not speed up start-up here: with the wells tied to vss, start-up is 1.7 to 3.1 ns faster and the tank amplitude 4 to 5% higher. Why was not looked into.
+Forward bias lifts the tail by 0.21 V at ss_cold and 0.11 V at ss_hot. At ss_hot that is what keeps the tail cascode 0.17 V above saturation, against 0.05 V with the wells tied to vss, and the pair gates can then sit at 0.69 vdd, which holds the stress at ff_cold at 1.85 V with 2.75 mA in each core at code 15. Forward bias adds no loop gain: with the wells tied to vss the loop gain is 9% higher at ss_cold and 3% higher at ss_hot, and start-up 0.5 to 0.7 ns faster, as on the first drawn core.
+
+The earlier comparison, on the 2.5 nH core with a fixed 2.4 mA tail, gave 0.23 and 0.13 V more tail, and the wells tied to vss left the tail cascode 6 mV into triode at ss_hot.
 
 ## Unsettled lo window at one crossing
 At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` window had not settled at 50 ns (envelope +1.37% against the 1% limit). The tank amplitude grows by about one e-fold in 3.5 ns there, and from the 10 mV kick it reached its final 0.336 V only after about 37 ns, so the last 20 cycles still held the end of the approach. The start-up itself is covered by the `startup` bench, so the `lo` kick was raised to about 100 mV (17 V through the same 5 fF kick capacitors, as the `reverse` bench forces with 20 V). The same point then read an envelope drift of -0.08%, and at tt, code 8, mid tune, a kick on tank Q of the other sign still gave a lag of 90.003 degrees. The next `make crossings` run (extracted core, every crossing, recorded in the crossings record) met every `lo` row, but its `body` run at the same crossing failed the same way (envelope +7.11% at 40 ns, where start-up takes 33 ns from 10 mV). The `body` kick was raised to about 100 mV as well, and a single `signoff sim sweeps/crossings.toml body --corner ff_hot_rchigh` run then read 1.41 uA of body current, the well 0.363 V above the tail, an envelope drift of -0.15% and a well drift of 0.12 mV.
@@ -167,7 +219,7 @@ The stress expressions moved from `lo.sp` into `benches/stress.spice`, which bot
 In `lo` the peak comes from the start-up overshoot. The tank envelope peaks 6 to 7 ns into the run at 1.158 V, 4.4% above its 1.110 V in the window. In `codestep` the peak is the on bank switch of bit 0 at code 1 before the first step, which already sees 1.68 V at the operating point with its gate at vdd, and it stays at 1.742 V from 8 to 20 ns, so this peak is a settled level. After the step from 15 to 0 the switching pair reaches 1.463 V (112 ns) and the buffer pair 1.492 V (104.7 ns), against 1.37 V and 1.35 V at code 0 after the first step.
 
 ## Budgets still open
-These miss a budget of the plan but no row, on the extracted core (full sign-off run below). The bbgen headroom, vdd less the well, falls to 0.17 V at ff_cold, code 0 (budget 0.3 V), because the pair gates follow vdd and the well sits 0.68 V above a tail at 1.04 V. The bbgen output devices still keep 0.03 V above saturation there (`mirror_margin_v`). The differential tank amplitude runs from 0.34 V (ss_hot, code 15, maximum tune) to 1.2 V (ff_cold, code 0) against the planned 0.5 to 0.9 V. At the crossings, ff_cold with res and cap high gave 0.16 V of bbgen headroom on the schematic (`doc/crossings.md` has the extracted run).
+The differential tank amplitude runs from 0.76 V (ff_hot, code 0, maximum tune) to 1.29 V (ff_cold, code 15, minimum tune) against the plan's 0.5 to 0.9 V, on the extracted core of revision ef0eeab. The stress stays at or under 1.85 V there, and the swing needs the amplitude at code 0. The plan's bbgen headroom (0.3 V) and output margin (0.1 V) now hold at every corner and point of that run (least 0.317 V and 0.254 V).
 
 ## Run times
 With the extracted core, one `lo` run (50 ns, one ngspice thread) took about 5 min of wall time while 8 to 11 simulations shared the machine's 8 cores (the single-point runs of the start-up and band checks above), and about 8 min with 11 to 19 sharing them. The full sign-off run of the revision before the last (`signoff run signoff/insphase.toml`) had finished its 25 corner points and 13 of its 16 mismatch samples after 52 min with the crossings and forward-bias runs beside it, and was stopped there. The first circuit's figures were 47 to 50 s for a 60 ns schematic `lo` run and 8 min 54 s for the whole CI. A clean-clone run of `bash .ci/run` with an empty HOME passed its 197 measurement tests in about a minute and had not finished its sign-off after 50 min, with the 100 ns benches on the extracted core taking 10 to 12 min each, so CI now runs well over its 30 minute aim.

@@ -4,7 +4,7 @@
 
 f = K_QUAD / (2 pi sqrt(L_H (C_FIX_F + code0 C_BIT0_F + code1 C_BIT1_F + code2 C_BIT2_F + code3 C_BIT3_F + C_VAR(vtune))))
 
-with C_VAR(vtune) = C_VAR_SPAN_F / 2 (1 + tanh((vtune - VAR_MID_V) / VAR_WIDTH_V)). Every capacitance is a side's, against the 2.5 nH of one side of `tank_ind`. A phase accumulator draws lo_i and lo_q a quarter period apart, I leading, and lo_div at LO/32 from the I phase. The divider is part of the model only, because the IP has no transistor-level prescaler.
+with C_VAR(vtune) = C_VAR_SPAN_F / 2 (1 + tanh((vtune - VAR_MID_V) / VAR_WIDTH_V)). Every capacitance is a side's, against the inductance of one side of `tank_ind` (4 nH), which the model bench reads from `spice/tank_ind.spice`. A phase accumulator draws lo_i and lo_q a quarter period apart, I leading, and lo_div at LO/32 from the I phase. The divider is part of the model only, because the IP has no transistor-level prescaler.
 
 ## Ports
 
