@@ -186,4 +186,4 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - The cold well bias sat on its row's bound (0.695 V at ss_cold, 0.699 V at the crossing ff_cold with res and cap high), above the specification's 0.6 V.
      - medium
      - The well current fell from 0.6 to about 0.15 uA; the well's voltage falls about 29 mV a decade of current.
-     - ``well_bias_cold`` at ss_cold (0.604 to 0.609 V); ``make crossings`` at ff_cold with res and cap high.
+     - ``well_bias_cold`` at ss_cold (0.604 to 0.609 V); ``make crossings`` at ff_cold with res and cap high (0.622 V).

@@ -6,44 +6,45 @@ This record is written by `scripts/crossings_doc.tcl` from the last `make crossi
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f_bottom | at most 2.35 | 2.291 | GHz | ss_hot_rclow code=15 tune=1 | 2.0353 | 2.291 | met on the schematic |
-| f_top | at least 2.53 | 2.7494 | GHz | ff_hot_rchigh code=0 tune=0 | 2.7494 | 2.9801 | met on the schematic |
-| quad_error | at most 3 | 0.0078452 | deg | ss_cold_rclow code=0 tune=0 | 0.00073226 | 0.0078452 | met on the schematic |
-| swing | at least 400 | 598.98 | mVpp | ss_hot_rclow code=15 tune=1 | 598.98 | 861.54 | met on the schematic |
-| startup | at most 100 | 33.295 | ns | ff_hot_rchigh code=15 tune=1 | 7.4221 | 33.295 | met on the schematic |
-| body_current | at most 2 |  | uA |  |  |  | not measured |
-| device_stress | at most 2 | 1.4912 | V | ss_hot_rclow code=0 tune=0 | 1.3612 | 1.4912 | met on the schematic |
-| mirror_saturation | at least 0 | 0.021192 | V | ss_cold_rclow code=15 tune=1 | 0.021192 | 0.038811 | met on the schematic |
+| f_bottom | at most 2.35 | 2.2687 | GHz | ff_lowv_hot code=15 tune=1 | 2.0697 | 2.2687 | met on the schematic |
+| f_top | at least 2.53 | 2.69 | GHz | ff_cold_rchigh code=0 tune=0 | 2.69 | 2.8221 | met on the schematic |
+| quad_error | at most 3 | 0.042504 | deg | ss_cold_rclow code=0 tune=0 | 0.020343 | 0.042504 | met on the schematic |
+| swing | at least 400 | 764.25 | mVpp | ff_lowv_hot code=15 tune=1 | 764.25 | 973.36 | met on the schematic |
+| startup | at most 100 | 4.1609 | ns | ff_hot_rchigh code=15 tune=1 | 2.9547 | 4.1609 | met on the schematic |
+| loop_gain | at least 2 | 2.6349 |  | ff_hot_rchigh code=15 tune=1 | 2.6349 | 3.5923 | met on the schematic |
+| body_current | at most 2 | 0.32246 | uA | ff_cold_rchigh code=15 tune=0.5 | 0.22756 | 0.32246 | met on the schematic |
+| device_stress | at most 2 | 1.4655 | V | fs code=0 tune=0 | 1.3549 | 1.4655 | met on the schematic |
+| mirror_saturation | at least 0 | 0.054896 | V | ss_cold_rclow code=15 tune=1 | 0.054896 | 0.086463 | met on the schematic |
 
 ## Every run
 
 | Bench | Corner and point | Figures, or why the run failed |
 |---|---|---|
-| lo | ff_lowv_hot code=15 tune=1 | f_ghz=2.2854, phase_error_deg=0.0016721, swing_mvpp=607.16, i_supply_ma=8.6467, lag_deg=90.002, swing_i_mvpp=607.16, swing_q_mvpp=607.18, tank_amp_v=0.51742, tank_amp_max_v=0.51744, envelope_drift_pct=0.052332, stress_peak_v=1.3911, stress_sw_v=1.226, stress_inj_v=1.226, stress_cas_v=0.72181, stress_buf_v=1.2259, stress_bank_v=1.3911, stress_var_v=1.1949, mirror_margin_v=0.024854, cascode_margin_v=0.23732, well_above_tail_v=0.35923, tail_v=0.62586, bbgen_headroom_v=0.62961, well_drift_mv=0.22069 |
-| lo | ss_cold_rclow code=15 tune=1 | f_ghz=2.2901, phase_error_deg=0.0038539, swing_mvpp=657.99, i_supply_ma=8.87, lag_deg=90.004, swing_i_mvpp=657.99, swing_q_mvpp=658.02, tank_amp_v=0.66033, tank_amp_max_v=0.66036, envelope_drift_pct=0.21703, stress_peak_v=1.4123, stress_sw_v=1.2583, stress_inj_v=1.2583, stress_cas_v=0.81222, stress_buf_v=1.3382, stress_bank_v=1.4123, stress_var_v=1.2278, mirror_margin_v=0.021192, cascode_margin_v=0.37287, well_above_tail_v=0.69011, tail_v=0.63635, bbgen_headroom_v=0.28344, well_drift_mv=0.64354 |
-| lo | ss_hot_rclow code=15 tune=1 | f_ghz=2.291, phase_error_deg=0.0028334, swing_mvpp=598.98, i_supply_ma=8.6719, lag_deg=90.003, swing_i_mvpp=598.98, swing_q_mvpp=599.01, tank_amp_v=0.5518, tank_amp_max_v=0.5518, envelope_drift_pct=0.12201, stress_peak_v=1.4006, stress_sw_v=1.3135, stress_inj_v=1.3135, stress_cas_v=0.76065, stress_buf_v=1.3025, stress_bank_v=1.4006, stress_var_v=1.2012, mirror_margin_v=0.02329, cascode_margin_v=0.14869, well_above_tail_v=0.35305, tail_v=0.54517, bbgen_headroom_v=0.71552, well_drift_mv=0.3554 |
-| lo | ff_hot_rchigh code=15 tune=1 | f_ghz=2.0354, phase_error_deg=0.0019476, swing_mvpp=647.52, i_supply_ma=8.7045, lag_deg=90.002, swing_i_mvpp=647.52, swing_q_mvpp=647.56, tank_amp_v=0.3357, tank_amp_max_v=0.33573, envelope_drift_pct=-0.080451, stress_peak_v=1.6904, stress_sw_v=1.2292, stress_inj_v=1.2292, stress_cas_v=0.7214, stress_buf_v=1.3168, stress_bank_v=1.6904, stress_var_v=1.4034, mirror_margin_v=0.038811, cascode_margin_v=0.49791, well_above_tail_v=0.36375, tail_v=0.90121, bbgen_headroom_v=0.71161, well_drift_mv=0.09832 |
-| lo | ff_cold_rchigh code=15 tune=1 | f_ghz=2.0353, phase_error_deg=0.0010887, swing_mvpp=861.54, i_supply_ma=8.8369, lag_deg=90.001, swing_i_mvpp=861.54, swing_q_mvpp=861.57, tank_amp_v=0.51352, tank_amp_max_v=0.51352, envelope_drift_pct=0.13662, stress_peak_v=1.7153, stress_sw_v=1.1923, stress_inj_v=1.1923, stress_cas_v=0.82612, stress_buf_v=1.3829, stress_bank_v=1.7153, stress_var_v=1.4497, mirror_margin_v=0.034778, cascode_margin_v=0.72832, well_above_tail_v=0.69932, tail_v=0.99903, bbgen_headroom_v=0.26957, well_drift_mv=0.37759 |
-| lo | sf code=15 tune=1 | f_ghz=2.1568, phase_error_deg=0.00257, swing_mvpp=723.23, i_supply_ma=8.6874, lag_deg=90.003, swing_i_mvpp=723.23, swing_q_mvpp=723.27, tank_amp_v=0.52391, tank_amp_max_v=0.52392, envelope_drift_pct=0.1292, stress_peak_v=1.5553, stress_sw_v=1.2241, stress_inj_v=1.2241, stress_cas_v=0.73569, stress_buf_v=1.3158, stress_bank_v=1.5553, stress_var_v=1.3222, mirror_margin_v=0.028486, cascode_margin_v=0.46889, well_above_tail_v=0.54166, tail_v=0.7965, bbgen_headroom_v=0.45337, well_drift_mv=0.29842 |
-| lo | fs code=15 tune=1 | f_ghz=2.1564, phase_error_deg=0.0033279, swing_mvpp=734.38, i_supply_ma=8.8433, lag_deg=90.003, swing_i_mvpp=734.38, swing_q_mvpp=734.42, tank_amp_v=0.5348, tank_amp_max_v=0.5348, envelope_drift_pct=0.11477, stress_peak_v=1.5551, stress_sw_v=1.3037, stress_inj_v=1.3037, stress_cas_v=0.79718, stress_buf_v=1.3834, stress_bank_v=1.5551, stress_var_v=1.3275, mirror_margin_v=0.033492, cascode_margin_v=0.38925, well_above_tail_v=0.5442, tail_v=0.72228, bbgen_headroom_v=0.52694, well_drift_mv=0.39994 |
-| lo | ff_lowv_hot code=0 tune=0 | f_ghz=2.9801, phase_error_deg=0.0044401, swing_mvpp=778.09, i_supply_ma=8.6808, lag_deg=89.996, swing_i_mvpp=778.09, swing_q_mvpp=778.1, tank_amp_v=1.0658, tank_amp_max_v=1.0658, envelope_drift_pct=0.14296, stress_peak_v=1.4115, stress_sw_v=1.4115, stress_inj_v=1.4115, stress_cas_v=0.72111, stress_buf_v=1.2131, stress_bank_v=1.2075, stress_var_v=0.71782, mirror_margin_v=0.025273, cascode_margin_v=0.30434, well_above_tail_v=0.3493, tail_v=0.6933, bbgen_headroom_v=0.56237, well_drift_mv=0.5168 |
-| lo | ss_cold_rclow code=0 tune=0 | f_ghz=2.9737, phase_error_deg=0.0078452, swing_mvpp=806.82, i_supply_ma=8.9318, lag_deg=89.992, swing_i_mvpp=806.82, swing_q_mvpp=806.87, tank_amp_v=1.1583, tank_amp_max_v=1.1583, envelope_drift_pct=0.26066, stress_peak_v=1.4126, stress_sw_v=1.4126, stress_inj_v=1.4126, stress_cas_v=0.81194, stress_buf_v=1.3192, stress_bank_v=1.2344, stress_var_v=0.7729, mirror_margin_v=0.020971, cascode_margin_v=0.46103, well_above_tail_v=0.67466, tail_v=0.7245, bbgen_headroom_v=0.20128, well_drift_mv=0.91029 |
-| lo | ss_hot_rclow code=0 tune=0 | f_ghz=2.9714, phase_error_deg=0.0052775, swing_mvpp=782.71, i_supply_ma=8.7199, lag_deg=89.995, swing_i_mvpp=782.71, swing_q_mvpp=782.75, tank_amp_v=1.1367, tank_amp_max_v=1.1367, envelope_drift_pct=0.20557, stress_peak_v=1.4912, stress_sw_v=1.4912, stress_inj_v=1.4912, stress_cas_v=0.75948, stress_buf_v=1.2773, stress_bank_v=1.2266, stress_var_v=0.76181, mirror_margin_v=0.023907, cascode_margin_v=0.24474, well_above_tail_v=0.3345, tail_v=0.64181, bbgen_headroom_v=0.62743, well_drift_mv=0.7197 |
-| lo | ff_hot_rchigh code=0 tune=0 | f_ghz=2.7494, phase_error_deg=0.0012909, swing_mvpp=963.95, i_supply_ma=8.72, lag_deg=89.999, swing_i_mvpp=963.95, swing_q_mvpp=963.96, tank_amp_v=0.94725, tank_amp_max_v=0.94725, envelope_drift_pct=0.1097, stress_peak_v=1.4216, stress_sw_v=1.4216, stress_inj_v=1.4216, stress_cas_v=0.72349, stress_buf_v=1.3287, stress_bank_v=1.3445, stress_var_v=0.77989, mirror_margin_v=0.039233, cascode_margin_v=0.5714, well_above_tail_v=0.35485, tail_v=0.9751, bbgen_headroom_v=0.63674, well_drift_mv=0.39951 |
-| lo | ff_cold_rchigh code=0 tune=0 | f_ghz=2.7553, phase_error_deg=0.00073226, swing_mvpp=962.61, i_supply_ma=8.8757, lag_deg=90.001, swing_i_mvpp=962.61, swing_q_mvpp=962.63, tank_amp_v=1.0049, tank_amp_max_v=1.0049, envelope_drift_pct=0.19595, stress_peak_v=1.3612, stress_sw_v=1.3352, stress_inj_v=1.3298, stress_cas_v=0.91046, stress_buf_v=1.3612, stress_bank_v=1.356, stress_var_v=0.82009, mirror_margin_v=0.034598, cascode_margin_v=0.80508, well_above_tail_v=0.69086, tail_v=1.0758, bbgen_headroom_v=0.19661, well_drift_mv=0.65115 |
-| lo | sf code=0 tune=0 | f_ghz=2.8751, phase_error_deg=0.002308, swing_mvpp=853.14, i_supply_ma=8.7172, lag_deg=89.998, swing_i_mvpp=853.14, swing_q_mvpp=853.16, tank_amp_v=1.0568, tank_amp_max_v=1.0568, envelope_drift_pct=0.21047, stress_peak_v=1.3765, stress_sw_v=1.3765, stress_inj_v=1.3765, stress_cas_v=0.73523, stress_buf_v=1.2953, stress_bank_v=1.2891, stress_var_v=0.78871, mirror_margin_v=0.028477, cascode_margin_v=0.5558, well_above_tail_v=0.53095, tail_v=0.8835, bbgen_headroom_v=0.36586, well_drift_mv=0.59254 |
-| lo | fs code=0 tune=0 | f_ghz=2.8503, phase_error_deg=0.0047501, swing_mvpp=903.83, i_supply_ma=8.8827, lag_deg=89.995, swing_i_mvpp=903.83, swing_q_mvpp=903.86, tank_amp_v=1.0987, tank_amp_max_v=1.0987, envelope_drift_pct=0.20359, stress_peak_v=1.4703, stress_sw_v=1.4703, stress_inj_v=1.4703, stress_cas_v=0.79669, stress_buf_v=1.3568, stress_bank_v=1.3043, stress_var_v=0.80493, mirror_margin_v=0.033557, cascode_margin_v=0.48285, well_above_tail_v=0.52855, tail_v=0.81608, bbgen_headroom_v=0.43883, well_drift_mv=0.78291 |
-| startup | ff_lowv_hot code=15 tune=1 | t90_ns=16.458, amp_final_v=0.51855 |
-| startup | ss_cold_rclow code=15 tune=1 | t90_ns=7.4221, amp_final_v=0.66177 |
-| startup | ss_hot_rclow code=15 tune=1 | t90_ns=11.706, amp_final_v=0.55373 |
-| startup | ff_hot_rchigh code=15 tune=1 | t90_ns=33.295, amp_final_v=0.33583 |
-| startup | ff_cold_rchigh code=15 tune=1 | t90_ns=9.536, amp_final_v=0.51404 |
-| startup | sf code=15 tune=1 | t90_ns=12.147, amp_final_v=0.52505 |
-| startup | fs code=15 tune=1 | t90_ns=11.616, amp_final_v=0.53584 |
-| body | ff_lowv_hot code=15 tune=0.5 | i_body_ua=1.3676, i_body_i_ua=0.68381, i_body_q_ua=0.6838, well_above_tail_v=0.35861, bbgen_headroom_v=0.62757, tank_amp_v=0.52951, envelope_drift_pct=-0.3174, well_drift_mv=0.27525 |
-| body | ss_cold_rclow code=15 tune=0.5 | i_body_ua=1.2664, i_body_i_ua=0.63318, i_body_q_ua=0.63318, well_above_tail_v=0.68882, bbgen_headroom_v=0.28164, tank_amp_v=0.66937, envelope_drift_pct=0.19528, well_drift_mv=0.72411 |
-| body | ss_hot_rclow code=15 tune=0.5 | i_body_ua=1.2874, i_body_i_ua=0.64372, i_body_q_ua=0.64372, well_above_tail_v=0.35228, bbgen_headroom_v=0.71506, tank_amp_v=0.55726, envelope_drift_pct=-0.14116, well_drift_mv=0.41404 |
-| body | ff_hot_rchigh code=15 tune=0.5 | the post of bench body exited with 1: body_post: window not settled: envelope of ti drifts by +7.11%, limit 1%; see build/sweep/crossings/spec/body/ff_hot_rchigh_code_15_tune_0.5/post.log |
-| body | ff_cold_rchigh code=15 tune=0.5 | i_body_ua=1.4159, i_body_i_ua=0.70792, i_body_q_ua=0.70793, well_above_tail_v=0.69832, bbgen_headroom_v=0.24759, tank_amp_v=0.53913, envelope_drift_pct=0.051064, well_drift_mv=0.48162 |
-| body | sf code=15 tune=0.5 | i_body_ua=1.259, i_body_i_ua=0.62949, i_body_q_ua=0.62948, well_above_tail_v=0.54094, bbgen_headroom_v=0.44305, tank_amp_v=0.5361, envelope_drift_pct=-0.098068, well_drift_mv=0.37319 |
-| body | fs code=15 tune=0.5 | i_body_ua=1.4292, i_body_i_ua=0.71459, i_body_q_ua=0.71459, well_above_tail_v=0.54324, bbgen_headroom_v=0.52157, tank_amp_v=0.54672, envelope_drift_pct=-0.089664, well_drift_mv=0.4916 |
+| lo | ff_lowv_hot code=15 tune=1 | f_ghz=2.2687, phase_error_deg=0.011735, swing_mvpp=764.25, i_supply_ma=9.3277, lag_deg=89.988, edge_rise_deg=-0.046609, edge_fall_deg=0.023308, edge_error_deg=0.046609, offset_i_mv=0.15111, offset_q_mv=0.62115, swing_i_mvpp=764.25, swing_q_mvpp=764.27, tank_amp_v=1.1124, tank_amp_max_v=1.1124, envelope_drift_pct=0.084827, stress_peak_v=1.5464, stress_peak_ns=6.7641, stress_sw_v=1.5464, stress_inj_v=1.4777, stress_cas_v=0.72872, stress_buf_v=1.1907, stress_bank_v=1.4051, stress_var_v=1.4394, stress_window_v=1.4976, mirror_margin_v=0.072627, cascode_margin_v=0.27432, bbgen_margin_v=0.60171, i_tail_i_ma=2.6673, i_tail_q_ma=2.6673, well_above_tail_v=0.2433 and 3 more |
+| lo | ss_cold_rclow code=15 tune=1 | f_ghz=2.2627, phase_error_deg=0.0071849, swing_mvpp=786.34, i_supply_ma=9.5325, lag_deg=89.993, edge_rise_deg=-0.041051, edge_fall_deg=0.023306, edge_error_deg=0.041051, offset_i_mv=0.2153, offset_q_mv=0.78273, swing_i_mvpp=786.34, swing_q_mvpp=786.37, tank_amp_v=1.2533, tank_amp_max_v=1.2536, envelope_drift_pct=0.26537, stress_peak_v=1.6889, stress_peak_ns=6.3361, stress_sw_v=1.6889, stress_inj_v=1.5022, stress_cas_v=0.82148, stress_buf_v=1.3139, stress_bank_v=1.4218, stress_var_v=1.4784, stress_window_v=1.6198, mirror_margin_v=0.054896, cascode_margin_v=0.4222, bbgen_margin_v=0.2678, i_tail_i_ma=2.6981, i_tail_q_ma=2.6981, well_above_tail_v=0.59086 and 3 more |
+| lo | ss_hot_rclow code=15 tune=1 | f_ghz=2.2651, phase_error_deg=0.013825, swing_mvpp=770.84, i_supply_ma=9.3493, lag_deg=89.986, edge_rise_deg=-0.040217, edge_fall_deg=0.011152, edge_error_deg=0.040217, offset_i_mv=0.25467, offset_q_mv=0.75666, swing_i_mvpp=770.84, swing_q_mvpp=770.87, tank_amp_v=1.1916, tank_amp_max_v=1.1917, envelope_drift_pct=0.14734, stress_peak_v=1.646, stress_peak_ns=6.7721, stress_sw_v=1.646, stress_inj_v=1.5571, stress_cas_v=0.7743, stress_buf_v=1.2678, stress_bank_v=1.4206, stress_var_v=1.4704, stress_window_v=1.5702, mirror_margin_v=0.072865, cascode_margin_v=0.21215, bbgen_margin_v=0.68366, i_tail_i_ma=2.6882, i_tail_q_ma=2.6882, well_above_tail_v=0.21919 and 3 more |
+| lo | ff_hot_rchigh code=15 tune=1 | f_ghz=2.0708, phase_error_deg=0.013886, swing_mvpp=970.42, i_supply_ma=9.3949, lag_deg=89.986, edge_rise_deg=-0.038157, edge_fall_deg=0.011903, edge_error_deg=0.038157, offset_i_mv=0.093156, offset_q_mv=0.49781, swing_i_mvpp=970.42, swing_q_mvpp=970.45, tank_amp_v=0.98086, tank_amp_max_v=0.98086, envelope_drift_pct=0.057711, stress_peak_v=1.7134, stress_peak_ns=6.6241, stress_sw_v=1.5366, stress_inj_v=1.5153, stress_cas_v=0.72691, stress_buf_v=1.2984, stress_bank_v=1.7134, stress_var_v=1.6629, stress_window_v=1.7118, mirror_margin_v=0.086463, cascode_margin_v=0.49755, bbgen_margin_v=0.71156, i_tail_i_ma=2.6773, i_tail_q_ma=2.6773, well_above_tail_v=0.25405 and 3 more |
+| lo | ff_cold_rchigh code=15 tune=1 | f_ghz=2.0697, phase_error_deg=0.021719, swing_mvpp=973.36, i_supply_ma=9.5249, lag_deg=89.978, edge_rise_deg=-0.060419, edge_fall_deg=0.019826, edge_error_deg=0.060419, offset_i_mv=0.13442, offset_q_mv=0.58563, swing_i_mvpp=973.36, swing_q_mvpp=973.4, tank_amp_v=1.0318, tank_amp_max_v=1.0319, envelope_drift_pct=0.20661, stress_peak_v=1.7167, stress_peak_ns=6.1321, stress_sw_v=1.5941, stress_inj_v=1.4481, stress_cas_v=0.83401, stress_buf_v=1.3483, stress_bank_v=1.7167, stress_var_v=1.6842, stress_window_v=1.7146, mirror_margin_v=0.068523, cascode_margin_v=0.71578, bbgen_margin_v=0.28812, i_tail_i_ma=2.6704, i_tail_q_ma=2.6704, well_above_tail_v=0.62171 and 3 more |
+| lo | sf code=15 tune=1 | f_ghz=2.1669, phase_error_deg=0.019723, swing_mvpp=854.6, i_supply_ma=9.3584, lag_deg=89.98, edge_rise_deg=-0.051576, edge_fall_deg=0.013819, edge_error_deg=0.051576, offset_i_mv=0.07825, offset_q_mv=0.53875, swing_i_mvpp=854.6, swing_q_mvpp=854.63, tank_amp_v=1.1103, tank_amp_max_v=1.1103, envelope_drift_pct=0.16722, stress_peak_v=1.6093, stress_peak_ns=7.0401, stress_sw_v=1.6093, stress_inj_v=1.4703, stress_cas_v=0.74335, stress_buf_v=1.2785, stress_bank_v=1.5685, stress_var_v=1.5733, stress_window_v=1.5657, mirror_margin_v=0.06913, cascode_margin_v=0.49353, bbgen_margin_v=0.44011, i_tail_i_ma=2.6536, i_tail_q_ma=2.6536, well_above_tail_v=0.44495 and 3 more |
+| lo | fs code=15 tune=1 | f_ghz=2.1585, phase_error_deg=0.018644, swing_mvpp=900.04, i_supply_ma=9.5417, lag_deg=89.981, edge_rise_deg=-0.050312, edge_fall_deg=0.01271, edge_error_deg=0.050312, offset_i_mv=0.2114, offset_q_mv=0.76035, swing_i_mvpp=900.04, swing_q_mvpp=900.07, tank_amp_v=1.1404, tank_amp_max_v=1.1405, envelope_drift_pct=0.15643, stress_peak_v=1.6423, stress_peak_ns=7.0601, stress_sw_v=1.6423, stress_inj_v=1.5531, stress_cas_v=0.80539, stress_buf_v=1.3462, stress_bank_v=1.5724, stress_var_v=1.5846, stress_window_v=1.5874, mirror_margin_v=0.074251, cascode_margin_v=0.42416, bbgen_margin_v=0.51022, i_tail_i_ma=2.7188, i_tail_q_ma=2.7188, well_above_tail_v=0.4377 and 3 more |
+| lo | ff_lowv_hot code=0 tune=0 | f_ghz=2.8221, phase_error_deg=0.020778, swing_mvpp=724.5, i_supply_ma=6.7591, lag_deg=89.979, edge_rise_deg=-0.05489, edge_fall_deg=0.013423, edge_error_deg=0.05489, offset_i_mv=0.44667, offset_q_mv=0.70549, swing_i_mvpp=724.5, swing_q_mvpp=724.53, tank_amp_v=0.84741, tank_amp_max_v=0.84757, envelope_drift_pct=0.057346, stress_peak_v=1.3549, stress_peak_ns=6.6921, stress_sw_v=1.3549, stress_inj_v=1.3549, stress_cas_v=0.68649, stress_buf_v=1.1939, stress_bank_v=1.1219, stress_var_v=0.6244, stress_window_v=1.3465, mirror_margin_v=0.071182, cascode_margin_v=0.27918, bbgen_margin_v=0.57893, i_tail_i_ma=1.3901, i_tail_q_ma=1.3901, well_above_tail_v=0.2509 and 3 more |
+| lo | ss_cold_rclow code=0 tune=0 | f_ghz=2.7851, phase_error_deg=0.042504, swing_mvpp=756.05, i_supply_ma=6.9366, lag_deg=89.957, edge_rise_deg=-0.085077, edge_fall_deg=-0.00101, edge_error_deg=0.085077, offset_i_mv=0.63641, offset_q_mv=0.92484, swing_i_mvpp=756.05, swing_q_mvpp=756.07, tank_amp_v=0.92166, tank_amp_max_v=0.92195, envelope_drift_pct=0.11262, stress_peak_v=1.3952, stress_peak_ns=3.9801, stress_sw_v=1.3952, stress_inj_v=1.3952, stress_cas_v=0.78851, stress_buf_v=1.3134, stress_bank_v=1.1544, stress_var_v=0.67778, stress_window_v=1.3817, mirror_margin_v=0.055938, cascode_margin_v=0.40143, bbgen_margin_v=0.26543, i_tail_i_ma=1.4136, i_tail_q_ma=1.4136, well_above_tail_v=0.60277 and 3 more |
+| lo | ss_hot_rclow code=0 tune=0 | f_ghz=2.7972, phase_error_deg=0.031631, swing_mvpp=735.07, i_supply_ma=6.7734, lag_deg=89.968, edge_rise_deg=-0.063453, edge_fall_deg=-0.0010705, edge_error_deg=0.063453, offset_i_mv=0.60802, offset_q_mv=0.81951, swing_i_mvpp=735.07, swing_q_mvpp=735.1, tank_amp_v=0.91074, tank_amp_max_v=0.91095, envelope_drift_pct=0.10123, stress_peak_v=1.4457, stress_peak_ns=7.0961, stress_sw_v=1.4457, stress_inj_v=1.4457, stress_cas_v=0.72784, stress_buf_v=1.2679, stress_bank_v=1.1443, stress_var_v=0.6674, stress_window_v=1.4362, mirror_margin_v=0.072185, cascode_margin_v=0.21053, bbgen_margin_v=0.66712, i_tail_i_ma=1.4054, i_tail_q_ma=1.4054, well_above_tail_v=0.22845 and 3 more |
+| lo | ff_hot_rchigh code=0 tune=0 | f_ghz=2.6964, phase_error_deg=0.020343, swing_mvpp=952.83, i_supply_ma=6.8132, lag_deg=89.98, edge_rise_deg=-0.061343, edge_fall_deg=0.020733, edge_error_deg=0.061343, offset_i_mv=0.42667, offset_q_mv=0.69947, swing_i_mvpp=952.83, swing_q_mvpp=952.87, tank_amp_v=0.84918, tank_amp_max_v=0.84937, envelope_drift_pct=0.038419, stress_peak_v=1.4402, stress_peak_ns=8.0761, stress_sw_v=1.4402, stress_inj_v=1.4402, stress_cas_v=0.68648, stress_buf_v=1.3026, stress_bank_v=1.3124, stress_var_v=0.72251, stress_window_v=1.4379, mirror_margin_v=0.085586, cascode_margin_v=0.52567, bbgen_margin_v=0.6706, i_tail_i_ma=1.3887, i_tail_q_ma=1.3887, well_above_tail_v=0.25589 and 3 more |
+| lo | ff_cold_rchigh code=0 tune=0 | f_ghz=2.69, phase_error_deg=0.031441, swing_mvpp=960, i_supply_ma=6.9521, lag_deg=89.969, edge_rise_deg=-0.09107, edge_fall_deg=0.02826, edge_error_deg=0.09107, offset_i_mv=0.43427, offset_q_mv=0.75557, swing_i_mvpp=960, swing_q_mvpp=960.03, tank_amp_v=0.87287, tank_amp_max_v=0.87308, envelope_drift_pct=0.068762, stress_peak_v=1.4491, stress_peak_ns=4.8441, stress_sw_v=1.4491, stress_inj_v=1.3841, stress_cas_v=0.81722, stress_buf_v=1.3509, stress_bank_v=1.3221, stress_var_v=0.7477, stress_window_v=1.4126, mirror_margin_v=0.06846, cascode_margin_v=0.72378, bbgen_margin_v=0.26504, i_tail_i_ma=1.3881, i_tail_q_ma=1.3881, well_above_tail_v=0.62497 and 3 more |
+| lo | sf code=0 tune=0 | f_ghz=2.7643, phase_error_deg=0.034283, swing_mvpp=831.93, i_supply_ma=6.8041, lag_deg=89.966, edge_rise_deg=-0.082672, edge_fall_deg=0.015073, edge_error_deg=0.082672, offset_i_mv=0.3691, offset_q_mv=0.69635, swing_i_mvpp=831.93, swing_q_mvpp=831.97, tank_amp_v=0.88652, tank_amp_max_v=0.88675, envelope_drift_pct=0.075667, stress_peak_v=1.3925, stress_peak_ns=4.7441, stress_sw_v=1.3925, stress_inj_v=1.3847, stress_cas_v=0.70676, stress_buf_v=1.2786, stress_bank_v=1.2344, stress_var_v=0.69874, stress_window_v=1.3809, mirror_margin_v=0.068535, cascode_margin_v=0.49537, bbgen_margin_v=0.42209, i_tail_i_ma=1.3807, i_tail_q_ma=1.3807, well_above_tail_v=0.44993 and 3 more |
+| lo | fs code=0 tune=0 | f_ghz=2.7207, phase_error_deg=0.03213, swing_mvpp=873.26, i_supply_ma=6.9258, lag_deg=89.968, edge_rise_deg=-0.073161, edge_fall_deg=0.007943, edge_error_deg=0.073161, offset_i_mv=0.69809, offset_q_mv=0.91721, swing_i_mvpp=873.26, swing_q_mvpp=873.29, tank_amp_v=0.90344, tank_amp_max_v=0.90369, envelope_drift_pct=0.070044, stress_peak_v=1.4655, stress_peak_ns=4.424, stress_sw_v=1.4655, stress_inj_v=1.4655, stress_cas_v=0.76851, stress_buf_v=1.3453, stress_bank_v=1.2359, stress_var_v=0.70812, stress_window_v=1.4585, mirror_margin_v=0.074841, cascode_margin_v=0.42439, bbgen_margin_v=0.49337, i_tail_i_ma=1.4165, i_tail_q_ma=1.4165, well_above_tail_v=0.4433 and 3 more |
+| startup | ff_lowv_hot code=15 tune=1 | t90_ns=3.6738, amp_final_v=1.1169, loop_gain=2.8128, growth_per_ns=2.1087, tank_r_ohm=680.22, tank_q=6.0082, tank_f_ghz=2.2247 |
+| startup | ss_cold_rclow code=15 tune=1 | t90_ns=2.9547, amp_final_v=1.259, loop_gain=3.5923, growth_per_ns=2.9879, tank_r_ohm=680.3, tank_q=6.0375, tank_f_ghz=2.2151 |
+| startup | ss_hot_rclow code=15 tune=1 | t90_ns=3.3701, amp_final_v=1.1993, loop_gain=2.9151, growth_per_ns=2.2818, tank_r_ohm=665.05, tank_q=5.8695, tank_f_ghz=2.2261 |
+| startup | ff_hot_rchigh code=15 tune=1 | t90_ns=4.1609, amp_final_v=0.98351, loop_gain=2.6349, growth_per_ns=1.8755, tank_r_ohm=580.97, tank_q=5.5842, tank_f_ghz=2.0391 |
+| startup | ff_cold_rchigh code=15 tune=1 | t90_ns=3.1901, amp_final_v=1.0345, loop_gain=3.5661, growth_per_ns=2.8669, tank_r_ohm=591.98, tank_q=5.7127, tank_f_ghz=2.0315 |
+| startup | sf code=15 tune=1 | t90_ns=3.5777, amp_final_v=1.1147, loop_gain=3.0337, growth_per_ns=2.3295, tank_r_ohm=631.24, tank_q=5.8293, tank_f_ghz=2.1254 |
+| startup | fs code=15 tune=1 | t90_ns=3.4743, amp_final_v=1.1448, loop_gain=3.0879, growth_per_ns=2.4048, tank_r_ohm=622.79, tank_q=5.7737, tank_f_ghz=2.1168 |
+| body | ff_lowv_hot code=15 tune=0.5 | i_body_ua=0.30121, i_body_i_ua=0.1506, i_body_q_ua=0.15061, well_above_tail_v=0.24315, bbgen_headroom_v=0.70221, tank_amp_v=1.1415, envelope_drift_pct=0.11416, well_drift_mv=0.26696 |
+| body | ss_cold_rclow code=15 tune=0.5 | i_body_ua=0.22756, i_body_i_ua=0.11378, i_body_q_ua=0.11378, well_above_tail_v=0.5885, bbgen_headroom_v=0.31979, tank_amp_v=1.3013, envelope_drift_pct=0.15071, well_drift_mv=0.25235 |
+| body | ss_hot_rclow code=15 tune=0.5 | i_body_ua=0.23771, i_body_i_ua=0.11886, i_body_q_ua=0.11886, well_above_tail_v=0.21829, bbgen_headroom_v=0.7737, tank_amp_v=1.2285, envelope_drift_pct=0.17877, well_drift_mv=0.20562 |
+| body | ff_hot_rchigh code=15 tune=0.5 | i_body_ua=0.31187, i_body_i_ua=0.15593, i_body_q_ua=0.15593, well_above_tail_v=0.25432, bbgen_headroom_v=0.81318, tank_amp_v=1.0041, envelope_drift_pct=0.086359, well_drift_mv=0.25256 |
+| body | ff_cold_rchigh code=15 tune=0.5 | i_body_ua=0.32246, i_body_i_ua=0.16123, i_body_q_ua=0.16123, well_above_tail_v=0.62153, bbgen_headroom_v=0.35431, tank_amp_v=1.0757, envelope_drift_pct=0.1031, well_drift_mv=0.35485 |
+| body | sf code=15 tune=0.5 | i_body_ua=0.2692, i_body_i_ua=0.1346, i_body_q_ua=0.1346, well_above_tail_v=0.44462, bbgen_headroom_v=0.51382, tank_amp_v=1.1519, envelope_drift_pct=0.13559, well_drift_mv=0.26955 |
+| body | fs code=15 tune=0.5 | i_body_ua=0.2756, i_body_i_ua=0.1378, i_body_q_ua=0.1378, well_above_tail_v=0.43672, bbgen_headroom_v=0.58684, tank_amp_v=1.1855, envelope_drift_pct=0.13019, well_drift_mv=0.28237 |

@@ -86,11 +86,11 @@ These steps led there. Each row is one or a few single runs (`signoff sim`, one 
 
 The coupling works against the tanks' mismatch. In a parallel QVCO the quadrature error for a relative tank offset dC/C grows as Q dC/C over the injection strength m, and a lag in the injection trades part of m for mode selection. At a third of the switching width (step 1) 0.1% on one tank gave 0.86 degree. Two thirds with little lag (step 2) cut that tenfold but let the reverse mode grow too, which the loop-gain fit refused as a growth rate that fell 22% within the window and which left code 0 unlocked. Half the width with 35 degrees of lag keeps the rotation decided at every corner and code and reads 0.23 degree. The forced reverse start of the `reverse` bench needed twice its old drive (40 V through the 5 fF kick capacitors) and each corner's new code-8 frequency to hold Q leading against the stronger injection.
 
-The targets, on the extracted core. The sign-off figures are from the run of revision ef0eeab (`signoff run signoff/insphase.toml`, every row passed). The crossing is in the crossings record.
+The targets, on the extracted core. The sign-off figures are from the run of revision ef0eeab (`signoff run signoff/insphase.toml`, every row passed), and the crossings' from `make crossings` on revision 8511963, whose circuit is the same (crossings record).
 
 | Figure | Before | Target | Now | Where |
 |---|---|---|---|---|
-| Loop gain, code 15, maximum tune | 1.18 at ss_hot | at least 2 at ss_hot, ss_cold and the crossing ff, 1.98 V, 105 C, res and cap high | 2.58 at ss_hot, 3.22 at ss_cold | crossing: crossings record |
+| Loop gain, code 15, maximum tune | 1.18 at ss_hot | at least 2 at ss_hot, ss_cold and the crossing ff, 1.98 V, 105 C, res and cap high | 2.58 at ss_hot, 3.22 at ss_cold, 2.63 at the crossing | least of the seven crossings 2.63 |
 | Tank amplitude, ss_hot, code 15, maximum tune | 0.340 V | at least 0.5 V | 0.984 V | |
 | Swing, every corner and point | 602 mVpp | at least 700 mVpp | 711 mVpp | ff_hot, code 0, maximum tune |
 | Quadrature sensitivity (row `quad_sensitivity`) | about 0.63 deg | at most 0.3 deg | 0.235 deg | tt, code 15, mid tune |
@@ -99,7 +99,7 @@ The targets, on the extracted core. The sign-off figures are from the run of rev
 | Supply current at tt | 8.80 mA | at most 11 mA | 9.46 mA | code 15, minimum tune |
 | `device_stress` through the whole record, and `code_step_stress` | 1.72 V in the window | at most 2.0 V, aim 1.9 V | 1.85 V and 1.80 V | ff_cold, code 15, minimum tune; ff_cold code steps |
 | bbgen headroom and output margin, ff_cold, code 0 | 0.187 V and 0.022 V | at least 0.3 V and 0.1 V | 0.342 V and 0.272 V (least anywhere 0.317 V and 0.254 V) | |
-| Well above the tail at -40 C | 0.695 V at ss_cold | 0.55 to 0.65 V | 0.600 to 0.613 V at ss_cold, 0.606 to 0.625 V at ff_cold | |
+| Well above the tail at -40 C | 0.695 V at ss_cold | 0.55 to 0.65 V | 0.600 to 0.613 V at ss_cold, 0.606 to 0.625 V at ff_cold | 0.622 V at the crossing ff_cold with res and cap high, 0.589 V at ss_cold with res and cap low |
 | `mirror_saturation` | 0.021 V | at least 0.05 V | 0.055 V | ss_cold, code 15, maximum tune |
 | `code_settling` | 26.2 ns, pending | at most 25 ns | 23.8 ns | ss_cold |
 | Every other row | met | met | met | |
