@@ -23,9 +23,6 @@ proc write_data {path rows} {
 
 # Run one gnuplot script
 proc gnuplot {script} {
-    if {[auto_execok gnuplot] eq ""} {
-        fail "gnuplot is not installed"
-    }
     if {[catch {exec gnuplot << $script} message]} {
         fail "gnuplot failed: $message"
     }
@@ -175,6 +172,11 @@ if {[llength $argv] != 3} {
 }
 lassign $argv plot input output
 puts "datasheet_plots: $plot from $input"
+
+# Check for gnuplot before any data file is written beside the output
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not installed"
+}
 if {[catch {
     switch -- $plot {
         corners { plot_corners $input $output }

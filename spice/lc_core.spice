@@ -2,7 +2,7 @@
 
 .subckt lc_core p n injp injn tail well vg vss
 
-* Switching pair, 66 um in 5.5 um fingers. Wide for its 0.85 mA a side at code 15, so its
+* Switching pair, 66 um in 5.5 um fingers. Wide for its 0.9 mA a side at code 15, so its
 * gm per ampere is high where the loop gain is least (ss_hot) and the tail current, which
 * sets the amplitude and stress at ff_cold, can stay low.
 xmsw1 p gp tail well sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=12

@@ -1,6 +1,6 @@
 # Insphase
 
-Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path selects the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail, so the cascoded tail keeps its headroom at the slow corners. The core (both LC cores, banks and varactors) is drawn by a Magic script from the PDK's device generators, and every row is judged with its extracted netlist.
+Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path selects the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail, so the cascoded tail keeps its headroom at the slow corners. Each core's tail current follows the bank code, so the loop gain holds at the low end of the band while the amplitude, and with it the pairs' stress, stays in bounds at the top. The core (both LC cores, banks and varactors) is drawn by a Magic script from the PDK's device generators, and every row is judged with its extracted netlist.
 
 ```
                  vdd                                 vdd
@@ -10,65 +10,67 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
             lc_core (I) <---- injection (I leads Q) ----> lc_core (Q)
           well |  tail                                   tail  | well
       bbgen ---+  tail_i <-------- bias <-- iref ------> tail_q +--- bbgen
-                 |                                           |
+                 |  code<3:0>                      code<3:0> |
         lo_buf (I) -> loi_p/loi_n                  lo_buf (Q) -> loq_p/loq_n
 ```
 
 ## Results
 
-Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision 3c46cc2, which took 12.3 min on 8 cores, and every transistor figure is on the core as extracted by Magic with its parallel fingers merged, with the other blocks from their SPICE netlists. The mismatch statistic and the forward-bias comparison name their own runs. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
+Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision d9af02d, which took 14.5 min on 8 cores, and every transistor figure is on the core as extracted by Magic with its parallel fingers merged, with the other blocks from their SPICE netlists. The forward-bias comparison names its own run. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.285 GHz | ff_cold |
-| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.740 GHz | ss_hot |
-| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.434 GHz | tt |
-| quad_centre (fundamental) | at most 3 deg | 0.013 deg | ff_cold |
-| quad_error (fundamental) | at most 3 deg | 0.038 deg | ss_cold, code 0, minimum tune |
-| quad_error_mismatch (fundamental, 8 seeds a code) | at most 3 deg | 1.60 deg | tt, code 15, sample 5 |
-| swing | at least 400 mVpp | 602 mVpp | ss_hot, code 15, maximum tune |
-| startup | at most 100 ns | 10.9 ns | ss_cold, code 15, maximum tune |
-| body_current | at most 2 uA | 1.40 uA | ff_hot, code 15 |
-| supply_current | at most 14 mA | 8.80 mA | tt, code 0, minimum tune |
-| model_agreement (model against transistors, code 8, mid tune) | at most 1% | 0.31% | ss_cold |
-| fine_overlap (on the model) | at least 0.25 step | 0.52 step | ss_cold |
+| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.260 GHz | ff_hot |
+| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.658 GHz | ss_cold |
+| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.421 GHz | tt |
+| quad_centre (fundamental) | at most 3 deg | 0.062 deg | ss_cold |
+| quad_error (fundamental) | at most 3 deg | 0.039 deg | ss_cold, code 0, minimum tune |
+| quad_error_mismatch (fundamental, 8 seeds a code) | at most 3 deg | 1.88 deg | tt, code 0, sample 1 |
+| swing | at least 400 mVpp | 711 mVpp | ff_hot, code 0, maximum tune |
+| startup | at most 100 ns | 3.3 ns | ss_cold, code 15, maximum tune |
+| body_current | at most 2 uA | 0.31 uA | ff_hot |
+| supply_current | at most 14 mA | 9.46 mA | tt, code 15, minimum tune |
+| model_agreement (model against transistors, code 8, mid tune) | at most 1% | 0.61% | ff_cold |
+| fine_overlap (on the model) | at least 0.25 step | 2.90 steps | ss_cold |
 | bandsel_bench (17 targets and 11 fault cases, five corners' models, Icarus and Verilator) | 0 failures | 0 | |
 | bandsel_reset (Icarus) | 0 unknown outputs | 0 | |
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 5.938 ns, 0.130 ns | |
 | flow_drc | 0 | 0 | |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -110.6 dBc/Hz, missed (a stretch row gates nothing) | ss_hot (-112.9 at tt) |
-| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.742 GHz | ss_cold, code 0, minimum tune |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -112.3 dBc/Hz | ss_hot (-113.4 at tt) |
+| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.658 GHz | ss_cold, code 0, minimum tune |
 
 The project adds rows of its own for faults found in the design reviews.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| device_stress (every thin-oxide device on the tank or buffer swing) | at most 2.0 V | 1.72 V | ff_cold, code 15, minimum tune |
-| mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.021 V | ss_cold |
-| edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 2.35 deg | tt, code 15, sample 3 |
-| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 26.2 ns, missed, pending | ss_cold, 15 to 0 |
-| loop_gain (small-signal, from the early growth of tank I and its bandwidth with the cores off) | at least 2 | 1.175, missed, pending, from one `signoff sim` run (design notes), ss_cold not yet run | ss_hot, code 15, maximum tune |
-| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.681 to 0.695 V | ss_cold |
-| well_bias_hot | at most 0.5 V | 0.36 V | ff_hot, code 15 |
-| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.1 deg, 0.018 deg | ff_cold |
+| loop_gain (small-signal, from the early growth of tank I after a small kick and its bandwidth with the cores off) | at least 2 | 2.58 | ss_hot, code 15, maximum tune (3.22 at ss_cold) |
+| quad_sensitivity (fundamental's error with 0.1% more capacitance on tank I alone) | at most 0.3 deg | 0.23 deg | tt, code 15, mid tune |
+| device_stress (every thin-oxide device on the tank or buffer swing, from the end of the kick) | at most 2.0 V | 1.85 V | ff_cold, code 15, minimum tune |
+| code_step_stress (the same through the code steps) | at most 2.0 V | 1.80 V | ff_cold |
+| mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.055 V | ss_cold, code 15, maximum tune |
+| edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 2.42 deg | tt, code 0, sample 4 |
+| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 23.8 ns | ss_cold, 15 to 0 |
+| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.605 to 0.609 V | ss_cold |
+| well_bias_hot | at most 0.5 V | 0.26 V | ff_hot, code 0 |
+| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.1 deg, 0.063 deg | ss_cold |
 | model_params_current (fresh fit against `model/params`) | at most 0.1% | 0% | every corner |
 
-The drawn core passes DRC in Magic and KLayout and LVS in netgen in the same run (326 devices, 19 ports), 133.6 um by 342 um, and `signoff/qvco_core.toml` reads SIGNOFF PASS.
+The drawn core passes DRC in Magic and KLayout and LVS in netgen in the same run (326 devices, 19 ports), 163.8 um by 340.8 um, and `signoff/qvco_core.toml` reads SIGNOFF PASS.
 
 ![qvco_core layout](doc/layout.png)
 
 ### Forward body bias
 
-`make fbb-compare` at code 15 and maximum tune, extracted core:
+`make fbb-compare` at code 15 and maximum tune, extracted core of revision 53ada47:
 
-| Corner | Wells | t90 (ns) | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
-|---|---|---|---|---|---|
-| ss_cold | forward-biased | 10.9 | 805 | 0.609 | 0.346 |
-| ss_cold | tied to vss | 9.2 | 808 | 0.377 | 0.114 |
-| ss_hot | forward-biased | 24.8 | 600 | 0.520 | 0.123 |
-| ss_hot | tied to vss | 21.6 | 622 | 0.393 | -0.006 |
+| Corner | Wells | t90 (ns) | Loop gain | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | forward-biased | 3.33 | 3.22 | 953 | 0.644 | 0.385 |
+| ss_cold | tied to vss | 2.66 | 3.51 | 944 | 0.436 | 0.177 |
+| ss_hot | forward-biased | 3.86 | 2.58 | 936 | 0.564 | 0.170 |
+| ss_hot | tied to vss | 3.40 | 2.65 | 924 | 0.457 | 0.051 |
 
-Forward bias lifts the tail by 0.13 to 0.23 V, and at ss_hot that keeps the cascoded tail in saturation, which it loses with the wells tied to vss. It does not speed up start-up or add swing in this design: with the wells tied to vss, start-up is 2 to 3 ns faster and the swing up to 4% larger. The design notes give the whole table.
+Forward bias lifts the tail by 0.11 to 0.21 V, and at ss_hot that keeps the cascoded tail 0.17 V above saturation, against 0.05 V with the wells tied to vss. It does not add loop gain, speed up start-up or add swing in this design. The design notes give the whole comparison.
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Insphase datasheet
 
-Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path sets the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail. A 4-bit binary capacitor bank sets the band and a varactor gives fine tune. The band-select logic (`bandsel`) picks the bank code by counting the divided LO against a 40 MHz reference.
+Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz with I leading Q by 90 degrees, from 1.62 to 1.98 V and -40 to 105 C, and drives the I and Q mixers of a low-IF receiver. Two NMOS cross-coupled LC cores are coupled in parallel by injection pairs, and a lag in the injection path sets the rotation. The switching and injection pairs of each core sit in their own deep n-well p-well, which a body-bias generator forward-biases by one junction voltage above the tail. A 4-bit binary capacitor bank sets the band and a varactor gives fine tune. The bank code also sets each core's tail current, 1.4 mA at code 0 to 2.75 mA at code 15, because the tank's resistance falls as the code rises. The band-select logic (`bandsel`) picks the bank code by counting the divided LO against a 40 MHz reference.
 
 ```
                  vdd                                 vdd
@@ -10,7 +10,7 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
             lc_core (I) <---- injection (I leads Q) ----> lc_core (Q)
           well |  tail                                   tail  | well
       bbgen ---+  tail_i <-------- bias <-- iref ------> tail_q +--- bbgen
-                 |                                           |
+                 |  code<3:0>                      code<3:0> |
         lo_buf (I) -> loi_p/loi_n                  lo_buf (Q) -> loq_p/loq_n
 
   clk_ref, start, target_count --> bandsel --> code<3:0>, tune_min, busy, done,
@@ -18,7 +18,7 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
                                       +-- lo_div (LO/32, from a prescaler)
 ```
 
-The inductors are outside the drawn core. The core (both LC cores with their wells, the injection pairs, both banks and both varactors) is 133.6 um by 342 um.
+The inductors are outside the drawn core. The core (both LC cores with their wells, the injection pairs, both banks and both varactors) is 163.8 um by 340.8 um.
 
 ![qvco_core layout](layout.png)
 
@@ -66,29 +66,32 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (
 
 ## Electrical characteristics
 
-The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision 3c46cc2. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
+The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision d9af02d. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
 
 <!-- electrical table: begin -->
 | Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Frequency, code 8, mid tune | tt | 2.434 (tt code=8 tune=0.5) | 2.434 | 2.434 (tt code=8 tune=0.5) | GHz | 2.40 to 2.48 GHz | extracted |
-| Quadrature error, code 8, mid tune | every corner | 0.0009713 (ss_cold code=8 tune=0.5) | 0.008101 | 0.01331 (ff_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
-| Frequency, code 0, minimum tune | every corner | 2.74 (ss_hot code=0 tune=0) | 2.862 | 2.992 (ff_cold code=0 tune=0) | GHz | at least 2.53 GHz | extracted |
-| Frequency, code 15, maximum tune | every corner | 2.04 (ss_cold code=15 tune=1) | 2.156 | 2.285 (ff_cold code=15 tune=1) | GHz | at most 2.35 GHz | extracted |
-| Quadrature error, ends of code and tune | every corner | 0.000195 (ff_cold code=15 tune=1) | 0.0005847 to 0.02914 | 0.03765 (ss_cold code=0 tune=0) | deg | at most 3 deg | extracted |
-| Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.1324 (tt code=0 tune=0.5 sample 3) | 0.1324 to 1.603 | 1.603 (tt code=15 tune=0.5 sample 5) | deg | at most 3 deg | extracted |
-| Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.529 (tt code=15 tune=0.5 sample 4) | 0.529 to 2.347 | 2.347 (tt code=15 tune=0.5 sample 3) | deg | at most 3 deg | extracted |
-| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 602.1 (ss_hot code=15 tune=1) | 729 to 877.4 | 969.2 (ss_cold code=0 tune=0) | mVpp | at least 400 mVpp | extracted |
-| Supply current | tt, ends of code and tune | 8.765 (tt code=15 tune=1) | 8.765 to 8.799 | 8.799 (tt code=0 tune=0) | mA | at most 14 mA | extracted |
-| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 10.9 (ss_cold code=15 tune=1) | - | 10.9 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
-| Forward body current, both wells | ff_hot, codes 0 and 15 | 1.399 (ff_hot code=0 tune=0.5) | - | 1.404 (ff_hot code=15 tune=0.5) | uA | at most 2 uA | extracted |
-| Well above tail | ss_cold | 0.6807 (ss_cold code=0 tune=0.5) | - | 0.6946 (ss_cold code=15 tune=0.5) | V | 0.5 to 0.7 V | extracted |
-| Well above tail | ff_hot | 0.3512 (ff_hot code=0 tune=0.5) | - | 0.3593 (ff_hot code=15 tune=0.5) | V | at most 0.5 V | extracted |
-| Largest voltage across any thin-oxide device | every corner, ends of code and tune | 1.356 (ss_cold code=0 tune=0) | 1.421 to 1.565 | 1.723 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
-| Frequency within 0.1 step after a code change | ss_cold, mid tune | 26.21 (ss_cold tune=0.5) | - | 26.21 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
-| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -114.3 (ff_cold) | -112.9 | -110.6 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
-| Model against transistors, code 8, mid tune | every corner | 0.04309 (ff_hot) | 0.1677 | 0.3131 (ss_cold) | % | at most 1% | model and extracted |
-| Fine-tune overlap of adjacent codes | every corner | 0.5215 (ss_cold) | 0.889 | 1.273 (ff_hot) | step | at least 0.25 step | model |
+| Frequency, code 8, mid tune | tt | 2.421 (tt code=8 tune=0.5) | 2.421 | 2.421 (tt code=8 tune=0.5) | GHz | 2.40 to 2.48 GHz | extracted |
+| Quadrature error, code 8, mid tune | every corner | 0.01564 (ff_hot code=8 tune=0.5) | 0.04444 | 0.06186 (ss_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
+| Frequency, code 0, minimum tune | every corner | 2.658 (ss_cold code=0 tune=0) | 2.741 | 2.829 (ff_hot code=0 tune=0) | GHz | at least 2.53 GHz | extracted |
+| Frequency, code 15, maximum tune | every corner | 2.075 (ss_cold code=15 tune=1) | 2.162 | 2.26 (ff_hot code=15 tune=1) | GHz | at most 2.35 GHz | extracted |
+| Quadrature error, ends of code and tune | every corner | 0.001421 (ss_hot code=15 tune=0) | 0.01273 to 0.03292 | 0.03924 (ss_cold code=0 tune=0) | deg | at most 3 deg | extracted |
+| Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.01457 (tt code=15 tune=0.5 sample 5) | 0.01457 to 1.882 | 1.882 (tt code=0 tune=0.5 sample 1) | deg | at most 3 deg | extracted |
+| Quadrature error with 0.1% more capacitance on tank I alone, code 15, mid tune | tt | 0.2345 (tt code=15 tank_i_extra=1.3e-15 tune=0.5) | 0.2345 | 0.2345 (tt code=15 tank_i_extra=1.3e-15 tune=0.5) | deg | at most 0.3 deg | extracted |
+| Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.4507 (tt code=15 tune=0.5 sample 8) | 0.4507 to 2.422 | 2.422 (tt code=0 tune=0.5 sample 4) | deg | at most 3 deg | extracted |
+| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 711 (ff_hot code=0 tune=1) | 821.6 to 901.4 | 981.6 (ss_cold code=15 tune=0) | mVpp | at least 400 mVpp | extracted |
+| Supply current | tt, ends of code and tune | 6.858 (tt code=0 tune=1) | 6.858 to 9.455 | 9.455 (tt code=15 tune=0) | mA | at most 14 mA | extracted |
+| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 3.325 (ss_cold code=15 tune=1) | - | 3.325 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
+| Small-signal loop gain, code 15, maximum tune | ss_hot and ss_cold | 2.58 (ss_hot code=15 tune=1) | - | 3.218 (ss_cold code=15 tune=1) |  | at least 2 | extracted |
+| Forward body current, both wells | ff_hot, codes 0 and 15 | 0.3116 (ff_hot code=15 tune=0.5) | - | 0.3123 (ff_hot code=0 tune=0.5) | uA | at most 2 uA | extracted |
+| Well above tail | ss_cold | 0.6048 (ss_cold code=15 tune=0.5) | - | 0.6093 (ss_cold code=0 tune=0.5) | V | 0.5 to 0.7 V | extracted |
+| Well above tail | ff_hot | 0.2433 (ff_hot code=15 tune=0.5) | - | 0.2552 (ff_hot code=0 tune=0.5) | V | at most 0.5 V | extracted |
+| Largest voltage across any thin-oxide device | every corner, ends of code and tune | 1.343 (ss_cold code=0 tune=1) | 1.425 to 1.714 | 1.848 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
+| Largest voltage across any thin-oxide device through the code steps | ff_cold, mid tune | 1.796 (ff_cold tune=0.5) | - | 1.796 (ff_cold tune=0.5) | V | at most 2.0 V | extracted |
+| Frequency within 0.1 step after a code change | ss_cold, mid tune | 23.79 (ss_cold tune=0.5) | - | 23.79 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
+| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -113.9 (ss_cold) | -113.4 | -112.3 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
+| Model against transistors, code 8, mid tune | every corner | 0.1095 (ff_hot) | 0.4405 | 0.6143 (ff_cold) | % | at most 1% | model and extracted |
+| Fine-tune overlap of adjacent codes | every corner | 2.897 (ss_cold) | 3.601 | 4.469 (ff_hot) | step | at least 0.25 step | model |
 | Band-select searches and fault cases that miss, Icarus and Verilator | 17 targets and 11 fault cases, model at every corner | 0 | 0 | 0 | count | 0 | model |
 | Band-select outputs unknown after reset, Icarus | both clocks running | 0 | 0 | 0 | count | 0 | logic |
 | Band-select setup slack, routed | slow and fast, 5% derate | 5.938 | 5.938 | 5.938 | ns | at least 0 ns | routed logic |

@@ -218,6 +218,15 @@ The stress expressions moved from `lo.sp` into `benches/stress.spice`, which bot
 
 In `lo` the peak comes from the start-up overshoot. The tank envelope peaks 6 to 7 ns into the run at 1.158 V, 4.4% above its 1.110 V in the window. In `codestep` the peak is the on bank switch of bit 0 at code 1 before the first step, which already sees 1.68 V at the operating point with its gate at vdd, and it stays at 1.742 V from 8 to 20 ns, so this peak is a settled level. After the step from 15 to 0 the switching pair reaches 1.463 V (112 ns) and the buffer pair 1.492 V (104.7 ns), against 1.37 V and 1.35 V at code 0 after the first step.
 
+## Planted faults and make targets after the redesign
+The planted bbgen fault was a well device ten fingers wide. With about 0.15 uA a well, ten times that is 1.5 uA in one well and 1.7 uA in all, under the 2 uA of `body_current`, so the fault is now the well device copied from the reference line (41 fingers of 1/2), which mirrors the whole 6.25 uA reference into the I well. A first form, a decimal slip to 42 um of a 0.42/8 device, put 2.8 uA into the I well. At code 15 that well was still rising by 3.3 mV across the 40 ns `body` record, so the bench gave no value and signoff counted the row as in error, not failed. The `body` bench now runs 60 ns, and the copied line reads 6.35 uA with the well settled within 1.2 mV (ff_hot, code 15, a patched copy of the project).
+
+The half-width varactor still moves the model's varactor span, but the fine-tune overlap is now about three steps at its least, so halving it leaves about one step and `fine_overlap` passes. The fault is caught by `model_params_current`, because the fresh fit no longer agrees with the committed parameters.
+
+`make fbb-compare`, `make crossings` and the other targets that depend on `make layout` empty `build/layout` before they draw the core again. One such target started beside a `signoff run` left that run without its layout, so run them one at a time. A refit by `make model-params` beside a sign-off run also failed `bandsel_bench` once, because Icarus compiled the old parameter files and Verilator, later, the new ones, and the two chose different codes.
+
+`signoff sim` crosses every parameter that a row names and `--at` leaves open, so after `quad_sensitivity` named `tank_i_extra`, each single `lo` point of `make fbb-compare` ran twice and its table refused the second `post.log`. The single-point targets set `tank_i_extra=0`. The same table then refused the note that `lo_post` prints on stderr (the stress peak), which `post.log` holds too, so the figure readers skip lines that begin with a post script's own name.
+
 ## Budgets still open
 The differential tank amplitude runs from 0.76 V (ff_hot, code 0, maximum tune) to 1.29 V (ff_cold, code 15, minimum tune) against the plan's 0.5 to 0.9 V, on the extracted core of revision ef0eeab. The stress stays at or under 1.85 V there, and the swing needs the amplitude at code 0. The plan's bbgen headroom (0.3 V) and output margin (0.1 V) now hold at every corner and point of that run (least 0.317 V and 0.254 V).
 
@@ -239,3 +248,5 @@ With the finger-merged core and KLU, a clean-clone run of `bash .ci/run` of revi
 | `signoff/qvco_core.toml` (DRC, LVS, extraction, `lo` at three corners, LVS fault) | 40 |
 
 One `lo` point (tt, code 8, mid tune, 50 ns) took 23 s of wall time in that run, with eight simulations sharing the cores, against 29 s with one thread beside the unmerged netlist's 50 s (section Finger-merged extraction). The `pnoise` run at tt took 91 s there. Each fault reruns the shortest bench that catches it: the wide bbgen finger two `body` points at ff_hot, each band-select fault the `bandsel` bench (about 3 min, both simulators), and the half-width varactor the `model` bench, whose `.ac` run and five 30 ns transients take 85 s a corner with one thread (`signoff sim signoff/insphase.toml model --corner tt`), so the five corners run side by side in under 2 min. Bandsel is now the longest single bench of the faults. A second clean-clone run, of revision 1cfbe57 after a clean-up of the measurement and testbench code, passed in 800 s with the same figures (tests 49 s, `insphase` 710 s of which rows 424 s and faults 285 s, `qvco_core` 37 s). On 2 cores the same work would take roughly four times as long, about 50 min, inside the 120 minute cut.
+
+The clean-clone run of `bash .ci/run` on revision d9af02d (4 nH tank, code-following tail, wider pairs), with an empty HOME on the machine's 8 cores, passed in 870 s (14.5 min): measurement tests 63 s (418 passed), `signoff run signoff/insphase.toml` 762 s, of which the rows took 518 s and the four planted faults 243 s, and `signoff/qvco_core.toml` 40 s. Both configurations read SIGNOFF PASS. The run holds three more sign-off points than the last landing (`quad_sensitivity` at tt, `loop_gain` at ss_hot and `code_step_stress` at ff_cold), and the `body` bench now runs 60 ns, because at 40 ns the planted bbgen fault left its well still settling and the row could not read a value.
