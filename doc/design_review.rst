@@ -155,7 +155,7 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 28
      - The core row (A B A Ip In B A B) is mirror-symmetric but not common-centroid: the two switching devices' centroids are about 1.6 um apart, so a gradient across the row becomes a pair offset.
      - low
-     - *open*. The layout script now orders the row from the finger counts, with the dummies at the row ends, and the order is common-centroid whenever each device has an even number of two-finger groups (12 and 8 fingers give A B A B A B Ip In Ip In In Ip In Ip B A B A B A). The present 6 and 2 fingers give three groups and one, which cannot share a centroid.
+     - *open*. The layout script now orders the row from the finger counts, with the dummies at the row ends, and the order is common-centroid whenever each device has an even number of two-finger groups (12 and 8 fingers give A B A B A B Ip In Ip In In Ip In Ip B A B A B A). The present 12 and 6 fingers give the switching pair six groups, which share one centroid (A B A B A B ... B A B A B A), and the injection pair three, whose centroids sit one group (0.96 um) apart.
      - Reading the layout script, DRC and LVS in ``signoff/qvco_core.toml``, and ``make mismatch``.
    * - 29
      - The weakest point has almost no loop gain: at ss_hot, code 15, maximum tune the envelope grows with a time constant of about 6.7 ns, a small-signal loop gain near 1.1 against a budget of 2.5, and the crossing ff, 1.98 V, 105 C with res and cap high starts slower still (33.3 ns). A fixed tail current cannot fix it alone, because the tank resistance rises about fourfold from ss_hot, code 15 to ff_cold, code 0, where the stress is already 1.72 V.
