@@ -5,7 +5,7 @@
 .include benches/setup.spice
 .include benches/dut.spice
 
-* Kick on tank I at 1 ns, about 7 mV differential at the tank for the start-up time
+* Kick on tank I at 1 ns, about 10 mV differential at the tank for the start-up time
 .param kick=1.7
 vkip kip 0 pwl(0 0 1n 0 1.1n {kick})
 vkin kin 0 pwl(0 0 1n 0 1.1n {-kick})
@@ -29,7 +29,9 @@ alter iref dc=0
 ac lin 1301 1.4g 4.0g
 let zmag = abs(v(xdut.ti_p)-v(xdut.ti_n))
 wrdata tank.txt zmag
-alter iref dc=50u
+
+* Restore the reference from the netlist, which may move it with iref_ua
+reset
 
 tran 4p 100n 0 4p
 let ti = v(xdut.ti_p)-v(xdut.ti_n)

@@ -166,7 +166,7 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - The planned fixes for the weak corner could not reach a loop gain of 2: the 340 Ohm tank was 78% inductor, wider bank switches gave about 1.22, a stronger coupling on the same tail about 1.0, and the whole current budget in the tails about 1.45.
      - high
      - The inductor is 4 nH a side at the specification's Q, with the trim and bank units cut to keep the band, and the tail follows the code. Current alone reached a loop gain of 2.1 at ss_hot but took the pair to 2.03 V at ff_cold, code 15, so the pairs were widened (66 and 33 um) and the current set to 2.75 mA at code 15.
-     - Row ``loop_gain``; ``device_stress`` and ``code_step_stress`` at ff_cold (1.85 V and 1.80 V); the steps and their figures in the design notes. With the reference current 20% low at ss_hot (``iref_ua=40``, single runs of ``startup`` and ``lo``) the loop gain reads 2.17 and the swing 745 mVpp.
+     - Row ``loop_gain``; ``device_stress`` and ``code_step_stress`` at ff_cold (1.85 V and 1.80 V); the steps and their figures in the design notes. With the reference current 20% low at ss_hot (``iref_ua=40``, single runs of ``startup`` and ``lo``) the loop gain reads 2.17, start-up 4.8 ns, the tank 0.77 V and the swing 745 mVpp.
    * - 31
      - The body-bias generator was nearly out of headroom at ff_cold, code 0: 0.187 V under vdd, and its output pfets 0.022 V above saturation.
      - medium-high
