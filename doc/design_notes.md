@@ -250,3 +250,5 @@ With the finger-merged core and KLU, a clean-clone run of `bash .ci/run` of revi
 One `lo` point (tt, code 8, mid tune, 50 ns) took 23 s of wall time in that run, with eight simulations sharing the cores, against 29 s with one thread beside the unmerged netlist's 50 s (section Finger-merged extraction). The `pnoise` run at tt took 91 s there. Each fault reruns the shortest bench that catches it: the wide bbgen finger two `body` points at ff_hot, each band-select fault the `bandsel` bench (about 3 min, both simulators), and the half-width varactor the `model` bench, whose `.ac` run and five 30 ns transients take 85 s a corner with one thread (`signoff sim signoff/insphase.toml model --corner tt`), so the five corners run side by side in under 2 min. Bandsel is now the longest single bench of the faults. A second clean-clone run, of revision 1cfbe57 after a clean-up of the measurement and testbench code, passed in 800 s with the same figures (tests 49 s, `insphase` 710 s of which rows 424 s and faults 285 s, `qvco_core` 37 s). On 2 cores the same work would take roughly four times as long, about 50 min, inside the 120 minute cut.
 
 The clean-clone run of `bash .ci/run` on revision d9af02d (4 nH tank, code-following tail, wider pairs), with an empty HOME on the machine's 8 cores, passed in 870 s (14.5 min): measurement tests 63 s (418 passed), `signoff run signoff/insphase.toml` 762 s, of which the rows took 518 s and the four planted faults 243 s, and `signoff/qvco_core.toml` 40 s. Both configurations read SIGNOFF PASS. The run holds three more sign-off points than the last landing (`quad_sensitivity` at tt, `loop_gain` at ss_hot and `code_step_stress` at ff_cold), and the `body` bench now runs 60 ns, because at 40 ns the planted bbgen fault left its well still settling and the row could not read a value.
+
+A second clean-clone run, of revision 7471cc7 (the start-up bench restores its reference from the netlist after the cores-off sweep, and every other change after d9af02d is in documents and comments), passed in 833 s with an empty HOME: measurement tests 72 s (418 passed), `insphase` 720 s, of which the rows took 468 s and the faults 250 s, and `qvco_core` 37 s. Every figure of its `values.csv` matched the run of d9af02d to the fifth significant digit.
