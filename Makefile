@@ -43,7 +43,7 @@ layout-png: layout
 # The rows of the other points read as missed at this one point, so the status is ignored.
 rotation: layout
 	-$(SIGNOFF) sim $(CONFIG) lo --corner tt --samples 0 --at code=8 --at tune=0.5 \
-		--at kick_tank=1 --at kick_sign=-1 --at tank_i_extra=0 --out $(SWEEP_OUT)/rotation
+		--at kick_tank=1 --at kick_sign=-1 --at tank_i_extra=0 --at q_load_extra=0 --out $(SWEEP_OUT)/rotation
 
 # Start-up and lo at the slow corners, wells forward-biased and tied to vss.
 # Single points miss the rows of other points, so each run's status is ignored and the
@@ -56,7 +56,7 @@ fbb-compare: layout
 			tied=$$( [ $$bias = vss ] && echo 1 || echo 0 ); \
 			for bench in lo startup; do \
 				$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
-					--at code=15 --at tune=1 --at wells_tied=$$tied --at tank_i_extra=0 \
+					--at code=15 --at tune=1 --at wells_tied=$$tied --at tank_i_extra=0 --at q_load_extra=0 \
 					--out $(SWEEP_OUT)/fbb/$${bench}_$${corner}_$$bias \
 					> $(SWEEP_OUT)/fbb.$${bench}_$${corner}_$$bias.log 2>&1 & \
 			done; \

@@ -28,3 +28,9 @@ rtie_q xdut.well_q 0 {wells_tied > 0 ? 1 : 1e15}
 .param tank_i_extra=0
 cxi_p xdut.ti_p 0 {tank_i_extra}
 cxi_n xdut.ti_n 0 {tank_i_extra}
+
+* Extra capacitance on each Q buffer output alone, for the load imbalance row (10 fF is
+* about an eighth of an output's load). None by default.
+.param q_load_extra=0
+cxq_p loq_p 0 {q_load_extra}
+cxq_n loq_n 0 {q_load_extra}
