@@ -37,7 +37,7 @@ layout:
 		spice/qvco_core.spice qvco_core
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/qvco_core.gds doc/layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/qvco_core.gds build/layout/qvco_core_row.txt doc/layout.png
 
 # Kick on tank Q with the other sign; lag_deg must stay near 90 (I leading Q).
 # The rows of the other points read as missed at this one point, so the status is ignored.

@@ -91,13 +91,17 @@ foreach device {xdumo1 xdumi1} {
 if {$finger_w < 4.0 || $finger_w > 6.0} {
     error "the core row's bars are drawn for fingers of 4 to 6 um, not $finger_w"
 }
-if {[size lc_core xmsw1 l] != 0.15} {
-    error "the core row's gate contacts are drawn for l=0.15, not l=[size lc_core xmsw1 l]"
+if {abs($finger_w*100 - round($finger_w*100)) > 1e-6} {
+    error "the core row's fingers are $finger_w um wide, but their edges are on the 5 nm grid only at a multiple of 10 nm"
+}
+set row_l [size lc_core xmsw1 l]
+if {$row_l < 0.15 || $row_l > 0.5 || abs($row_l*100 - round($row_l*100)) > 1e-6} {
+    error "the core row is drawn for l of 0.15 to 0.5 um on a 10 nm grid, not l=$row_l"
 }
 foreach device {xmsw1 xminj1} {
     set nf [size lc_core $device nf]
-    if {$nf < 2 || $nf % 2} {
-        error "$device has nf=$nf, but the core row draws its fingers in pairs around one drain"
+    if {$nf < 4 || $nf % 4} {
+        error "$device has nf=$nf, but the core row needs an even number of two-finger groups a device to give each pair one centroid"
     }
 }
 
@@ -227,7 +231,6 @@ set capm_clear 1.34
 set sw_pairs [expr {[size lc_core xmsw1 nf]/2}]
 set inj_pairs [expr {[size lc_core xminj1 nf]/2}]
 set row_nf [expr {4*($sw_pairs + $inj_pairs) + 4}]
-set row_l [size lc_core xmsw1 l]
 set row_pitch [finger_pitch $row_l]
 set row_half [expr {$row_nf*$row_pitch/2.0}]
 set row_ring_x [expr {$row_half + 0.57}]
@@ -523,22 +526,26 @@ set half_w [expr {$finger_w/2.0}]
 place sky130_fd_pr__nfet_01v8 xmrow 0 $row_y 0 w $finger_w l $row_l nf $row_nf
 
 # Order the row's groups of two fingers (A = xmsw1, B = xmsw2, Ip = xminj1, In = xminj2).
-# The left half alternates A and B from its end, then Ip and In towards the centre, and
-# the right half mirrors it. A device with an even number of groups mirrors onto itself,
-# so A and B (or Ip and In) share one centroid. With an odd number, A mirrors onto B or
-# Ip onto In, because any other mirror image would give the two devices different sizes:
-#   6/2    A B A Ip In B A B
-#   10/6   A B A B A Ip In Ip In Ip In B A B A B
-#   12/8   A B A B A B Ip In Ip In In Ip In Ip B A B A B A
-#   12/6   A B A B A B Ip In Ip In Ip In B A B A B A
+# The left half runs A B B A from its end, then Ip In In Ip towards the centre. When each
+# device has a multiple of four groups, the right half is the left half turned about the
+# row's centre with A and B, and Ip and In, exchanged. The row with its drain bars and gate
+# tracks then maps p onto n under that turn, which keeps the two sides' parasitics alike,
+# and each device's groups still balance about the centre. Otherwise the right half mirrors
+# the left, which needs only an even number of groups a device. Examples by nf of xmsw1 and
+# xminj1:
+#   8/4     A B B A Ip In In Ip A B B A
+#   12/8    A B B A A B Ip In In Ip Ip In In Ip B A A B B A
+#   16/8    A B B A A B B A Ip In In Ip In Ip Ip In B A A B B A A B
+#   24/16   A B B A A B B A A B B A Ip In In Ip Ip In In Ip In Ip Ip In In Ip Ip In
+#           B A A B B A A B B A A B
 proc row_order {sw_pairs inj_pairs} {
     set left {}
-    for {set i 0} {$i < $sw_pairs} {incr i} { lappend left [lindex {sw1 sw2} [expr {$i % 2}]] }
-    for {set i 0} {$i < $inj_pairs} {incr i} { lappend left [lindex {inj1 inj2} [expr {$i % 2}]] }
-    set swap {}
-    if {$sw_pairs % 2} { lappend swap sw1 sw2 sw2 sw1 }
-    if {$inj_pairs % 2} { lappend swap inj1 inj2 inj2 inj1 }
-    return [concat $left [string map $swap [lreverse $left]]]
+    for {set i 0} {$i < $sw_pairs} {incr i} { lappend left [lindex {sw1 sw2 sw2 sw1} [expr {$i % 4}]] }
+    for {set i 0} {$i < $inj_pairs} {incr i} { lappend left [lindex {inj1 inj2 inj2 inj1} [expr {$i % 4}]] }
+    if {$sw_pairs % 4 == 0 && $inj_pairs % 4 == 0} {
+        return [concat $left [string map {sw1 sw2 sw2 sw1 inj1 inj2 inj2 inj1} [lreverse $left]]]
+    }
+    return [concat $left [lreverse $left]]
 }
 
 # Groups left to right, a dummy group at each end
@@ -549,11 +556,34 @@ set drain_net {dummy {} sw1 p sw2 n inj1 p inj2 n}
 proc strip_x {j} { global row_nf row_pitch; return [expr {($j - $row_nf/2.0)*$row_pitch}] }
 proc gate_x {i} { global row_nf row_pitch; return [expr {($i - ($row_nf-1)/2.0)*$row_pitch}] }
 
+# Check that both pairs share the row's centre, from the fingers' own positions
+set k 0
+set centroid [dict create]
+foreach group $groups {
+    dict lappend centroid $group [gate_x [expr {2*$k}]] [gate_x [expr {2*$k+1}]]
+    incr k
+}
+foreach {first second} {sw1 sw2 inj1 inj2} {
+    set centre {}
+    foreach device [list $first $second] {
+        set fingers [dict get $centroid $device]
+        lappend centre [expr {round([tcl::mathop::+ {*}$fingers]/[llength $fingers]*1e4)/1e4}]
+    }
+    puts [format "qvco_core: centroids of xm%s and xm%s at %.4f and %.4f um from the row's centre" \
+        $first $second {*}$centre]
+    if {[lindex $centre 0] != 0 || [lindex $centre 1] != 0} {
+        error "the core row puts xm$first and xm$second off the row's centre"
+    }
+}
+
 set bar_y [dict create p [expr {$row_y+0.55}] n [expr {$row_y-0.55}] tail_top [expr {$row_y+1.5}] tail_bottom [expr {$row_y-1.5}]]
 set track_top [dict create]
 set track_bottom [dict create]
+# Stack the gate tracks outwards from the row, below with each pair's order swapped
 foreach net {gp gn gip gin} step {0 1 2 3} {
     dict set track_top $net [expr {$row_y + $half_w + 1.3 + 0.6*$step}]
+}
+foreach net {gn gp gin gip} step {0 1 2 3} {
     dict set track_bottom $net [expr {$row_y - $half_w - 1.3 - 0.6*$step}]
 }
 
@@ -579,45 +609,74 @@ foreach group $groups {
     incr k
 }
 
-# Contact the gates: bottom on even fingers, top on odd fingers
+# Contact the gates. Below l=0.26 the generator gives even fingers a bottom contact and
+# odd fingers a top one. From 0.26 on every finger has both, and both are wired, so that
+# no contact is left as an m1 island below the minimum area.
+set both_contacts [expr {$row_l >= 0.26}]
+set contact_half [expr {max($row_l - 0.16, 0.17)/2.0 + 0.06}]
+set yb [expr {$row_y - $half_w - 0.275}]
+set yt [expr {$row_y + $half_w + 0.275}]
+set reach [dict create]
 set k 0
 foreach group $groups {
     set net [dict get $gate_net $group]
     set xb [gate_x [expr {2*$k}]]
     set xt [gate_x [expr {2*$k+1}]]
-    set yb [expr {$row_y - $half_w - 0.275}]
-    set yt [expr {$row_y + $half_w + 0.275}]
     if {$net eq "tail" && $k == 0} {
-        # Tie the inner dummy gate to the tail strip, link the outer one in poly
-        rect m1 [expr {$xt+0.02}] [expr {$row_y+$half_w-0.1}] [expr {$xt+0.355}] [expr {$yt+0.115}]
-        rect poly [expr {$xb-0.165}] [expr {$yb-0.165}] [expr {$xt+0.075}] [expr {$row_y-$half_w-0.11}]
+        # Tie the inner dummy gate to the tail strip, link the outer one in poly. The tie
+        # stops short of the next finger's top contact where there is one.
+        set tie [expr {[strip_x 2] + 0.115}]
+        if {$both_contacts} { set tie [expr {min($tie, [gate_x 2] - $contact_half - 0.14)}] }
+        rect m1 [expr {$xt+0.02}] [expr {$row_y+$half_w-0.1}] $tie [expr {$yt+0.115}]
+        rect poly [expr {$xb-0.165}] [expr {$yb-0.165}] [expr {$xt+$row_l/2.0}] [expr {$row_y-$half_w-0.11}]
         rect m1 [expr {$xb-0.145}] [expr {$yb-0.34}] [expr {$xb+0.145}] [expr {$yb+0.115}]
+        if {$both_contacts} {
+            rect m1 [expr {$xb-0.145}] [expr {$yt-0.115}] [expr {$xt+0.02}] [expr {$yt+0.115}]
+            rect m1 [expr {$xb-0.145}] [expr {$yb-0.115}] [expr {$xt+0.145}] [expr {$yb+0.115}]
+        }
     } elseif {$net eq "tail"} {
-        rect m1 [expr {$xb-0.355}] [expr {$yb-0.115}] [expr {$xb-0.02}] [expr {$row_y-$half_w+0.1}]
-        rect poly [expr {$xb-0.075}] [expr {$row_y+$half_w+0.11}] [expr {$xt+0.165}] [expr {$yt+0.165}]
+        set tie [expr {[strip_x [expr {2*$k}]] - 0.115}]
+        if {$both_contacts} { set tie [expr {max($tie, [gate_x [expr {2*$k-1}]] + $contact_half + 0.14)}] }
+        rect m1 $tie [expr {$yb-0.115}] [expr {$xb-0.02}] [expr {$row_y-$half_w+0.1}]
+        rect poly [expr {$xb-$row_l/2.0}] [expr {$row_y+$half_w+0.11}] [expr {$xt+0.165}] [expr {$yt+0.165}]
         rect m1 [expr {$xt-0.145}] [expr {$yt-0.115}] [expr {$xt+0.145}] [expr {$yt+0.34}]
+        if {$both_contacts} {
+            rect m1 [expr {$xb-0.02}] [expr {$yb-0.115}] [expr {$xt+0.145}] [expr {$yb+0.115}]
+            rect m1 [expr {$xb-0.145}] [expr {$yt-0.115}] [expr {$xt+0.145}] [expr {$yt+0.115}]
+        }
     } else {
         set y1 [dict get $track_top $net]
         set y0 [dict get $track_bottom $net]
-        vwire m1 $xt $yt [expr {$y1+0.13}] 0.29
-        via 1 $xt $y1 h
-        vwire m1 $xb [expr {$y0-0.13}] $yb 0.29
-        via 1 $xb $y0 h
+        set top [expr {$both_contacts ? [list $xb $xt] : [list $xt]}]
+        set bottom [expr {$both_contacts ? [list $xb $xt] : [list $xb]}]
+        foreach x $top {
+            vwire m1 $x $yt [expr {$y1+0.13}] 0.29
+            via 1 $x $y1 h
+            dict lappend reach top_$net $x
+        }
+        foreach x $bottom {
+            vwire m1 $x [expr {$y0-0.13}] $yb 0.29
+            via 1 $x $y0 h
+            dict lappend reach bottom_$net $x
+        }
     }
     incr k
 }
+
+# Run each track from its link only as far as its own last finger
 foreach net {gp gn gip gin} {
     set x [dict get $link_x $net]
-    foreach tracks [list $track_top $track_bottom] {
-        set y [dict get $tracks $net]
-        hwire m2 [expr {min($x, [gate_x 0])}] [expr {max($x, [gate_x [expr {$row_nf-1}]])}] $y 0.3
+    foreach side {top bottom} {
+        set y [dict get [set track_$side] $net]
+        set ends [concat $x [dict get $reach ${side}_$net]]
+        hwire m2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $y 0.3
         via 2 $x $y
     }
     vwire m3 $x [dict get $track_bottom $net] [dict get $track_top $net] 0.4
 }
 
 # Link the tail bars on both ends, down to the replica
-set tail_y [expr {[dict get $track_bottom gin] - 1.0}]
+set tail_y [expr {[dict get $track_bottom gip] - 1.0}]
 foreach side {-1 1} {
     set x [expr {$tail_x*$side}]
     via 2 $x [dict get $bar_y tail_top]
@@ -680,15 +739,16 @@ foreach side {-1 1} {
 }
 
 # Well bypass below the deep n-well: well on the top plate, tail on the bottom
-# plate, both tied at the ring's bottom edge
+# plate, both tied at the ring's bottom edge. The ties stay over the plate, so
+# under a row wider than xcw they move in from the tail links.
 set ring_bottom [expr {$dnw_bottom - 0.03}]
-set tie_x $tail_x
 set cw_w [size lc_core xcw w]
 set cw_l [size lc_core xcw l]
 set cw_top [expr {$ring_bottom - 0.25 - $capm_clear - 0.05}]
 set cw [mim xcw 0 [expr {$cw_top - $cw_l/2.0}] $cw_w $cw_l]
-if {[edge $cw capm x1] > -$tie_x - 0.5 || [edge $cw capm x2] < $tie_x + 0.5} {
-    error "xcw is too narrow for its ties at x=+-$tie_x, which the core row's width sets"
+set tie_x [expr {min($tail_x, [edge $cw capm x2] - 0.5, -[edge $cw capm x1] - 0.5)}]
+if {$tie_x < 2.0} {
+    error "xcw is too narrow for its ties clear of the replica"
 }
 ringtap_h -$tie_x $ring_bottom
 stack -$tie_x $ring_bottom 1 4
@@ -1014,4 +1074,18 @@ foreach cell [cellname list allcells] {
 }
 writeall force
 puts "qvco_core: wrote build/layout/qvco_core.gds"
+
+# List the I core's row groups, left to right, for the layout picture
+set handle [open build/layout/qvco_core_row.txt w]
+puts $handle "# group x1 y1 x2 y2 (um in qvco_core), the I core's row from left to right"
+set k 0
+foreach group $groups {
+    puts $handle [format "%s %.3f %.3f %.3f %.3f" \
+        [string map {sw1 A sw2 B inj1 Ip inj2 In dummy D} $group] \
+        [expr {-$half_x + [strip_x [expr {2*$k}]]}] [expr {$core_y + $row_y - $half_w}] \
+        [expr {-$half_x + [strip_x [expr {2*$k + 2}]]}] [expr {$core_y + $row_y + $half_w}]]
+    incr k
+}
+close $handle
+puts "qvco_core: wrote build/layout/qvco_core_row.txt"
 quit -noprompt

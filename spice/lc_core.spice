@@ -2,21 +2,21 @@
 
 .subckt lc_core p n injp injn tail well vg vss
 
-* Switching pair, 66 um in 5.5 um fingers. Wide for its 0.9 mA a side at code 15, so its
-* gm per ampere is high where the loop gain is least (ss_hot) and the tail current, which
-* sets the amplitude and stress at ff_cold, can stay low.
-xmsw1 p gp tail well sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=12
-+ ad=9.57 as=11.165 pd=69.48 ps=81.06
-xmsw2 n gn tail well sky130_fd_pr__nfet_01v8 w=66 l=0.15 nf=12
-+ ad=9.57 as=11.165 pd=69.48 ps=81.06
+* Switching pair, 66 um in 16 fingers of 4.13 um (4.125 um is off the 5 nm grid). Wide for
+* its 0.9 mA a side at code 15, so its gm per ampere is high where the loop gain is least
+* (ss_hot) and the tail current, which sets the amplitude and stress at ff_cold, can stay low.
+xmsw1 p gp tail well sky130_fd_pr__nfet_01v8 w=66.08 l=0.15 nf=16
++ ad=9.5816 as=10.7793 pd=70.72 ps=79.56
+xmsw2 n gn tail well sky130_fd_pr__nfet_01v8 w=66.08 l=0.15 nf=16
++ ad=9.5816 as=10.7793 pd=70.72 ps=79.56
 
 * Injection pair, half the switching width. At a third, 0.1% of extra capacitance on one
 * tank turned the quadrature by 0.86 degree; at two thirds the cores fell into an unlocked
 * mode at code 0.
-xminj1 p gip tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
-+ ad=4.785 as=6.38 pd=34.74 ps=46.32
-xminj2 n gin tail well sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=6
-+ ad=4.785 as=6.38 pd=34.74 ps=46.32
+xminj1 p gip tail well sky130_fd_pr__nfet_01v8 w=33.04 l=0.15 nf=8
++ ad=4.7908 as=5.9885 pd=35.36 ps=44.2
+xminj2 n gin tail well sky130_fd_pr__nfet_01v8 w=33.04 l=0.15 nf=8
++ ad=4.7908 as=5.9885 pd=35.36 ps=44.2
 
 * Cross coupling, 16 x 16 um (about 520 fF), about four times the pair's gate capacitance
 xcc1 gp n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -54,14 +54,14 @@ xmrep repd tail tail well sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
 
 * Row-end dummies, an outer (xdumo) and an inner (xdumi) finger at each end with gates on
 * the tail. The end strip and the middle strip float for the same reason as repd.
-xdumo1 endp tail midp well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
-+ ad=1.705 as=0.9075 pd=11.62 ps=5.83
-xdumo2 endn tail midn well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
-+ ad=1.705 as=0.9075 pd=11.62 ps=5.83
-xdumi1 midp tail tail well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
-+ ad=0.9075 as=0.9075 pd=5.83 ps=5.83
-xdumi2 midn tail tail well sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1
-+ ad=0.9075 as=0.9075 pd=5.83 ps=5.83
+xdumo1 endp tail midp well sky130_fd_pr__nfet_01v8 w=4.13 l=0.15 nf=1
++ ad=1.2803 as=0.68145 pd=8.88 ps=4.46
+xdumo2 endn tail midn well sky130_fd_pr__nfet_01v8 w=4.13 l=0.15 nf=1
++ ad=1.2803 as=0.68145 pd=8.88 ps=4.46
+xdumi1 midp tail tail well sky130_fd_pr__nfet_01v8 w=4.13 l=0.15 nf=1
++ ad=0.68145 as=0.68145 pd=4.46 ps=4.46
+xdumi2 midn tail tail well sky130_fd_pr__nfet_01v8 w=4.13 l=0.15 nf=1
++ ad=0.68145 as=0.68145 pd=4.46 ps=4.46
 
 * Well bypass to its own tail, large against the deep n-well's own capacitance, so the
 * well follows the tail when the oscillation lifts it and the junction recovers little
