@@ -45,23 +45,36 @@ rotation: layout
 	-$(SIGNOFF) sim $(CONFIG) lo --corner tt --samples 0 --at code=8 --at tune=0.5 \
 		--at kick_tank=1 --at kick_sign=-1 --at tank_i_extra=0 --at q_load_extra=0 --out $(SWEEP_OUT)/rotation
 
-# Start-up and lo at the slow corners, wells forward-biased and tied to vss.
+# Start-up and lo at the slow corners, code 15 and maximum tune, with the wells forward-biased,
+# tied to vss, and tied to vss with the pair gates raised to TIED_GATE (a ladder tap or a
+# fraction of vdd, drawn into a copy of the bias cell in build/fbb), and lo at ff_cold, codes
+# 0 and 15 at both ends of the tune range, for the stress of the design and the raised copy.
 # Single points miss the rows of other points, so each run's status is ignored and the
-# table fails instead on any figure that is missing.
+# tables fail instead on any run or figure that is missing.
+TIED_GATE ?= vbg
 fbb-compare: layout
-	rm -rf $(SWEEP_OUT)/fbb
-	mkdir -p $(SWEEP_OUT)/fbb
-	for corner in ss_cold ss_hot; do \
-		for bias in fbb vss; do \
-			tied=$$( [ $$bias = vss ] && echo 1 || echo 0 ); \
-			for bench in lo startup; do \
-				$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 \
-					--at code=15 --at tune=1 --at wells_tied=$$tied --at tank_i_extra=0 --at q_load_extra=0 \
-					--out $(SWEEP_OUT)/fbb/$${bench}_$${corner}_$$bias \
-					> $(SWEEP_OUT)/fbb.$${bench}_$${corner}_$$bias.log 2>&1 & \
-			done; \
+	rm -rf $(SWEEP_OUT)/fbb $(SWEEP_OUT)/fbb_logs build/fbb
+	mkdir -p $(SWEEP_OUT)/fbb $(SWEEP_OUT)/fbb_logs
+	tclsh scripts/raised_gate_bias.tcl $(TIED_GATE) build/fbb
+	$(SIGNOFF) validate build/fbb/insphase.toml
+	{ for corner in ss_cold ss_hot; do \
+		for bias in fbb vss raised; do \
+			for bench in lo startup; do echo $$bench $$corner $$bias 15 1; done; \
 		done; \
-	done; wait
+	done; \
+	for bias in fbb raised; do \
+		for code in 0 15; do \
+			for tune in 0 1; do echo lo ff_cold $$bias $$code $$tune; done; \
+		done; \
+	done; } | xargs -P $(JOBS) -L 1 sh -c ' \
+		config=$(CONFIG); tied=1; \
+		if [ $$2 = raised ]; then config=build/fbb/insphase.toml; fi; \
+		if [ $$2 = fbb ]; then tied=0; fi; \
+		name=$${0}_$${1}_$${2}_code$${3}_tune$$4; \
+		echo "fbb-compare: $$name"; \
+		$(SIGNOFF) sim $$config $$0 --corner $$1 --samples 0 \
+			--at code=$$3 --at tune=$$4 --at wells_tied=$$tied --at tank_i_extra=0 --at q_load_extra=0 \
+			--out $(SWEEP_OUT)/fbb/$$name > $(SWEEP_OUT)/fbb_logs/$$name.log 2>&1; true'
 	tclsh scripts/fbb_compare.tcl $(SWEEP_OUT)/fbb
 
 # Corners that CI leaves out, each block's shortest bench once

@@ -1,59 +1,149 @@
-# Forward-bias comparison table
+# Forward-bias comparison tables
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
 
 namespace eval fbb {
-    variable corners {ss_cold ss_hot}
-    variable biases {fbb vss}
+    variable slow_corners {ss_cold ss_hot}
+    variable slow_biases {fbb vss raised}
+    variable stress_biases {fbb raised}
+    variable stress_points {{0 0} {0 1} {15 0} {15 1}}
 
-    # Columns of the table: bench, figure, heading
+    variable wells {
+        fbb forward-biased
+        vss {tied to vss}
+        raised {tied to vss, raised gates}
+    }
+
+    # Slow-corner columns: bench, figure, heading
     variable columns {
         startup t90_ns {t90 (ns)}
         startup loop_gain {loop gain}
+        lo f_ghz {f (GHz)}
         lo swing_mvpp {swing (mVpp)}
         lo tank_amp_v {tank amplitude (V)}
+        lo i_supply_ma {supply (mA)}
         lo tail_v {tail (V)}
         lo cascode_margin_v {cascode Vds - Vdsat (V)}
+        lo mirror_margin_v {least mirror Vds - Vdsat (V)}
         lo well_above_tail_v {well above tail (V)}
+    }
+
+    # Stress columns at ff_cold, after the peak and its group
+    variable stress_columns {
+        stress_peak_ns {at (ns)}
+        stress_window_v {window peak (V)}
+        tank_amp_v {tank amplitude (V)}
+        swing_mvpp {swing (mVpp)}
+        i_supply_ma {supply (mA)}
+        tail_v {tail (V)}
     }
 }
 
-# Figures of one run folder, from the single post.log under it
-proc fbb::figures {folder} {
+# Run folder of one point, as make fbb-compare names it
+proc fbb::folder {root bench corner bias code tune} {
+    file join $root ${bench}_${corner}_${bias}_code${code}_tune$tune
+}
+
+# The single post.log of a run folder
+proc fbb::post_log {folder} {
     set logs [glob -nocomplain -directory $folder -type f */*/*/post.log]
     if {[llength $logs] != 1} {
         error "$folder: [llength $logs] post.log files, need exactly 1"
     }
-    return [measure::read_values [lindex $logs 0]]
+    return [lindex $logs 0]
 }
 
-# Markdown table of every corner and bias, read from folders named BENCH_CORNER_BIAS
+proc fbb::figures {folder} {
+    measure::read_values [post_log $folder]
+}
+
+proc fbb::figure {values name run} {
+    if {![dict exists $values $name]} {
+        error "$run: no figure $name"
+    }
+    return [dict get $values $name]
+}
+
+# Group of the stress peak, from the note that lo_post prints beside its figures
+proc fbb::stress_group {folder values} {
+    variable ::measure::number
+    set path [post_log $folder]
+    set notes [regexp -all -inline -line "^lo_post: stress peak ($number) V in (\\w+) at ($number) ns\$" \
+        [measure::read_text $path]]
+    if {[llength $notes] != 4} {
+        error "$path: [expr {[llength $notes] / 4}] stress peak notes, need exactly 1"
+    }
+    lassign $notes - peak group
+    set figure [figure $values stress_peak_v [file tail $folder]]
+    if {abs($peak - $figure) > 1e-4} {
+        error "$path: stress peak note reads $peak V, the figure $figure V"
+    }
+    return $group
+}
+
+proc fbb::row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc fbb::heading {titles} {
+    return [list [row $titles] "|[string repeat {---|} [llength $titles]]"]
+}
+
+# Start-up and lo at the slow corners, code 15 and maximum tune, every bias
 proc fbb::table {root} {
-    variable corners
-    variable biases
+    variable slow_corners
+    variable slow_biases
+    variable wells
     variable columns
 
-    set heading [list corner wells]
+    set titles [list corner wells]
     foreach {bench name title} $columns {
-        lappend heading $title
+        lappend titles $title
     }
-    set lines [list "| [join $heading { | }] |" "|[string repeat {---|} [llength $heading]]"]
+    set lines [heading $titles]
 
-    foreach corner $corners {
-        foreach bias $biases {
+    foreach corner $slow_corners {
+        foreach bias $slow_biases {
             set runs [dict create]
-            set row [list $corner [expr {$bias eq "fbb" ? "forward-biased" : "tied to vss"}]]
+            set cells [list $corner [dict get $wells $bias]]
             foreach {bench name title} $columns {
+                set folder [folder $root $bench $corner $bias 15 1]
                 if {![dict exists $runs $bench]} {
-                    dict set runs $bench [figures [file join $root ${bench}_${corner}_$bias]]
+                    dict set runs $bench [figures $folder]
                 }
-                set values [dict get $runs $bench]
-                if {![dict exists $values $name]} {
-                    error "${bench}_${corner}_$bias: no figure $name"
-                }
-                lappend row [format %.4g [dict get $values $name]]
+                lappend cells [format %.4g [figure [dict get $runs $bench] $name [file tail $folder]]]
             }
-            lappend lines "| [join $row { | }] |"
+            lappend lines [row $cells]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Device stress of lo at ff_cold, codes 0 and 15 at both ends of the tune range
+proc fbb::stress_table {root} {
+    variable stress_biases
+    variable stress_points
+    variable wells
+    variable stress_columns
+
+    set titles [list wells code tune {stress peak (V)} group]
+    foreach {name title} $stress_columns {
+        lappend titles $title
+    }
+    set lines [heading $titles]
+
+    foreach bias $stress_biases {
+        foreach point $stress_points {
+            lassign $point code tune
+            set folder [folder $root lo ff_cold $bias $code $tune]
+            set values [figures $folder]
+            set group [stress_group $folder $values]
+            set cells [list [dict get $wells $bias] $code $tune \
+                [format %.4g [figure $values stress_peak_v [file tail $folder]]] $group]
+            foreach {name title} $stress_columns {
+                lappend cells [format %.4g [figure $values $name [file tail $folder]]]
+            }
+            lappend lines [row $cells]
         }
     }
     return [join $lines \n]
@@ -64,9 +154,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh scripts/fbb_compare.tcl RUN_FOLDER"
         exit 1
     }
-    if {[catch {fbb::table [lindex $argv 0]} table]} {
-        puts stderr "fbb_compare: $table"
+    set root [lindex $argv 0]
+    if {[catch {
+        set slow [fbb::table $root]
+        set stress [fbb::stress_table $root]
+    } message]} {
+        puts stderr "fbb_compare: $message"
         exit 1
     }
-    puts $table
+    puts "Slow corners, code 15, maximum tune\n"
+    puts $slow
+    puts "\nStress at ff_cold\n"
+    puts $stress
 }

@@ -97,7 +97,7 @@ Other targets, outside CI:
 | `make layout` | `layout/qvco_core.tcl` in Magic, into `build/layout/`, then the core's extraction with its parallel fingers merged, into `build/pex/` | |
 | `make layout-png` | the layout picture, `doc/layout.png` | |
 | `make rotation` | code 8 at mid tune with the kick on tank Q and of the other sign; `lag_deg` must still read about 90 | design notes |
-| `make fbb-compare` | `startup` and `lo` at ss_cold and ss_hot, code 15, maximum tune, with the wells forward-biased and tied to vss | above, and design notes |
+| `make fbb-compare` | `startup` and `lo` at ss_cold and ss_hot, code 15, maximum tune, with the wells forward-biased, tied to vss, and tied to vss with the pair gates raised to `TIED_GATE` (by default the vbg tap, drawn by `scripts/raised_gate_bias.tcl` into a copy of the bias cell in `build/fbb/`), and `lo` at ff_cold, codes 0 and 15 at both ends of the tune range, for the stress of the design and of the raised copy, `JOBS` runs at a time | above, and design notes |
 | `make crossings` | `lo`, `startup` and `body` at the seven corners that CI leaves out (`sweeps/crossings.toml`), on the extracted core | `doc/crossings.md` |
 | `make flow` | the stock OpenROAD flow on `rtl/bandsel.sv`, into `build/flow` | |
 | `make mismatch` | 48 seeds at tt, codes 0 and 15, and 16 seeds at ss_hot, code 15, all at mid tune, on the extracted core (`sweeps/mismatch.toml`), with the statistics of the fundamental, both crossing errors and the output offsets | design notes |
@@ -150,7 +150,7 @@ The logic and the model are SystemVerilog.
 | `bandsel` | `bandsel` around the model at the five corners' parameters, 17 targets and eleven fault cases (targets outside the band, a stopped, returning or absent LO, reset and `start` during a search), in Icarus and Verilator | `failures`, `unknown_outputs`, `search_us`, `search_code_0_us`, `lo_dead_us` |
 | `flow` | the stock OpenROAD flow on `bandsel` for sky130hd, slow and fast corners, 5% derate | `setup_slack_ns`, `hold_slack_ns`, `drc_violations` |
 
-The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias table. Their tests are in `tests/`. `lo` and `codestep` take their stress groups from the same two files: `benches/stress_nets.spice` saves the nets, and `benches/stress.spice`, included inside `.control` after the transient, computes the groups. Each of these decks also prints the end of its kick into `kick.txt`, from a single `.param`, and its post script measures stress only from that time. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias output device copied from the reference line (caught by `body_current`), a varactor drawn at half its width (caught by `model_params_current`, because the fresh fit of the model no longer agrees with the committed parameters, while the fine-tune overlap of about three steps still meets its row), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
+The Tcl scripts in `benches/` measure the waveforms that the decks write, and `scripts/fbb_compare.tcl` makes the forward-bias tables from the runs on a copy of the bias cell that `scripts/raised_gate_bias.tcl` draws. Their tests are in `tests/`. `lo` and `codestep` take their stress groups from the same two files: `benches/stress_nets.spice` saves the nets, and `benches/stress.spice`, included inside `.control` after the transient, computes the groups. Each of these decks also prints the end of its kick into `kick.txt`, from a single `.param`, and its post script measures stress only from that time. Deliberate faults in `tests/faults/` are applied by signoff to a copy of the project: a body-bias output device copied from the reference line (caught by `body_current`), a varactor drawn at half its width (caught by `model_params_current`, because the fresh fit of the model no longer agrees with the committed parameters, while the fine-tune overlap of about three steps still meets its row), a band-select search without its margin and one without its dead-LO bound (both caught by `bandsel_bench`) and a bank unit without its code via (caught by LVS).
 
 ## Documents
 
