@@ -49,8 +49,8 @@ rotation: layout
 # tied to vss, and tied to vss with the pair gates raised to TIED_GATE (a ladder tap or a
 # fraction of vdd, drawn into a copy of the bias cell in build/fbb), and lo at ff_cold, codes
 # 0 and 15 at both ends of the tune range, for the stress of the design and the raised copy.
-# Single points miss the rows of other points, so each run's status is ignored and the
-# tables fail instead on any run or figure that is missing.
+# Single points miss the rows of other points, so each run's status is ignored. The script
+# prints the tables with any missing run or figure marked, and then fails on it.
 TIED_GATE ?= vbg
 fbb-compare: layout
 	rm -rf $(SWEEP_OUT)/fbb $(SWEEP_OUT)/fbb_logs build/fbb

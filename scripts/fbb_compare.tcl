@@ -89,7 +89,32 @@ proc fbb::heading {titles} {
     return [list [row $titles] "|[string repeat {---|} [llength $titles]]"]
 }
 
-# Start-up and lo at the slow corners, code 15 and maximum tune, every bias
+# Figures of a run, or "failed" with the reason added to problems
+proc fbb::run_figures {folder problems_name} {
+    upvar 1 $problems_name problems
+    if {[catch {figures $folder} values]} {
+        lappend problems $values
+        return failed
+    }
+    return $values
+}
+
+# Cell of one figure, or "missing" with the reason added to problems
+# A failed run's reason is already listed, so its cells add none.
+proc fbb::cell {values name run problems_name} {
+    upvar 1 $problems_name problems
+    if {$values eq "failed"} {
+        return missing
+    }
+    if {[catch {format %.4g [figure $values $name $run]} text]} {
+        lappend problems $text
+        return missing
+    }
+    return $text
+}
+
+# Start-up and lo at the slow corners, code 15 and maximum tune, every bias, as
+# {table problems}: a run or figure that is missing reads "missing" and is listed
 proc fbb::table {root} {
     variable slow_corners
     variable slow_biases
@@ -101,6 +126,7 @@ proc fbb::table {root} {
         lappend titles $title
     }
     set lines [heading $titles]
+    set problems {}
 
     foreach corner $slow_corners {
         foreach bias $slow_biases {
@@ -109,17 +135,18 @@ proc fbb::table {root} {
             foreach {bench name title} $columns {
                 set folder [folder $root $bench $corner $bias 15 1]
                 if {![dict exists $runs $bench]} {
-                    dict set runs $bench [figures $folder]
+                    dict set runs $bench [run_figures $folder problems]
                 }
-                lappend cells [format %.4g [figure [dict get $runs $bench] $name [file tail $folder]]]
+                lappend cells [cell [dict get $runs $bench] $name [file tail $folder] problems]
             }
             lappend lines [row $cells]
         }
     }
-    return [join $lines \n]
+    return [list [join $lines \n] $problems]
 }
 
-# Device stress of lo at ff_cold, codes 0 and 15 at both ends of the tune range
+# Device stress of lo at ff_cold, codes 0 and 15 at both ends of the tune range, as
+# {table problems} like fbb::table
 proc fbb::stress_table {root} {
     variable stress_biases
     variable stress_points
@@ -131,39 +158,50 @@ proc fbb::stress_table {root} {
         lappend titles $title
     }
     set lines [heading $titles]
+    set problems {}
 
     foreach bias $stress_biases {
         foreach point $stress_points {
             lassign $point code tune
             set folder [folder $root lo ff_cold $bias $code $tune]
-            set values [figures $folder]
-            set group [stress_group $folder $values]
+            set run [file tail $folder]
+            set values [run_figures $folder problems]
+            set group missing
+            if {$values ne "failed" && [catch {stress_group $folder $values} group]} {
+                lappend problems $group
+                set group missing
+            }
             set cells [list [dict get $wells $bias] $code $tune \
-                [format %.4g [figure $values stress_peak_v [file tail $folder]]] $group]
+                [cell $values stress_peak_v $run problems] $group]
             foreach {name title} $stress_columns {
-                lappend cells [format %.4g [figure $values $name [file tail $folder]]]
+                lappend cells [cell $values $name $run problems]
             }
             lappend lines [row $cells]
         }
     }
-    return [join $lines \n]
+    return [list [join $lines \n] $problems]
 }
 
+# Print both tables, whole or with their gaps, then fail on any gap
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
         puts stderr "usage: tclsh scripts/fbb_compare.tcl RUN_FOLDER"
         exit 1
     }
     set root [lindex $argv 0]
-    if {[catch {
-        set slow [fbb::table $root]
-        set stress [fbb::stress_table $root]
-    } message]} {
-        puts stderr "fbb_compare: $message"
-        exit 1
-    }
+    lassign [fbb::table $root] slow slow_problems
+    lassign [fbb::stress_table $root] stress stress_problems
     puts "Slow corners, code 15, maximum tune\n"
     puts $slow
     puts "\nStress at ff_cold\n"
     puts $stress
+    flush stdout
+    set problems [concat $slow_problems $stress_problems]
+    foreach problem $problems {
+        puts stderr "fbb_compare: $problem"
+    }
+    if {[llength $problems] > 0} {
+        puts stderr "fbb_compare: [llength $problems] runs or figures missing"
+        exit 1
+    }
 }

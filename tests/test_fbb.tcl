@@ -63,7 +63,6 @@ proc lo_text {base group} {
 # runs (up) or falls (down), so the design reads higher than the alternative in one order
 # and lower in the other
 proc write_all {root order} {
-    set runs [concat [slow_runs] [stress_runs]]
     set count [llength [concat [slow_runs] [stress_runs]]]
     set index 0
     foreach run [slow_runs] {
@@ -97,7 +96,8 @@ proc expect_rows {rows expected} {
 case "fbb slow table puts each run's figures in its own row, rising" {
     set folder [run_dir slow_up]
     write_all $folder up
-    set table [fbb::table $folder]
+    lassign [fbb::table $folder] table problems
+    expect_equal "problems" $problems {}
     expect_equal "heading" [lindex [split $table \n] 0] \
         "| corner | wells | t90 (ns) | loop gain | f (GHz) | swing (mVpp) | tank amplitude (V) | supply (mA) | tail (V) | cascode Vds - Vdsat (V) | least mirror Vds - Vdsat (V) | well above tail (V) |"
     expect_rows [table_rows $table] {
@@ -113,7 +113,9 @@ case "fbb slow table puts each run's figures in its own row, rising" {
 case "fbb slow table puts each run's figures in its own row, falling" {
     set folder [run_dir slow_down]
     write_all $folder down
-    expect_rows [table_rows [fbb::table $folder]] {
+    lassign [fbb::table $folder] table problems
+    expect_equal "problems" $problems {}
+    expect_rows [table_rows $table] {
         {ss_cold forward-biased 14.5 3.4 2.14 140 0.14 10.4 0.54 0.014 0.0028 -0.028}
         {ss_cold {tied to vss} 13.5 3.3 2.13 130 0.13 10.3 0.53 0.013 0.0026 -0.026}
         {ss_cold {tied to vss, raised gates} 12.5 3.2 2.12 120 0.12 10.2 0.52 0.012 0.0024 -0.024}
@@ -126,7 +128,8 @@ case "fbb slow table puts each run's figures in its own row, falling" {
 case "fbb stress table puts each run's peak and group in its own row, rising" {
     set folder [run_dir stress_up]
     write_all $folder up
-    set table [fbb::stress_table $folder]
+    lassign [fbb::stress_table $folder] table problems
+    expect_equal "problems" $problems {}
     expect_equal "heading" [lindex [split $table \n] 0] \
         "| wells | code | tune | stress peak (V) | group | at (ns) | window peak (V) | tank amplitude (V) | swing (mVpp) | supply (mA) | tail (V) |"
     expect_rows [table_rows $table] {
@@ -144,7 +147,9 @@ case "fbb stress table puts each run's peak and group in its own row, rising" {
 case "fbb stress table puts each run's peak and group in its own row, falling" {
     set folder [run_dir stress_down]
     write_all $folder down
-    expect_rows [table_rows [fbb::stress_table $folder]] {
+    lassign [fbb::stress_table $folder] table problems
+    expect_equal "problems" $problems {}
+    expect_rows [table_rows $table] {
         {forward-biased 0 0 1.58 stress_sw 11 1.53 0.08 80 9.8 0.48}
         {forward-biased 0 1 1.57 stress_inj 10 1.52 0.07 70 9.7 0.47}
         {forward-biased 15 0 1.56 stress_sw 9 1.51 0.06 60 9.6 0.46}
@@ -156,40 +161,66 @@ case "fbb stress table puts each run's peak and group in its own row, falling" {
     }
 }
 
+# Expect a table whose problems match patterns, one for each, and the one row that holds a
+# gap, named by its wells, or no gap at all
+proc expect_gap {result patterns wells} {
+    lassign $result table problems
+    if {[llength $problems] != [llength $patterns]} {
+        error "[llength $problems] problems, expected [llength $patterns]: $problems"
+    }
+    foreach problem $problems pattern $patterns {
+        if {![string match $pattern $problem]} {
+            error "problem \"$problem\" does not match \"$pattern\""
+        }
+    }
+    set gaps [lsearch -all -inline -glob [split $table \n] "*| missing |*"]
+    if {$wells eq "" && [llength $gaps] == 0} {
+        return
+    }
+    if {[llength $gaps] != 1 || ![string match "*$wells*" [lindex $gaps 0]]} {
+        error "gaps in the wrong rows: $gaps"
+    }
+}
+
 case "fbb tables fail on a missing run" {
     set folder [run_dir missing]
     write_all $folder up
     file delete -force [fbb::folder $folder startup ss_hot raised 15 1]
-    expect_failure "missing slow run" "*0 post.log files*" {fbb::table $folder}
+    expect_gap [fbb::table $folder] {{*startup_ss_hot_raised_code15_tune1: 0 post.log files*}} "ss_hot | tied to vss, raised gates"
+    expect_gap [fbb::stress_table $folder] {} {}
 
-    set folder [run_dir missing_stress]
-    write_all $folder up
     file delete -force [fbb::folder $folder lo ff_cold raised 15 0]
-    expect_failure "missing stress run" "*0 post.log files*" {fbb::stress_table $folder}
+    expect_gap [fbb::stress_table $folder] {{*lo_ff_cold_raised_code15_tune0: 0 post.log files*}} "raised gates | 15 | 0 |"
 }
 
 case "fbb tables fail on a missing figure" {
     set folder [run_dir no_figure]
     write_all $folder up
     write_run $folder lo ss_cold raised 15 1 "swing_mvpp = 10\n"
-    expect_failure "missing slow figure" "*no figure*" {fbb::table $folder}
+    expect_gap [fbb::table $folder] {
+        "*no figure f_ghz" "*no figure tank_amp_v" "*no figure i_supply_ma" "*no figure tail_v"
+        "*no figure cascode_margin_v" "*no figure mirror_margin_v" "*no figure well_above_tail_v"
+    } "ss_cold | tied to vss, raised gates"
 
-    set folder [run_dir no_stress_figure]
-    write_all $folder up
     write_run $folder lo ff_cold fbb 0 1 [regsub -line {^stress_window_v = .*$} [lo_text 3 stress_sw] {}]
-    expect_failure "missing stress figure" "*no figure stress_window_v*" {fbb::stress_table $folder}
+    expect_gap [fbb::stress_table $folder] {"*lo_ff_cold_fbb_code0_tune1: no figure stress_window_v"} "forward-biased | 0 | 1 |"
 }
 
 case "fbb tables fail on a garbled post.log" {
     set folder [run_dir garbled]
     write_all $folder up
     write_run $folder startup ss_hot fbb 15 1 "t90_ns = 1.2.3\n"
-    expect_failure "garbled slow value" "*not a \"name = number\" line*" {fbb::table $folder}
+    expect_gap [fbb::table $folder] {{*not a "name = number" line*}} "ss_hot | forward-biased"
 
-    set folder [run_dir garbled_stress]
-    write_all $folder up
     write_run $folder lo ff_cold raised 0 0 [string map {"stress_peak_v = " "stress_peak_v = x"} [lo_text 3 stress_sw]]
-    expect_failure "garbled stress value" "*not a \"name = number\" line*" {fbb::stress_table $folder}
+    expect_gap [fbb::stress_table $folder] {{*not a "name = number" line*}} "raised gates | 0 | 0 |"
+}
+
+case "fbb tables fail on an empty post.log, as a failed post leaves it" {
+    set folder [run_dir empty]
+    write_all $folder up
+    write_run $folder lo ff_cold raised 0 0 ""
+    expect_gap [fbb::stress_table $folder] {{*post.log is empty}} "raised gates | 0 | 0 |"
 }
 
 case "fbb stress table fails without one stress note that agrees with the figure" {
@@ -197,13 +228,13 @@ case "fbb stress table fails without one stress note that agrees with the figure
     write_all $folder up
     set text [lo_text 3 stress_sw]
     write_run $folder lo ff_cold fbb 15 1 [regsub -line {^lo_post: stress peak.*\n} $text {}]
-    expect_failure "no note" "*0 stress peak notes*" {fbb::stress_table $folder}
+    expect_gap [fbb::stress_table $folder] {{*0 stress peak notes*}} "forward-biased | 15 | 1 |"
 
     write_run $folder lo ff_cold fbb 15 1 "[lindex [split $text \n] 0]\n$text"
-    expect_failure "two notes" "*2 stress peak notes*" {fbb::stress_table $folder}
+    expect_gap [fbb::stress_table $folder] {{*2 stress peak notes*}} "forward-biased | 15 | 1 |"
 
     write_run $folder lo ff_cold fbb 15 1 [string map {"stress peak 1.5300 V" "stress peak 1.6300 V"} $text]
-    expect_failure "note against figure" "*note reads 1.6300 V*" {fbb::stress_table $folder}
+    expect_gap [fbb::stress_table $folder] {{*note reads 1.6300 V*}} "forward-biased | 15 | 1 |"
 }
 
 case "fbb table fails on two post.log files in one run" {
@@ -212,7 +243,41 @@ case "fbb table fails on two post.log files in one run" {
     set run [fbb::folder $folder startup ss_cold vss 15 1]
     file mkdir [file join $run spec startup second_point]
     file copy [file join $run spec startup ss_cold_point post.log] [file join $run spec startup second_point]
-    expect_failure "two logs" "*2 post.log files*" {fbb::table $folder}
+    expect_gap [fbb::table $folder] {{*2 post.log files*}} "ss_cold | tied to vss |"
+}
+
+# Run the table script on a folder and return {status stdout stderr}
+proc run_compare {folder} {
+    set printed [file join $::scratch compare_stdout.txt]
+    set errors [file join $::scratch compare_stderr.txt]
+    set status [catch {exec [info nameofexecutable] [file join $::root scripts fbb_compare.tcl] $folder \
+        > $printed 2> $errors}]
+    return [list $status [read_text $printed] [read_text $errors]]
+}
+
+case "fbb script prints both tables and passes on a whole folder" {
+    set folder [run_dir script_whole]
+    write_all $folder up
+    lassign [run_compare $folder] status printed errors
+    expect_equal "status" $status 0
+    expect_equal "errors" $errors ""
+    if {[llength [lsearch -all -glob [split $printed \n] "|*"]] != 2 * 2 + 6 + 8} {
+        error "printed tables have the wrong number of lines:\n$printed"
+    }
+}
+
+case "fbb script prints the tables with their gap and fails on a missing run" {
+    set folder [run_dir script_gap]
+    write_all $folder up
+    file delete -force [fbb::folder $folder lo ff_cold fbb 0 0]
+    lassign [run_compare $folder] status printed errors
+    expect_equal "status" $status 1
+    if {[llength [lsearch -all -glob [split $printed \n] "*| missing |*"]] != 1} {
+        error "no single gap in the printed tables:\n$printed"
+    }
+    if {![string match "*lo_ff_cold_fbb_code0_tune0: 0 post.log files*1 runs or figures missing*" $errors]} {
+        error "message \"$errors\" does not name the run"
+    }
 }
 
 # Bias copy with the vg tap moved
