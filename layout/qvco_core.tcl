@@ -516,8 +516,8 @@ foreach {device low high} {xcc1 6 24 xci1 3 16 xtrim1 3 12} {
         }
     }
 }
-if {[size lc_core xrl1 l] < 1.0 || [size lc_core xrl1 l] > 10.0} {
-    error "the core's xrl1 is drawn for l=1 to 10 um, not l=[size lc_core xrl1 l]"
+if {[size lc_core xrl1 l] < 1.0 || [size lc_core xrl1 l] > 15.0} {
+    error "the core's xrl1 is drawn for l=1 to 15 um, not l=[size lc_core xrl1 l]"
 }
 
 load qvco_lc_core

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
 source [file join [file dirname [file normalize [info script]]] datasheet_table.tcl]
+source [file join [file dirname [file normalize [info script]]] mismatch_stats.tcl]
 
 proc fail {message} {
     puts stderr "datasheet_plots: $message"
@@ -9,7 +10,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh scripts/datasheet_plots.tcl PLOT INPUT OUTPUT.png (PLOT: corners, startup, frequency)"
+    fail "usage: tclsh scripts/datasheet_plots.tcl PLOT INPUT OUTPUT.png (PLOT: corners, startup, frequency, mismatch)"
 }
 
 # Write rows of numbers to a data file for gnuplot
@@ -30,48 +31,33 @@ proc gnuplot {script} {
 
 set terminal "set terminal pngcairo noenhanced size 640,400 font 'DejaVu Sans,10'"
 
-# Plot swing and quadrature error at each corner, every point the lo bench ran
+# Plot the swing at each corner, every point the lo bench ran
 proc plot_corners {input output} {
     global terminal
     set corners {ss_cold ss_hot tt ff_hot ff_cold}
-    set found {swing 0 quad_error 0}
     set swing {}
-    set quad {}
     set values [datasheet::read_values $input]
-    foreach row {swing quad_error} {
-        if {![dict exists $values $row]} {
-            continue
-        }
-        foreach entry [dict get $values $row] {
+    if {[dict exists $values swing]} {
+        foreach entry [dict get $values swing] {
             lassign $entry where value
             set index [lsearch -exact $corners [lindex $where 0]]
-            if {$index < 0 || [string match *sample* $where]} {
-                continue
-            }
-            if {$row eq "swing"} {
+            if {$index >= 0 && ![string match *sample* $where]} {
                 lappend swing [list $index $value]
-            } else {
-                lappend quad [list $index $value]
             }
-            dict incr found $row
         }
     }
-    dict for {row count} $found {
-        if {$count == 0} {
-            fail "$input has no $row values"
-        }
+    if {[llength $swing] == 0} {
+        fail "$input has no swing values"
     }
 
     set base [file rootname $output]
     write_data $base.swing.dat $swing
-    write_data $base.quad.dat $quad
     set tics {}
     foreach corner $corners {
         lappend tics "\"$corner\" [llength $tics]"
     }
     gnuplot "$terminal
 set output '$output'
-set multiplot layout 1,2
 set xtics ([join $tics ,])
 set xrange \[-0.5:4.5\]
 set grid
@@ -79,13 +65,33 @@ set key off
 set title 'Swing at the buffer outputs'
 set ylabel 'mVpp'
 set yrange \[0:*\]
-plot '$base.swing.dat' using 1:2 with points pt 7 ps 1.2, 400 with lines dt 2 lc rgb 'red'
-set title 'Quadrature error'
+plot '$base.swing.dat' using 1:2 with points pt 7 ps 1.2, 400 with lines dt 2 lc rgb 'red'"
+    file delete $base.swing.dat
+}
+
+# Plot the distribution of the fundamental's quadrature error over the seeds of make mismatch
+proc plot_mismatch {input output} {
+    global terminal
+    lassign [mismatch::strip $input] names rows
+    set base [file rootname $output]
+    write_data $base.dat $rows
+    set tics {}
+    foreach name $names {
+        regsub {_tune_.*$} $name {} label
+        regsub {^(\w+?)_code_(\d+)(\.0)?.*$} $label {\1, code \2} label
+        lappend tics "\"$label\" [llength $tics]"
+    }
+    gnuplot "$terminal
+set output '$output'
+set xtics ([join $tics ,])
+set xrange \[-0.6:[expr {[llength $names] - 0.4}]\]
+set yrange \[-3.5:3.5\]
+set grid
+set key off
+set title 'Quadrature error of the fundamental over mismatch seeds, mid tune'
 set ylabel 'degrees'
-set yrange \[0:*\]
-plot '$base.quad.dat' using 1:2 with points pt 7 ps 1.2
-unset multiplot"
-    file delete $base.swing.dat $base.quad.dat
+plot '$base.dat' using 1:2 with points pt 7 ps 0.8, 3 with lines dt 2 lc rgb 'red', -3 with lines dt 2 lc rgb 'red'"
+    file delete $base.dat
 }
 
 # Plot the tank I voltage of one start-up run
@@ -182,6 +188,7 @@ if {[catch {
         corners { plot_corners $input $output }
         startup { plot_startup $input $output }
         frequency { plot_frequency $input $output }
+        mismatch { plot_mismatch $input $output }
         default { usage }
     }
 } message]} {

@@ -79,6 +79,27 @@ proc mismatch::table {root} {
     return [join $lines \n]
 }
 
+# Spread each point's quadrature errors of the fundamental across a strip, sorted, so the
+# strip reads as the distribution. Returns the point names and rows {x error}.
+proc mismatch::strip {root} {
+    set names {}
+    set rows {}
+    set index 0
+    dict for {point figures} [mismatch::errors $root] {
+        lappend names $point
+        set errors [lsort -real [lmap entry [dict get $figures lag_deg] {lindex $entry 1}]]
+        set count [llength $errors]
+        set rank 0
+        foreach error $errors {
+            set spread [expr {$count > 1 ? 0.6 * $rank / ($count - 1) - 0.3 : 0.0}]
+            lappend rows [list [expr {$index + $spread}] $error]
+            incr rank
+        }
+        incr index
+    }
+    return [list $names $rows]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
         puts stderr "usage: tclsh scripts/mismatch_stats.tcl RUN_FOLDER"

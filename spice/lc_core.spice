@@ -32,10 +32,13 @@ xci2 xin injn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xri1 vg xip vss sky130_fd_pr__res_high_po w=0.35 l=20
 xri2 vg xin vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* Injection lag, about 35 degrees at 2.45 GHz: 0.74 kOhm against about 60 fF of gate. A lag
-* near 10 degrees left the rotation undecided at code 0.
-xrl1 xip gip vss sky130_fd_pr__res_high_po w=1.41 l=2
-xrl2 xin gin vss sky130_fd_pr__res_high_po w=1.41 l=2
+* Injection lag, roughly 30 degrees at 2.45 GHz: about 0.58 kOhm against the gate and the
+* resistor's own capacitance. The wide body keeps the lag's mismatch small, because the
+* 1.41 x 2 um resistor it replaced carried about half the quadrature error's variance.
+* A longer one (l=11.9) raised quad_sensitivity to 0.36 degree, and a lag near 10 degrees
+* left the rotation undecided at code 0.
+xrl1 xip gip vss sky130_fd_pr__res_high_po w=5.73 l=9
+xrl2 xin gin vss sky130_fd_pr__res_high_po w=5.73 l=9
 
 * Fixed tank capacitance, about 0.19 pF a side, that centres the band on the extracted core
 * Two plates in opposite directions keep p and n alike.

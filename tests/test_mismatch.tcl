@@ -97,5 +97,30 @@ case "mismatch stats fail on no sample and on one sample" {
     expect_error "one sample" {mismatch::stats {{1 0.5}}}
 }
 
+case "strip sorts each point's errors across its own column, in point order" {
+    set folder [run_dir strip]
+    foreach sample {1 2 3} lag {91.0 88.0 90.5} {
+        write_sample $folder tt_code_0 $sample $lag
+    }
+    foreach sample {1 2} lag {92.0 89.0} {
+        write_sample $folder ss_hot_code_15 $sample $lag
+    }
+    lassign [mismatch::strip $folder] names rows
+    expect_equal "points" $names {ss_hot_code_15 tt_code_0}
+    expect_equal "row count" [llength $rows] 5
+    set expected {{-0.3 -1.0} {0.3 2.0} {0.7 -2.0} {1.0 0.5} {1.3 1.0}}
+    foreach row $rows want $expected {
+        expect_near "x" [lindex $row 0] [lindex $want 0] 1e-9
+        expect_near "error" [lindex $row 1] [lindex $want 1] 1e-9
+    }
+}
+
+case "strip fails on a folder without samples and on a sample without its lag" {
+    expect_error "empty" {mismatch::strip [run_dir strip_empty]}
+    set folder [run_dir strip_garbled]
+    write_sample $folder tt_code_0 1 91.0 lag_deg
+    expect_error "no lag" {mismatch::strip $folder}
+}
+
 file delete -force $scratch
 exit [expr {$failures > 0}]
