@@ -14,6 +14,7 @@ namespace eval datasheet {
         quad_error {Quadrature error, ends of code and tune} {every corner} {at most 3 deg} extracted
         quad_error_mismatch {Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
         quad_sensitivity {Quadrature error with 0.1% more capacitance on tank I alone, code 15, mid tune} {tt} {at most 0.3 deg} extracted
+        quad_load_imbalance {Quadrature error with 10 fF more on each Q buffer output alone, code 8, mid tune} {tt and ss_hot} {at most 0.8 deg} extracted
         edge_error {Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune} {tt, 8 fixed seeds} {at most 3 deg} extracted
         swing {Differential swing at each buffer output, into the mixer load} {every corner, ends of code and tune} {at least 400 mVpp} extracted
         supply_current {Supply current} {tt, ends of code and tune} {at most 14 mA} extracted
