@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core, and rows 30 to 34 from the review of the landing that moved the quadrature figure to the fundamental. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
+The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core, rows 30 to 34 from the review of the landing that moved the quadrature figure to the fundamental, and row 35 from the review of the loop-gain landing. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 23
      - The tanks' own imbalance is amplified by a weak coupling: 2 fF more on tank I alone (about 0.1%, tt, code 15, mid tune) moved the quadrature error by 0.63 degrees. The injection pair is a third of the switching width and takes about a quarter of the tail current.
      - high
-     - The injection pair is half the switching width (33 against 66 um) with about 35 degrees of lag, so 1.3 fF more on each node of tank I (0.1%) turns the fundamental by 0.23 degree at tt, code 15, mid tune. Longer pair devices and a mismatch budget by device group are not built yet.
-     - Row ``quad_sensitivity`` (at most 0.3 degree, a ``lo`` point with ``tank_i_extra``). ``make mismatch`` with each group's share is not rerun on this circuit.
+     - The injection pair is half the switching width (33 against 66 um), so 1.3 fF more on each node of tank I (0.1%) turns the fundamental by about 0.2 degree at tt, code 15, mid tune. Nulling each group's mismatch found the 1.41 um lag resistors' heads carrying about half the variance, so they are 5.73 x 9 um. The budget by group is in the design notes. Longer pair devices were not needed for the tt target and were not tried.
+     - Row ``quad_sensitivity`` (at most 0.3 degree, a ``lo`` point with ``tank_i_extra``). ``make mismatch`` (48 seeds at tt, 16 at ss_hot) and the group-nulling runs in the design notes.
    * - 24
      - The tank is lossier than its comments say. At ss_hot, code 15, maximum tune the cores-off tank is 340 Ohm differential (the inductor alone 436 Ohm, the bank switches about 1.7 kOhm), the switching pair does not steer its whole current, and the tank reaches only 0.338 V. The bank spans more than the rows need at the costly end, while ``f_bottom`` keeps 2.8% and ``f_top`` 8.3% of margin.
      - medium-high
@@ -155,8 +155,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 28
      - The core row (A B A Ip In B A B) is mirror-symmetric but not common-centroid: the two switching devices' centroids are about 1.6 um apart, so a gradient across the row becomes a pair offset.
      - low
-     - *open*. The layout script now orders the row from the finger counts, with the dummies at the row ends, and the order is common-centroid whenever each device has an even number of two-finger groups (12 and 8 fingers give A B A B A B Ip In Ip In In Ip In Ip B A B A B A). The present 12 and 6 fingers give the switching pair six groups, which share one centroid (A B A B A B ... B A B A B A), and the injection pair three, whose centroids sit one group (0.96 um) apart.
-     - Reading the layout script, DRC and LVS in ``signoff/qvco_core.toml``, and ``make mismatch``.
+     - The pairs are 16 and 8 fingers of 4.13 um, so each device has an even number of two-finger groups, and the row is A B B A A B B A Ip In In Ip In Ip Ip In B A A B B A A B between dummies, the right half the left turned about the centre with the devices of each pair exchanged. All four centroids sit at the row's centre. The gate tracks stop at their last fingers, because full-length tracks took ``quad_sensitivity`` to 0.398 degree.
+     - The layout script computes the centroids and stops if one is off the centre. DRC, LVS and ``core_f_top`` in ``signoff/qvco_core.toml``; ``doc/layout.png`` labels the row; ``make mismatch``.
    * - 29
      - The weakest point has almost no loop gain: at ss_hot, code 15, maximum tune the envelope grows with a time constant of about 6.7 ns, a small-signal loop gain near 1.1 against a budget of 2.5, and the crossing ff, 1.98 V, 105 C with res and cap high starts slower still (33.3 ns). A fixed tail current cannot fix it alone, because the tank resistance rises about fourfold from ss_hot, code 15 to ff_cold, code 0, where the stress is already 1.72 V.
      - high
@@ -187,3 +187,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - medium
      - The well current fell from 0.6 to about 0.15 uA; the well's voltage falls about 29 mV a decade of current.
      - ``well_bias_cold`` at ss_cold (0.604 to 0.609 V); ``make crossings`` at ff_cold with res and cap high (0.622 V).
+   * - 35
+     - The quadrature error followed any imbalance between the loads on the I and Q outputs: 10 fF more on each Q output turned it by 1.56 degrees at tt, code 8, mid tune, and 30 fF by 4.62 degrees, because each buffer's 220 Ohm load against about 80 fF turned the LO by about 15 degrees. The benches load I and Q alike, so no row saw it, while a receiver's routes to its two mixers never match.
+     - high
+     - Each buffer drives its output from 76 Ohm at 3.3 mA (six wide resistors in parallel a side), so 10 fF on each Q output turns the quadrature by 0.53 degree at tt and 0.61 degree at ss_hot. The datasheet states the load difference that keeps the error within 1 degree at ss_hot.
+     - Row ``quad_load_imbalance`` (at most 0.8 degree, a ``lo`` point with ``q_load_extra`` = 10 fF at tt and ss_hot, code 8, mid tune); single runs with 20 fF for the datasheet's figure.

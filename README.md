@@ -110,14 +110,14 @@ Each block is one SPICE subcircuit in `spice/`. `qvco_core` and `insphase` wire 
 
 | Block | Function |
 |---|---|
-| `lc_core` | Switching pair (66 um) and injection pair (33 um, about 35 degrees of lag) in a deep n-well p-well, MIM-coupled gates, trim MIM, replica n+/p-well junction, 1.8 pF well bypass to the tail |
+| `lc_core` | Switching pair (66 um) and injection pair (33 um, roughly 30 degrees of lag through a 5.73 um wide resistor), common-centroid in a deep n-well p-well, MIM-coupled gates, trim MIM, replica n+/p-well junction, 1.8 pF well bypass to the tail |
 | `cap_bank` | 4-bit binary bank of 15 identical units (about 28 fF step), off-state nodes pulled to vdd/2 by a low-threshold nfet through 34 kOhm, on-state nodes at 0.15 vdd |
 | `varactor` | MIM-coupled inversion-mode nfet_01v8 gate capacitors, about 4 steps of span, source and drain at vdd/4 |
 | `tank_ind` | 4 nH a side with series loss for a Q of 8 at 2.44 GHz, the only ideal part |
 | `tail` | Cascoded tail mirror whose segments the code pins switch: 1.4 mA at code 0, 2.4 mA at code 8, 2.75 mA at code 15 |
 | `bias` | Reference mirror with cascode, cascode bias, and a 3.4 kOhm ladder for the buffer gates (0.76 vdd), pair gates (0.69 vdd), vdd/2, vdd/4 and 0.15 vdd, with 2 pF on vdd/2 and 0.15 vdd |
 | `bbgen` | About 0.15 uA into each well node, so the well sits near 0.6 V above the tail at -40 C |
-| `lo_buf` | CML buffer, 1.6 mA, res_high_po loads |
+| `lo_buf` | CML buffer, 3.3 mA, 76 Ohm res_high_po loads (six in parallel a side) |
 
 The logic and the model are SystemVerilog.
 

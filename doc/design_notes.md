@@ -160,6 +160,40 @@ Every sample's fundamental is within the specification's 3 degrees, with a worst
 
 The earlier sweep, on the rising crossings of the unmerged extracted core (the revision with the 10 mV kick), read a sigma of 0.985 degrees at code 0 and 1.136 at code 15, with a worst of 2.54 degrees.
 
+### Revision 0c264b2
+`make mismatch` ran the same 112 seeds and points on revision 0c264b2 (the common-centroid 16/8 row, 5.73 x 9 um lag resistors and the 76 Ohm buffers), with seven jobs beside a `model` run.
+
+| Point | Figure | Samples | Mean | Sigma | Worst | Worst sample |
+|---|---|---|---|---|---|---|
+| tt, code 0 | fundamental (deg) | 48 | +0.048 | 0.911 | +2.277 | 40 |
+| tt, code 0 | rising crossings (deg) | 48 | +0.024 | 1.112 | -3.209 | 36 |
+| tt, code 0 | falling crossings (deg) | 48 | +0.076 | 1.014 | +2.081 | 27 |
+| tt, code 0 | offset, I and Q (mV) | 48 | -0.007, +0.063 | 1.127, 1.298 | -2.344, +3.273 | 14, 9 |
+| tt, code 15 | fundamental (deg) | 48 | -0.033 | 0.579 | +1.821 | 40 |
+| tt, code 15 | rising crossings (deg) | 48 | -0.050 | 0.773 | +2.277 | 40 |
+| tt, code 15 | falling crossings (deg) | 48 | -0.019 | 0.674 | +1.664 | 40 |
+| tt, code 15 | offset, I and Q (mV) | 48 | +0.039, +0.106 | 0.815, 0.950 | -1.630, +2.486 | 31, 9 |
+| ss_hot, code 15 | fundamental (deg) | 16 | -0.155 | 0.450 | -0.865 | 9 |
+| ss_hot, code 15 | rising crossings (deg) | 16 | -0.278 | 0.614 | -1.634 | 9 |
+| ss_hot, code 15 | falling crossings (deg) | 16 | -0.052 | 0.714 | -1.413 | 12 |
+| ss_hot, code 15 | offset, I and Q (mV) | 16 | +0.017, +0.511 | 1.136, 1.238 | -2.128, +3.314 | 14, 9 |
+
+Every fundamental is within 3 degrees (worst 2.28 degrees). The output offsets fell from a sigma of 3.4 and 5.3 mV to at most 1.30 mV. One crossing figure of the 112 misses 3 degrees: tt, code 0, sample 36, whose fundamental alone reads 2.13 degrees, its rising crossings -3.21 and its falling -1.11 degrees, with I 1.80 mV low and Q 1.87 mV high on a swing of 508 mVpp. Its waveform is settled (envelope drift 0.02%) with I leading Q. The sweep's crossing row stays on the pending list with that figure.
+
+The first eight seeds of this sweep gave an RMS of 0.57 degree at code 0 in the group runs below, and the 48 give a sigma of 0.91, so eight seeds said little about the spread here. The targets of this stage against this run:
+
+| Figure | Before (revision 7fad018, or as named) | Target | Revision 0c264b2 |
+|---|---|---|---|
+| Fundamental's sigma, tt, codes 0 and 15, 48 seeds | 0.76 and 0.77 deg | at most 0.4 deg | 0.91 and 0.58 deg, missed |
+| Worst of those 96 | 2.26 deg | at most 1.5 deg | 2.28 deg, missed |
+| Fundamental's sigma, ss_hot, code 15, 16 seeds | 0.54 deg | at most 0.4 deg | 0.45 deg, missed |
+| Crossing figure, every run | worst 3.32 deg | at most 3 deg | worst 3.21 deg (one of 112), missed |
+| Buffer output offset sigma, tt and ss_hot | 3.4 and 5.3 mV | at most 1.5 mV | 0.82 to 1.30 mV, met |
+| `quad_load_imbalance`, 10 fF on each Q output, tt and ss_hot, code 8 | 1.62 and 1.79 deg (revision 7f28012) | at most 0.8 deg | 0.53 and 0.61 deg, met |
+| Supply current, tt, any code and tune | 9.46 mA | at most 13 mA | 12.38 mA at code 15, maximum tune (run of the buffer change on revision 7f28012's core) |
+
+The fundamental's spread is the one design attempt of this stage on the core (the wide lag resistor, with the common-centroid row), and it stays open with these figures. The group runs put what remains in the tail mirrors and the switching pairs, which were not resized.
+
 ## Mismatch: which devices dominate
 The eight sign-off seeds at tt, code 15, mid tune, on the finger-merged extracted core, were run again with one group of devices made nominal at a time, by `mult=1e12` on their instances in a scratch copy (in the kit's models `mult` scales only the mismatch term of these devices). The table gives the RMS of the fundamental's error over the eight seeds and the worst crossing figure.
 
@@ -175,6 +209,70 @@ The eight sign-off seeds at tt, code 15, mid tune, on the finger-merged extracte
 
 The shares add to about 100%, so the groups act independently. The fundamental's error comes from the core: the switching and injection pairs give about 60% of its variance, and the resistors and the tail mirrors most of the rest, through the two cores' bias and injection strength. The buffers add nothing to the fundamental, but their input pairs set the output offsets, so they dominate the crossing figure (worst 2.35 degrees with them and 1.89 without). An earlier statement that the pairs and the buffers dominate came from five seeds timed on rising crossings, which mixed the two figures.
 
+## Quadrature budget by device group
+The eight sign-off seeds at tt, mid tune, codes 0 and 15, were run again on the 4 nH circuit with one group of devices made nominal at a time (`mult=1e12` on its instances in scratch copies of the merged extraction and the blocks, which in the kit's models removes only the mismatch term). The figure is the RMS over the eight seeds of the fundamental's lag less 90 degrees. A share is one less the ratio of the variances, so a negative share means that group's mismatch partly cancelled the others' in these seeds. With eight seeds each share is rough.
+
+| Group made nominal | Code 0, revision 7f28012 | Code 15, revision 7f28012 | Code 0, revision 1f911e2 | Code 15, revision 1f911e2 |
+|---|---|---|---|---|
+| none | 1.131 | 0.646 | 0.566 | 0.394 |
+| switching pairs | 1.137 (-1%) | 0.640 (2%) | 0.425 (44%) | 0.322 (33%) |
+| injection pairs and lag resistors | 0.516 (79%) | 0.230 (87%) | | |
+| injection pairs alone | 1.055 (13%) | 0.651 (-2%) | 0.787 (-93%) | 0.452 (-31%) |
+| lag resistors alone | 0.760 (55%) | 0.315 (76%) | 0.569 (-1%) | 0.411 (-9%) |
+| tail mirrors (`tail`) | 0.863 (42%) | 0.571 (22%) | 0.383 (54%) | 0.252 (59%) |
+| tail, bias and bbgen | 0.877 (40%) | 0.576 (20%) | | |
+| pair gate bias resistors | 1.138 (-1%) | 0.654 (-3%) | | |
+| tank MIMs (coupling and trim) | 1.113 (3%) | 0.641 (2%) | 0.569 (-1%) | 0.399 (-2%) |
+| bank switches, units and their resistors | 1.140 (-2%) | 0.659 (-4%) | | |
+| varactors with their MIMs and resistors | 1.116 (3%) | 0.638 (2%) | | |
+| buffers | 1.080 (9%) | 0.600 (14%) | 0.571 (-2%) | 0.413 (-10%) |
+| replica, dummies and well bypass | 1.131 (0%) | 0.646 (0%) | | |
+
+Revision 7f28012 is the core of the loop-gain work (12/6 fingers, a 1.41 x 2 um lag resistor). Its errors came mostly from the lag resistors. A 1.41 um wide resistor of 0.74 kOhm has about 0.22 kOhm of head, whose mismatch in the kit's model is 6.3% over the square root of the width, so each resistor varies by about 1.8% and turns its core's injection by about 0.5 degree. Revision 1f911e2 has the common-centroid row (16/8 fingers) and the lag resistor at 5.73 x 9 um (about 0.3% of mismatch), with the 220 Ohm buffers still in place. There the lag resistors no longer count, and the tail mirrors and the switching pairs hold most of what remains.
+
+On revision 1f911e2 every one of the eight errors at code 0 is negative (mean -0.53 degree, standard deviation about the mean 0.22), and at code 15 seven of eight (mean -0.30 degree, 0.24). With the tail mirrors made nominal the mean falls to -0.12 degree at code 0. The cause of this common offset under mismatch is not found. The nominal error at those points is 0.04 degree.
+
+The budget for a standard deviation of 0.4 degree (0.16 square degrees) at tt:
+
+| Group | Budget (square degrees) | Revision 1f911e2, from the table |
+|---|---|---|
+| tail mirrors, bias and bbgen | 0.06 | about 0.17 at code 0, 0.09 at code 15 of RMS, most of it the common offset |
+| switching and injection pairs | 0.06 | about 0.14 at code 0, 0.05 at code 15 |
+| lag resistors | 0.01 | none seen |
+| tank MIMs, bank, varactors, gate bias resistors | 0.02 | none seen |
+| buffers | 0.01 | none seen in the fundamental |
+
+The tail mirrors and the pairs exceed their shares when measured as RMS, which includes the common offset, and meet them when measured about the mean. No larger mirror or longer pair was tried.
+
+### Lag resistor length
+The wide lag resistor adds its own capacitance to the injection gate, so its length sets the lag and with it the sensitivity to a tank's imbalance (`quad_sensitivity`, 1.3 fF more on each node of tank I, tt, code 15, mid tune, limit 0.3 degree). Each was run on the common-centroid row with the 220 Ohm buffers.
+
+| Lag resistor | `quad_sensitivity` (deg) | RMS over 8 seeds, code 0 / code 15 (deg) | Frequency at the `quad_sensitivity` point (GHz) |
+|---|---|---|---|
+| 1.41 x 2 um (before) | 0.268 | 1.131 / 0.646 (12/6 row) | 2.2341 |
+| 5.73 x 11.9 um | 0.358, over the limit | not run | 2.2310 |
+| 5.73 x 9 um (chosen) | 0.213 | 0.566 / 0.394 | 2.2375 |
+| 5.73 x 6.5 um | 0.104 | 0.528 / 0.384 | 2.2443 |
+
+The 9 um resistor keeps the lag nearest the earlier design, whose rotation was already shown at code 0. With it (revision 1f911e2) the kick on tank Q of the other sign read a lag of 89.94 degrees at tt, code 8, `reverse` recovered to 89.94 degrees from a forced 269.97, the loop gain at ss_hot read 2.54 (2.58 before), and the band ends read 2.2556 GHz at ff_hot and 2.6431 GHz at ss_cold.
+
+## Common-centroid core row
+A one-dimensional row gives two devices one centroid only if each has an even number of two-finger groups, so the pairs were redrawn as 16 and 8 fingers of 4.13 um (4.125 um is off the 5 nm grid, and Magic drew 4.13 um fingers anyway). The row is `dummy A B B A A B B A Ip In In Ip In Ip Ip In B A A B B A A B dummy`: the right half is the left half turned about the centre with A and B, and Ip and In, exchanged, and the bottom gate tracks run gn, gp, gin, gip while the top ones run gp, gn, gip, gin, each stopping at its own last finger. The script computes the four centroids from its finger positions and stops if any is off the centre. All four sit at the centre. The row and the I and Q cores are drawn alike, and the core grew from 163.76 to 170.76 um wide.
+
+The simple mirror order (`A B B A A B B A Ip In In Ip Ip In In Ip A B B A A B B A`, tracks along the whole row) was DRC and LVS clean but took `quad_sensitivity` to 0.398 degree, over its 0.3 degree limit, with the loop gain at ss_hot 2.512. Putting the old 5 to 7 um model bin back gave 0.384, five orders gave 0.385 to 0.416, exchanging the bottom tracks 0.351 to 0.356, and stopping each track at its last finger 0.296 with the mirror order and 0.266 with the turned one, which was kept. The gate tracks' coupling to the drain bars, not the order, set the figure. The drawing also accepts any gate length from 0.15 to 0.5 um now: scratch builds at l=0.25 passed `signoff/qvco_core.toml`, and at l=0.35 passed DRC and LVS while `core_f_top` read 2.525 GHz, under its 2.53 GHz, from the longer gates' capacitance.
+
+## Buffer phase against its load
+Each buffer's phase moved with its load by about omega R for each fF, and at 220 Ohm 10 fF more on each Q output turned the quadrature by 1.62 degrees at tt and 1.79 at ss_hot, code 8, mid tune. The load is now six 5.73 x 6.77 um resistors in parallel a side (76 Ohm at tt, 67 to 89 Ohm over the corners) on a 3.3 mA tail and a 36 um pair. The six wide bodies cut the mismatch of both the heads and the bodies, so the pair's threshold now sets the output offset. Scratch nulling on a bench of the buffer alone, driven by a sine like the tank's, 30 seeds for each buffer:
+
+| Corner | Buffer | All mismatch (mV) | Pair nominal (mV) | Loads nominal (mV) |
+|---|---|---|---|---|
+| tt | 220 Ohm | 2.28 | 1.86 | 1.24 |
+| ss_hot | 220 Ohm | 2.63 | 2.04 | 1.58 |
+| tt | 76 Ohm | 0.73 | 0.27 | 0.71 |
+| ss_hot | 76 Ohm | 0.94 | 0.29 | 0.92 |
+
+With a fixed current the phase against the load and the least swing trade almost one for one, because the phase follows R at ss_hot and the least swing follows I R at ff_hot, where R is 1.32 times lower. 86 Ohm gave 0.80 degree at ss_hot on the bench alone, and 76 Ohm gives both limits similar margin. A pair at l=0.2 added 17 to 25 fF to each tank node, and a pair of 48 or 64 um added 12 to 27 fF for little less offset. A source follower was worked out by hand only, because it is no better for each mA. The input capacitance seen by each tank node rose by about 7 fF, and the frequency fell by 0.25 to 0.38%.
+
 ## Forward bias compared with wells tied to vss
 `make fbb-compare` ran `startup` and `lo` at ss_cold and ss_hot, code 15 and maximum tune, on the extracted core of revision 53ada47 (4 nH tank, code-following tail), with the design's well bias and with each well tied to vss through 1 Ohm in the bench.
 
@@ -185,9 +283,32 @@ The shares add to about 100%, so the groups act independently. The fundamental's
 | ss_hot | forward-biased | 3.86 | 2.58 | 936 | 0.984 | 0.564 | 0.170 |
 | ss_hot | tied to vss | 3.40 | 2.65 | 924 | 0.997 | 0.457 | 0.051 |
 
-Forward bias lifts the tail by 0.21 V at ss_cold and 0.11 V at ss_hot. At ss_hot that is what keeps the tail cascode 0.17 V above saturation, against 0.05 V with the wells tied to vss, and the pair gates can then sit at 0.69 vdd, which holds the stress at ff_cold at 1.85 V with 2.75 mA in each core at code 15. Forward bias adds no loop gain: with the wells tied to vss the loop gain is 9% higher at ss_cold and 3% higher at ss_hot, and start-up 0.5 to 0.7 ns faster, as on the first drawn core.
+Forward bias lifts the tail by 0.21 V at ss_cold and 0.11 V at ss_hot. At ss_hot that is what keeps the tail cascode 0.17 V above saturation, against 0.05 V with the wells tied to vss. Forward bias adds no loop gain: with the wells tied to vss the loop gain is 9% higher at ss_cold and 3% higher at ss_hot, and start-up 0.5 to 0.7 ns faster, as on the first drawn core.
 
 The earlier comparison, on the 2.5 nH core with a fixed 2.4 mA tail, gave 0.23 and 0.13 V more tail, and the wells tied to vss left the tail cascode 6 mV into triode at ss_hot.
+
+### Without forward bias, pair gates raised
+The same target now also runs the design without forward bias as it would have to be built: wells tied to vss and the pair gates raised until the tail cascode keeps the forward-biased margin at ss_hot. `scripts/raised_gate_bias.tcl` writes a copy of the bias cell into `build/fbb/` with the gate tap moved, and the target simulates that copy. Single runs at ss_hot, code 15, maximum tune, wells tied, gave a cascode margin of 0.051 V with the gates at 0.687 vdd, 0.105 V at 0.72, 0.161 V at the vbg tap (0.759), 0.205 V at 0.79 and 0.218 V at 0.80, against 0.170 V forward-biased. About 0.765 vdd would match, but no tap can be drawn between about 0.729 and 0.789 vdd, because each 5.73 um resistor carries about 59 Ohm of head and the kit draws nothing shorter than 0.5 um, so the copy uses the vbg tap. `make fbb-compare` on revision bc78be3 (the 1.41 x 2 um lag and the 220 Ohm buffers, `JOBS=2`):
+
+| Corner | Wells | t90 (ns) | Loop gain | Swing (mVpp) | Tail (V) | Cascode Vds - Vdsat (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | forward-biased | 3.33 | 3.22 | 953 | 0.644 | 0.385 |
+| ss_cold | tied to vss | 2.66 | 3.51 | 944 | 0.436 | 0.177 |
+| ss_cold | tied to vss, gates at vbg | 2.81 | 3.51 | 948 | 0.535 | 0.276 |
+| ss_hot | forward-biased | 3.86 | 2.58 | 936 | 0.564 | 0.170 |
+| ss_hot | tied to vss | 3.40 | 2.65 | 924 | 0.457 | 0.051 |
+| ss_hot | tied to vss, gates at vbg | 3.49 | 2.69 | 934 | 0.555 | 0.161 |
+
+| ff_cold | Forward-biased, stress (V) | Tied to vss, gates at vbg, stress (V) |
+|---|---|---|
+| code 0, minimum tune | 1.456 (switching pair) | no figure, see below |
+| code 0, maximum tune | 1.585 (varactor) | 1.613 (varactor) |
+| code 15, minimum tune | 1.848 (switching pair) | 1.780 (switching pair) |
+| code 15, maximum tune | 1.744 (varactor) | 1.755 (varactor) |
+
+Raised gates cost no stress at ff_cold: the worst point reads 1.78 V against the design's 1.85 V, because a higher gate lowers the gate-drain peak. The earlier statement in this section, that the low gate bias which forward bias allows is what holds the ff_cold stress, is therefore not borne out. With the wells tied the frequency runs 0.4 to 0.9% higher at the slow corners and 1.0 to 1.4% higher at ff_cold, so the band would have to be centred again. In this design forward bias buys about 0.1 V of tail headroom at ss_hot, and a tap on the ladder buys nearly the same.
+
+The target ends with an error, because the alternative at ff_cold, code 0, minimum tune has no figure: its `lo` window did not settle (envelope +4.81%), and the quadrature rang by 5 degrees from 16 to 28 ns. The bench ties each well to vss through 1 Ohm but leaves the 30 x 30 um well bypass MIM in the core, so each tail carries about 1.8 pF to vss. A copy of that run's deck with the two bypass MIMs deleted settled (envelope 0.08%, lag 89.95 degrees, stress 1.487 V). The design's own gates with the wells tied did not settle at that point either (envelope -1.88%). A tied design without the bypass MIM is not built as a target.
 
 ## Unsettled lo window at one crossing
 At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` window had not settled at 50 ns (envelope +1.37% against the 1% limit). The tank amplitude grows by about one e-fold in 3.5 ns there, and from the 10 mV kick it reached its final 0.336 V only after about 37 ns, so the last 20 cycles still held the end of the approach. The start-up itself is covered by the `startup` bench, so the `lo` kick was raised to about 100 mV (17 V through the same 5 fF kick capacitors, as the `reverse` bench forces with 20 V). The same point then read an envelope drift of -0.08%, and at tt, code 8, mid tune, a kick on tank Q of the other sign still gave a lag of 90.003 degrees. The next `make crossings` run (extracted core, every crossing, recorded in the crossings record) met every `lo` row, but its `body` run at the same crossing failed the same way (envelope +7.11% at 40 ns, where start-up takes 33 ns from 10 mV). The `body` kick was raised to about 100 mV as well, and a single `signoff sim sweeps/crossings.toml body --corner ff_hot_rchigh` run then read 1.41 uA of body current, the well 0.363 V above the tail, an envelope drift of -0.15% and a well drift of 0.12 mV.
