@@ -106,9 +106,12 @@ flow:
 	tclsh flow/run.tcl build/flow
 
 # Datasheet plots from a finished sign-off run: the model bench's frequency grid at tt,
-# swing and quadrature error from values.csv, and the start-up waveform at ss_cold
+# swing from values.csv and the start-up waveform at ss_cold, and the quadrature error's
+# spread from a finished make mismatch
 SIGNOFF_SPEC ?= build/signoff/insphase/spec
+MISMATCH_SPEC ?= $(SWEEP_OUT)/mismatch/spec
 datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl mismatch $(MISMATCH_SPEC)/lo doc/mismatch.png
 	tclsh scripts/datasheet_plots.tcl frequency $(SIGNOFF_SPEC)/model/tt/grid_fresh/grid.txt doc/frequency.png
 	tclsh scripts/datasheet_plots.tcl corners $(SIGNOFF_SPEC)/values.csv doc/corners.png
 	tclsh scripts/datasheet_plots.tcl startup $(SIGNOFF_SPEC)/startup/ss_cold_code_15_tune_1/wave.txt doc/startup.png

@@ -27,25 +27,28 @@ proc raised::write_text {path text} {
     close $handle
 }
 
-proc raised::resistance {width length} {
+# Effective body width and head resistance of one width
+proc raised::geometry {width} {
     variable head_sheet
     variable head_width
-    variable body_sheet
     variable width_loss
-    variable length_gain
     set effective [expr {$width - $width_loss}]
-    expr {$head_sheet / ($effective + $head_width) + $body_sheet * ($length + $length_gain) / $effective}
+    list $effective [expr {$head_sheet / ($effective + $head_width)}]
+}
+
+proc raised::resistance {width length} {
+    variable body_sheet
+    variable length_gain
+    lassign [geometry $width] effective head
+    expr {$head + $body_sheet * ($length + $length_gain) / $effective}
 }
 
 # Length that gives a resistance, the inverse of resistance
 proc raised::length {width resistance} {
-    variable head_sheet
-    variable head_width
     variable body_sheet
-    variable width_loss
     variable length_gain
-    set effective [expr {$width - $width_loss}]
-    expr {($resistance - $head_sheet / ($effective + $head_width)) * $effective / $body_sheet - $length_gain}
+    lassign [geometry $width] effective head
+    expr {($resistance - $head) * $effective / $body_sheet - $length_gain}
 }
 
 # Ladder resistors (xl0, xl1, ...) of a bias netlist, checked to form one chain from vdd to

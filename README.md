@@ -102,7 +102,7 @@ Other targets, outside CI:
 | `make flow` | the stock OpenROAD flow on `rtl/bandsel.sv`, into `build/flow` | |
 | `make mismatch` | 48 seeds at tt, codes 0 and 15, and 16 seeds at ss_hot, code 15, all at mid tune, on the extracted core (`sweeps/mismatch.toml`), with the statistics of the fundamental, both crossing errors and the output offsets | design notes |
 | `make model-params` | the `model` bench at the five corners, and its fits into `model/params/` | `model/params/` |
-| `make datasheet-plots` | the datasheet's plots from a finished sign-off run (`SIGNOFF_SPEC`, by default `build/signoff/insphase/spec`) | `doc/*.png` |
+| `make datasheet-plots` | the datasheet's plots from a finished sign-off run (`SIGNOFF_SPEC`, by default `build/signoff/insphase/spec`) and a finished `make mismatch` (`MISMATCH_SPEC`, by default `build/sweep/mismatch/spec`) | `doc/*.png` |
 
 ## Blocks
 

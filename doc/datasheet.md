@@ -101,7 +101,45 @@ The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of 
 
 Every row meets its limit, the phase-noise estimate included. Each core's tail current follows the bank code: 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15 (1.40, 2.36 and 2.69 mA at tt, figures `i_tail_i_ma` of `lo`), so the supply current rises with the code. The small-signal loop gain is measured from the growth of the tank's envelope after a kick of about 12 uV, against the tank's bandwidth with both cores off.
 
-The fixed-seed rows above are the only mismatch runs on this circuit. The longer sweep (`make mismatch`, 48 seeds at tt and 16 at ss_hot) was last run on the 2.5 nH core of revision 7fad018. There the fundamental's error had a standard deviation of 0.76 degrees at tt and 0.54 degrees at ss_hot, and the zero crossings, which the outputs' DC offsets move, read up to 3.32 degrees. If your mixer is driven through coupling capacitors it sees the fundamental; if it switches on the DC-coupled outputs' crossings, budget for the larger figure. The start-up time is measured from a 10 mV kick on one tank.
+The start-up time is measured from a 10 mV kick on one tank.
+
+## Quadrature error with mismatch
+
+![Quadrature error of the fundamental over mismatch seeds](mismatch.png)
+
+`make mismatch` ran 48 fixed seeds at tt, codes 0 and 15, and 16 at ss_hot, code 15, all at mid tune, on the extracted core of revision 0c264b2. Every seed's fundamental is within the specification's 3 degrees.
+
+| Point | Seeds | Mean (deg) | Sigma (deg) | Worst (deg) | Output offset sigma, I and Q (mV) |
+|---|---|---|---|---|---|
+| tt, code 0 | 48 | +0.05 | 0.91 | +2.28 | 1.13, 1.30 |
+| tt, code 15 | 48 | -0.03 | 0.58 | +1.82 | 0.82, 0.95 |
+| ss_hot, code 15 | 16 | -0.16 | 0.45 | -0.87 | 1.14, 1.24 |
+
+The design budget is a sigma of 0.4 degree, which this revision misses at every point, so the spread is still open. Runs that made one group of devices nominal at a time, eight seeds each, put most of the rest in the tail mirrors and the switching pairs:
+
+| Group made nominal | RMS error, tt, code 0 (deg) | RMS error, tt, code 15 (deg) |
+|---|---|---|
+| none | 0.566 | 0.394 |
+| switching pairs | 0.425 | 0.322 |
+| injection pairs | 0.787 | 0.452 |
+| injection lag resistors | 0.569 | 0.411 |
+| tail mirrors | 0.383 | 0.252 |
+| tank MIMs | 0.569 | 0.399 |
+| buffers | 0.571 | 0.413 |
+
+These runs were made on revision 1f911e2, with the earlier 220 Ohm buffers. If your mixer is driven through coupling capacitors it sees the fundamental. If it switches on the DC-coupled outputs' crossings, the buffers' offsets add: in the `make mismatch` sweep above the crossing figure reads up to 3.21 degrees, in one seed of 112.
+
+## Load imbalance between I and Q
+
+Each buffer drives its output from about 76 Ohm, so its phase moves by about 0.05 to 0.06 degree for each fF that one output carries more than the other. Single `lo` runs at code 8, mid tune, on revision 0c264b2 with extra capacitance on each Q output only:
+
+| Extra on each Q output | tt (deg) | ss_hot (deg) |
+|---|---|---|
+| none | 0.057 | 0.054 |
+| 10 fF | 0.529 | 0.610 |
+| 20 fF | 1.114 | 1.271 |
+
+At ss_hot, where the load resistors are highest, the error reaches 1 degree at about 16 fF of difference (interpolated), so keep the difference between the capacitances of the I and Q routes, mixer inputs included, under about 15 fF. At code 0 the LO runs about 15% higher than at code 8, and the phase per fF rises with it.
 
 ## Phase-noise estimate
 
@@ -145,9 +183,9 @@ The estimate leaves out the following:
 
 The curves are the real-number model's frequency grid printed by the `model` bench at tt in the same sign-off run, whose fresh fit equals `model/params/tt.svh` (`params_drift_pct` 0). Every pair of adjacent codes overlaps in fine tune at every corner, so any frequency between the ends can be reached.
 
-## Swing and quadrature error over the corners
+## Swing over the corners
 
-![Swing and quadrature error at each corner](corners.png)
+![Swing at each corner](corners.png)
 
 ## Start-up
 
@@ -164,7 +202,9 @@ The wells of the switching and injection pairs sit one junction voltage above th
 | ss_hot | forward-biased | 3.86 | 2.58 | 936 | 0.564 | 0.170 |
 | ss_hot | tied to vss | 3.40 | 2.65 | 924 | 0.457 | 0.051 |
 
-Forward bias raises the tail by 0.11 to 0.21 V. At ss_hot that keeps the tail cascode 0.17 V above saturation, against 0.05 V with the wells tied to vss, which lets the pair gates sit low enough to hold the pairs' stress at ff_cold. It does not add loop gain, shorten start-up or add swing in this design.
+Forward bias raises the tail by 0.11 to 0.21 V. At ss_hot that keeps the tail cascode 0.17 V above saturation, against 0.05 V with the wells tied to vss. It does not add loop gain, shorten start-up or add swing in this design.
+
+A design without forward bias would raise its pair gates instead. The same target, on revision bc78be3, also runs the wells tied to vss with the pair gates moved to the vbg tap (0.76 vdd, in a generated copy of the bias cell): the cascode then keeps 0.161 V at ss_hot, the loop gain reads 2.69 at ss_hot and 3.51 at ss_cold, and the largest stress at ff_cold is 1.78 V against the design's 1.85 V. With the wells tied the band moves up by 0.4 to 1.4%, so it would have to be centred again. What forward bias buys here is therefore about 0.1 V of tail headroom at the same gate bias, which a ladder tap can also give. One point of that comparison (ff_cold, code 0, minimum tune, wells tied) does not settle in the bench, because the well bypass MIM then loads the tail, so the target ends with an error.
 
 ## Band selection
 
