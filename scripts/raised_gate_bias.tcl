@@ -1,5 +1,7 @@
 # Bias copy with raised pair gates
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
 namespace eval raised {
     variable number {[0-9]+(?:\.[0-9]*)?}
 
@@ -12,13 +14,6 @@ namespace eval raised {
 
     # Shortest res_high_po that the kit's device generator draws
     variable shortest 0.5
-}
-
-proc raised::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc raised::write_text {path text} {
@@ -272,13 +267,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv target folder
     if {[catch {
-        set bias [raised::move_tap [raised::read_text spice/bias.spice] $target]
+        set bias [raised::move_tap [measure::read_text spice/bias.spice] $target]
         file mkdir $folder
         set bias_path [file join $folder bias.spice]
         set config_path [file join $folder insphase.toml]
         raised::write_text $bias_path $bias
         raised::write_text $config_path \
-            [raised::config [raised::read_text signoff/insphase.toml] $bias_path $target]
+            [raised::config [measure::read_text signoff/insphase.toml] $bias_path $target]
         lassign [raised::taps [raised::ladder $bias]] taps total
     } message]} {
         puts stderr "raised_gate_bias: $message"
