@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core, rows 30 to 34 from the review of the landing that moved the quadrature figure to the fundamental, and row 35 from the review of the loop-gain landing. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
+The plan was reviewed before any design work, by hand calculation from the kit's model cards, and again later by reading. This table keeps each fault that was shown, its fix and the test or run of this project that covers it. Rows 1 to 7 and the rotation check come from the first review, rows 8 to 11 from the second, and rows 12 to 21 from the review of the first circuit, which ran the project's own benches one corner at a time on the schematic, rows 22 to 29 from the review of the drawn circuit, which ran them on the extracted core, rows 30 to 34 from the review of the landing that moved the quadrature figure to the fundamental, row 35 from the review of the loop-gain landing, and row 36 from a scratch power-up run. A row marked *pending* names a part that is not built yet and stands in ``signoff/pending``. A row marked *open* has a planned fix that later work will build.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before any design work, by hand calculation from the kit's
    * - 9
      - A band-select search at mid tune that keeps the largest code at or above the target can leave the target out of reach of fine tune.
      - medium
-     - ``rtl/bandsel.sv`` asks for minimum tune during the search and waits 10 us for it before the first window, waits 200 ns (8 reference cycles, against the 26.3 ns of the worst ``codestep`` run) after each code change, and keeps the largest code whose count clears the target by 5/1024 of it (11.6 MHz at 2.4 GHz, 0.18 of the largest step of any corner's fitted model).
+     - ``rtl/bandsel.sv`` asks for minimum tune during the search and waits 10 us for it before the first window, waits 200 ns (8 reference cycles, against the 26.3 ns of the ``codestep`` run at ss_cold) after each code change, and keeps the largest code whose count clears the target by 5/1024 of it (11.6 MHz at 2.4 GHz, 0.18 of the largest step of any corner's fitted model).
      - The ``bandsel`` bench (row ``bandsel_bench``) runs 17 targets from 2.40 to 2.48 GHz on the model fitted at each of the five corners, in Icarus and Verilator, and fails a search whose code differs from the one the model calls for at minimum tune (beyond one count of resolution), whose target lies outside the chosen code's fine-tune range, or whose window opens before the waits above. The planted fault ``tests/faults/bandsel_no_margin.patch`` leaves out the margin and fails the row.
    * - 10
      - Rows that must hold on extracted transistors are judged on the schematic, so a drawn core with more capacitance than estimated can miss ``f_top`` while the row passes.
@@ -166,7 +166,7 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - The planned fixes for the weak corner could not reach a loop gain of 2: the 340 Ohm tank was 78% inductor, wider bank switches gave about 1.22, a stronger coupling on the same tail about 1.0, and the whole current budget in the tails about 1.45.
      - high
      - The inductor is 4 nH a side at the specification's Q, with the trim and bank units cut to keep the band, and the tail follows the code. Current alone reached a loop gain of 2.1 at ss_hot but took the pair to 2.03 V at ff_cold, code 15, so the pairs were widened (66 and 33 um) and the current set to 2.75 mA at code 15.
-     - Row ``loop_gain``; ``device_stress`` and ``code_step_stress`` at ff_cold (1.85 V and 1.80 V); the steps and their figures in the design notes. With the reference current 20% low at ss_hot (``iref_ua=40``, single runs of ``startup`` and ``lo``) the loop gain reads 2.17, start-up 4.8 ns, the tank 0.77 V and the swing 745 mVpp.
+     - Row ``loop_gain``; ``device_stress`` and ``code_step_stress`` at ff_cold (1.85 V and 1.80 V); the steps and their figures in the design notes. With the reference current 20% low at ss_hot (``iref_ua=40``, single runs of ``startup`` and ``lo`` with the earlier 220 Ohm buffers) the loop gain reads 2.17, start-up 4.8 ns, the tank 0.77 V and the swing 745 mVpp.
    * - 31
      - The body-bias generator was nearly out of headroom at ff_cold, code 0: 0.187 V under vdd, and its output pfets 0.022 V above saturation.
      - medium-high
@@ -192,3 +192,8 @@ The plan was reviewed before any design work, by hand calculation from the kit's
      - high
      - Each buffer drives its output from 76 Ohm at 3.3 mA (six wide resistors in parallel a side), so 10 fF on each Q output turns the quadrature by 0.53 degree at tt and 0.61 degree at ss_hot. The datasheet states the load difference that keeps the error within 1 degree at ss_hot.
      - Row ``quad_load_imbalance`` (at most 0.8 degree, a ``lo`` point with ``q_load_extra`` = 10 fF at tt and ss_hot, code 8, mid tune); single runs with 20 fF for the datasheet's figure.
+   * - 36
+     - At power-up vbn overshoots before vcasc rises, and the switching pairs exceed 2.0 V for tens of nanoseconds.
+     - medium
+     - *pending*. No fix yet.
+     - No bench runs power-up. The datasheet states it, and ``signoff/pending`` lists it.

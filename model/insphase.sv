@@ -26,8 +26,9 @@ module insphase_model #(
     parameter real T_START_NS = 25.0,
 
     // Bank settling after a code change: a full-scale step is within a tenth of an LSB
-    // after T_SETTLE_NS. The value is the codestep bench's worst run (15 to 0 at ss_cold,
-    // extracted core), which every corner takes because only ss_cold is run.
+    // after T_SETTLE_NS. The value is the codestep bench's run at ss_cold (15 to 0, extracted
+    // core), which every corner takes because only ss_cold is run. The step is slower at
+    // ff_cold, where the frequency overshoots.
     parameter real T_SETTLE_NS = 26.3,
 
     // Swing and supply current, lines in frequency about 2.44 GHz

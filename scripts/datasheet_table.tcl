@@ -23,8 +23,8 @@ namespace eval datasheet {
         body_current {Forward body current, both wells} {ff_hot, codes 0 and 15} {at most 2 uA} extracted
         well_bias_cold {Well above tail} {ss_cold} {0.5 to 0.7 V} extracted
         well_bias_hot {Well above tail} {ff_hot} {at most 0.5 V} extracted
-        device_stress {Largest voltage across any thin-oxide device} {every corner, ends of code and tune} {at most 2.0 V} extracted
-        code_step_stress {Largest voltage across any thin-oxide device through the code steps} {ff_cold, mid tune} {at most 2.0 V} extracted
+        device_stress {Largest voltage across any thin-oxide device} {every corner, ends of code and tune, oscillating after a kick with the bias settled} {at most 2.0 V} extracted
+        code_step_stress {Largest voltage across any thin-oxide device through the code steps} {ff_cold, mid tune, bias settled} {at most 2.0 V} extracted
         code_settling {Frequency within 0.1 step after a code change} {ss_cold, mid tune} {at most 25 ns} extracted
         phase_noise {Phase noise at 1 MHz, Leeson estimate} {every corner, code 8, mid tune} {at most -112 dBc/Hz (stretch)} extracted
         model_agreement {Model against transistors, code 8, mid tune} {every corner} {at most 1%} {model and extracted}

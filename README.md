@@ -16,43 +16,46 @@ Insphase is a 2.4 GHz LC quadrature VCO for SKY130. It covers 2.40 to 2.48 GHz w
 
 ## Results
 
-Every figure below comes from the sign-off run inside `bash .ci/run` on a clean clone of revision d9af02d, which took 14.5 min on 8 cores, and every transistor figure is on the core as extracted by Magic with its parallel fingers merged, with the other blocks from their SPICE netlists. The forward-bias comparison names its own run. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
+Every figure below comes from the sign-off run of revision cbcb377 (`signoff run signoff/insphase.toml`, whose rows took 538 s on 8 cores, and `signoff run signoff/qvco_core.toml`), and every transistor figure is on the core as extracted by Magic with its parallel fingers merged, with the other blocks from their SPICE netlists, 50 uA into `iref`. The forward-bias comparison names its own run. CI runs every row again on each landing, and `signoff/pending` lists what is missed. The [datasheet](doc/datasheet.md) gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.260 GHz | ff_hot |
-| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.658 GHz | ss_cold |
-| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.421 GHz | tt |
-| quad_centre (fundamental) | at most 3 deg | 0.062 deg | ss_cold |
-| quad_error (fundamental) | at most 3 deg | 0.039 deg | ss_cold, code 0, minimum tune |
-| quad_error_mismatch (fundamental, 8 seeds a code) | at most 3 deg | 1.88 deg | tt, code 0, sample 1 |
-| swing | at least 400 mVpp | 711 mVpp | ff_hot, code 0, maximum tune |
-| startup | at most 100 ns | 3.3 ns | ss_cold, code 15, maximum tune |
+| f_bottom (code 15, maximum tune) | at most 2.35 GHz | 2.250 GHz | ff_hot |
+| f_top (code 0, minimum tune) | at least 2.53 GHz | 2.632 GHz | ss_cold |
+| centre_tt (code 8, mid tune) | 2.40 to 2.48 GHz | 2.407 GHz | tt |
+| quad_centre (fundamental) | at most 3 deg | 0.068 deg | ss_cold |
+| quad_error (fundamental) | at most 3 deg | 0.018 deg | ss_cold, code 0, minimum tune |
+| quad_error_mismatch (fundamental, 8 seeds a code) | at most 3 deg | 0.93 deg | tt, code 0, sample 3 |
+| swing | at least 400 mVpp | 440.6 mVpp | ff_hot, code 0, maximum tune |
+| startup | at most 100 ns | 3.4 ns | ss_cold, code 15, maximum tune |
 | body_current | at most 2 uA | 0.31 uA | ff_hot |
-| supply_current | at most 14 mA | 9.46 mA | tt, code 15, minimum tune |
-| model_agreement (model against transistors, code 8, mid tune) | at most 1% | 0.61% | ff_cold |
-| fine_overlap (on the model) | at least 0.25 step | 2.90 steps | ss_cold |
+| supply_current | at most 14 mA | 12.39 mA | tt, code 15, minimum tune |
+| model_agreement (model against transistors, code 8, mid tune) | at most 1% | 0.56% | ff_cold |
+| fine_overlap (on the model) | at least 0.25 step | 2.98 steps | ss_cold |
 | bandsel_bench (17 targets and 11 fault cases, five corners' models, Icarus and Verilator) | 0 failures | 0 | |
 | bandsel_reset (Icarus) | 0 unknown outputs | 0 | |
 | flow_setup, flow_hold (slow and fast, 5% derate) | at least 0 ns | 5.938 ns, 0.130 ns | |
 | flow_drc | 0 | 0 | |
-| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -112.3 dBc/Hz | ss_hot (-113.4 at tt) |
-| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.658 GHz | ss_cold, code 0, minimum tune |
+| phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -112.5 dBc/Hz | ss_hot (-113.7 at tt) |
+| core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.632 GHz | ss_cold, code 0, minimum tune |
+
+The swing and the supply current have the least margin, 10% and 11%. The swing falls with the reference current, so a reference about 5% low takes it under 400 mVpp at the fast, hot corners (datasheet, Operating conditions).
 
 The project adds rows of its own for faults found in the design reviews.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| loop_gain (small-signal, from the early growth of tank I after a small kick and its bandwidth with the cores off) | at least 2 | 2.58 | ss_hot, code 15, maximum tune (3.22 at ss_cold) |
-| quad_sensitivity (fundamental's error with 0.1% more capacitance on tank I alone) | at most 0.3 deg | 0.23 deg | tt, code 15, mid tune |
-| device_stress (every thin-oxide device on the tank or buffer swing, from the end of the kick) | at most 2.0 V | 1.85 V | ff_cold, code 15, minimum tune |
-| code_step_stress (the same through the code steps) | at most 2.0 V | 1.80 V | ff_cold |
+| loop_gain (small-signal, from the early growth of tank I after a small kick and its bandwidth with the cores off) | at least 2 | 2.54 | ss_hot, code 15, maximum tune (3.20 at ss_cold) |
+| quad_sensitivity (fundamental's error with 0.1% more capacitance on tank I alone) | at most 0.3 deg | 0.22 deg | tt, code 15, mid tune |
+| quad_load_imbalance (fundamental's error with 10 fF more on each Q output alone) | at most 0.8 deg | 0.61 deg | ss_hot, code 8, mid tune (0.53 at tt) |
+| device_stress (every thin-oxide device on the tank or buffer swing, oscillating after a kick with the bias settled, from the end of the kick; power-up exceeds it and no bench runs it) | at most 2.0 V | 1.86 V | ff_cold, code 15, minimum tune |
+| code_step_stress (the same through the code steps) | at most 2.0 V | 1.77 V | ff_cold |
 | mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.055 V | ss_cold, code 15, maximum tune |
-| edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 2.42 deg | tt, code 0, sample 4 |
-| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 23.8 ns | ss_cold, 15 to 0 |
-| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.605 to 0.609 V | ss_cold |
-| well_bias_hot | at most 0.5 V | 0.26 V | ff_hot, code 0 |
-| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 270.1 deg, 0.063 deg | ss_cold |
+| edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 1.32 deg | tt, code 0, sample 3 |
+| code_settling (frequency within 0.1 step after a code change) | at most 25 ns | 24.5 ns | ss_cold, 15 to 0 |
+| well_bias_cold (well above tail) | 0.5 to 0.7 V | 0.604 to 0.609 V | ss_cold |
+| well_bias_hot | at most 0.5 V | 0.25 V | ff_hot, code 0 |
+| reverse_forced, reverse_recovery | 265 to 275 deg, at most 3 deg | 269.96 deg, 0.066 deg | ss_cold |
 | model_params_current (fresh fit against `model/params`) | at most 0.1% | 0% | every corner |
 
 The drawn core passes DRC in Magic and KLayout and LVS in netgen in the same run (326 devices, 19 ports), 163.8 um by 340.8 um, and `signoff/qvco_core.toml` reads SIGNOFF PASS.
@@ -131,7 +134,7 @@ The logic and the model are SystemVerilog.
 | Port | Direction | Range |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `iref` | input | 50 uA into the pin |
+| `iref` | input | 50 uA into the pin, held within a few percent, because the swing falls with it |
 | `code0` to `code3` | input | 0 or vdd, code 15 is every capacitor on |
 | `vtune` | input | 0.2 V to vdd - 0.2 V |
 | `loi_p`, `loi_n`, `loq_p`, `loq_n` | output | at least 400 mVpp differential, I leading Q |

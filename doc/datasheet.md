@@ -29,7 +29,7 @@ The inductors are outside the drawn core. The core (both LC cores with their wel
 | Pin | Direction | Function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `iref` | input | Bias reference, 50 uA into the pin |
+| `iref` | input | Bias reference, 50 uA into the pin. The output swing falls with it (see Operating conditions) |
 | `code0` to `code3` | input | Bank code, 0 or vdd. Code 15 switches every capacitor on and gives the lowest band |
 | `vtune` | input | Fine tune, 0.2 V to vdd - 0.2 V. The frequency falls as vtune rises |
 | `loi_p`, `loi_n` | output | I phase, CML, for the mixer's switching-pair gates |
@@ -62,36 +62,39 @@ The inductors are outside the drawn core. The core (both LC cores with their wel
 | Reference clock, `clk_ref` | | 40 | | MHz |
 | Load on each output | | mixer switching-pair gates | | |
 
+Every figure of the electrical characteristics is met with 50 uA into `iref`. The buffer tails mirror the reference, so the output swing falls with the reference current, a little faster than in proportion. At code 0 and maximum tune, where the swing is least at each sign-off corner, single `lo` runs on revision cbcb377 with the fast devices at 1.62 V and 105 C (`iref_ua`, the corner `ff_lowv_hot` of `sweeps/crossings.toml`) give 428.6 mVpp at 50 uA, 402.4 mVpp at 47.5 uA and 375.7 mVpp at 45 uA. At ff_hot the same point gives 413.8 mVpp at 47.5 uA and 386.5 mVpp at 45 uA, against 440.6 mVpp at 50 uA in the sign-off run. A reference about 5% low therefore takes the swing under 400 mVpp, so feed `iref` from a reference that holds 50 uA within a few percent.
+
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 105 C), ss_hot (ss, 1.62 V, 105 C, resistors and capacitors high) and ff_cold (ff, 1.98 V, -40 C, resistors and capacitors low).
 
 ## Electrical characteristics
 
-The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run inside `bash .ci/run` on a clean clone of revision d9af02d. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
+The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of the sign-off run (`signoff run signoff/insphase.toml`) of revision cbcb377. Min and Max are over every corner and point that the row runs, with the corner and point in parentheses, and Typ is at tt. In the From column, "extracted" means the core as extracted by Magic with the rest of `insphase` from its SPICE netlist (signoff's own table calls these runs "on the schematic", because not every block is drawn). "model" is the real-number model with the parameters fitted at each corner, "logic" the band-select RTL and "routed logic" the result of the flow.
 
 <!-- electrical table: begin -->
 | Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Frequency, code 8, mid tune | tt | 2.421 (tt code=8 tune=0.5) | 2.421 | 2.421 (tt code=8 tune=0.5) | GHz | 2.40 to 2.48 GHz | extracted |
-| Quadrature error, code 8, mid tune | every corner | 0.01564 (ff_hot code=8 tune=0.5) | 0.04444 | 0.06186 (ss_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
-| Frequency, code 0, minimum tune | every corner | 2.658 (ss_cold code=0 tune=0) | 2.741 | 2.829 (ff_hot code=0 tune=0) | GHz | at least 2.53 GHz | extracted |
-| Frequency, code 15, maximum tune | every corner | 2.075 (ss_cold code=15 tune=1) | 2.162 | 2.26 (ff_hot code=15 tune=1) | GHz | at most 2.35 GHz | extracted |
-| Quadrature error, ends of code and tune | every corner | 0.001421 (ss_hot code=15 tune=0) | 0.01273 to 0.03292 | 0.03924 (ss_cold code=0 tune=0) | deg | at most 3 deg | extracted |
-| Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.01457 (tt code=15 tune=0.5 sample 5) | 0.01457 to 1.882 | 1.882 (tt code=0 tune=0.5 sample 1) | deg | at most 3 deg | extracted |
-| Quadrature error with 0.1% more capacitance on tank I alone, code 15, mid tune | tt | 0.2345 (tt code=15 tank_i_extra=1.3e-15 tune=0.5) | 0.2345 | 0.2345 (tt code=15 tank_i_extra=1.3e-15 tune=0.5) | deg | at most 0.3 deg | extracted |
-| Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.4507 (tt code=15 tune=0.5 sample 8) | 0.4507 to 2.422 | 2.422 (tt code=0 tune=0.5 sample 4) | deg | at most 3 deg | extracted |
-| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 711 (ff_hot code=0 tune=1) | 821.6 to 901.4 | 981.6 (ss_cold code=15 tune=0) | mVpp | at least 400 mVpp | extracted |
-| Supply current | tt, ends of code and tune | 6.858 (tt code=0 tune=1) | 6.858 to 9.455 | 9.455 (tt code=15 tune=0) | mA | at most 14 mA | extracted |
-| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 3.325 (ss_cold code=15 tune=1) | - | 3.325 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
-| Small-signal loop gain, code 15, maximum tune | ss_hot and ss_cold | 2.58 (ss_hot code=15 tune=1) | - | 3.218 (ss_cold code=15 tune=1) |  | at least 2 | extracted |
-| Forward body current, both wells | ff_hot, codes 0 and 15 | 0.3116 (ff_hot code=15 tune=0.5) | - | 0.3123 (ff_hot code=0 tune=0.5) | uA | at most 2 uA | extracted |
-| Well above tail | ss_cold | 0.6048 (ss_cold code=15 tune=0.5) | - | 0.6093 (ss_cold code=0 tune=0.5) | V | 0.5 to 0.7 V | extracted |
-| Well above tail | ff_hot | 0.2433 (ff_hot code=15 tune=0.5) | - | 0.2552 (ff_hot code=0 tune=0.5) | V | at most 0.5 V | extracted |
-| Largest voltage across any thin-oxide device | every corner, ends of code and tune | 1.343 (ss_cold code=0 tune=1) | 1.425 to 1.714 | 1.848 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
-| Largest voltage across any thin-oxide device through the code steps | ff_cold, mid tune | 1.796 (ff_cold tune=0.5) | - | 1.796 (ff_cold tune=0.5) | V | at most 2.0 V | extracted |
-| Frequency within 0.1 step after a code change | ss_cold, mid tune | 23.79 (ss_cold tune=0.5) | - | 23.79 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
-| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -113.9 (ss_cold) | -113.4 | -112.3 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
-| Model against transistors, code 8, mid tune | every corner | 0.1095 (ff_hot) | 0.4405 | 0.6143 (ff_cold) | % | at most 1% | model and extracted |
-| Fine-tune overlap of adjacent codes | every corner | 2.897 (ss_cold) | 3.601 | 4.469 (ff_hot) | step | at least 0.25 step | model |
+| Frequency, code 8, mid tune | tt | 2.407 (tt code=8 tune=0.5) | 2.407 | 2.407 (tt code=8 tune=0.5) | GHz | 2.40 to 2.48 GHz | extracted |
+| Quadrature error, code 8, mid tune | every corner | 0.02633 (ff_hot code=8 tune=0.5) | 0.05693 | 0.06824 (ss_cold code=8 tune=0.5) | deg | at most 3 deg | extracted |
+| Frequency, code 0, minimum tune | every corner | 2.632 (ss_cold code=0 tune=0) | 2.715 | 2.801 (ff_hot code=0 tune=0) | GHz | at least 2.53 GHz | extracted |
+| Frequency, code 15, maximum tune | every corner | 2.067 (ss_cold code=15 tune=1) | 2.153 | 2.25 (ff_hot code=15 tune=1) | GHz | at most 2.35 GHz | extracted |
+| Quadrature error, ends of code and tune | every corner | 0.001206 (ss_hot code=15 tune=1) | 0.002164 to 0.01593 | 0.018 (ss_cold code=0 tune=0) | deg | at most 3 deg | extracted |
+| Quadrature error of the fundamental with mismatch, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.0809 (tt code=15 tune=0.5 sample 4) | 0.0809 to 0.9333 | 0.9333 (tt code=0 tune=0.5 sample 3) | deg | at most 3 deg | extracted |
+| Quadrature error with 0.1% more capacitance on tank I alone, code 15, mid tune | tt | 0.2161 (tt code=15 tank_i_extra=1.3e-15 tune=0.5) | 0.2161 | 0.2161 (tt code=15 tank_i_extra=1.3e-15 tune=0.5) | deg | at most 0.3 deg | extracted |
+| Quadrature error with 10 fF more on each Q buffer output alone, code 8, mid tune | tt and ss_hot | 0.529 (tt code=8 q_load_extra=1e-14 tune=0.5) | 0.529 | 0.6097 (ss_hot code=8 q_load_extra=1e-14 tune=0.5) | deg | at most 0.8 deg | extracted |
+| Zero-crossing error with mismatch, worse of rising and falling, codes 0 and 15, mid tune | tt, 8 fixed seeds | 0.1331 (tt code=15 tune=0.5 sample 4) | 0.1331 to 1.324 | 1.324 (tt code=0 tune=0.5 sample 3) | deg | at most 3 deg | extracted |
+| Differential swing at each buffer output, into the mixer load | every corner, ends of code and tune | 440.6 (ff_hot code=0 tune=1) | 519.8 to 581.1 | 638.8 (ss_cold code=15 tune=0) | mVpp | at least 400 mVpp | extracted |
+| Supply current | tt, ends of code and tune | 9.78 (tt code=0 tune=1) | 9.78 to 12.39 | 12.39 (tt code=15 tune=0) | mA | at most 14 mA | extracted |
+| Start-up to 90% from a 10 mV kick, code 15, maximum tune | ss_cold | 3.353 (ss_cold code=15 tune=1) | - | 3.353 (ss_cold code=15 tune=1) | ns | at most 100 ns | extracted |
+| Small-signal loop gain, code 15, maximum tune | ss_hot and ss_cold | 2.538 (ss_hot code=15 tune=1) | - | 3.205 (ss_cold code=15 tune=1) |  | at least 2 | extracted |
+| Forward body current, both wells | ff_hot, codes 0 and 15 | 0.3115 (ff_hot code=15 tune=0.5) | - | 0.3124 (ff_hot code=0 tune=0.5) | uA | at most 2 uA | extracted |
+| Well above tail | ss_cold | 0.6045 (ss_cold code=15 tune=0.5) | - | 0.6094 (ss_cold code=0 tune=0.5) | V | 0.5 to 0.7 V | extracted |
+| Well above tail | ff_hot | 0.2398 (ff_hot code=15 tune=0.5) | - | 0.2543 (ff_hot code=0 tune=0.5) | V | at most 0.5 V | extracted |
+| Largest voltage across any thin-oxide device | every corner, ends of code and tune, oscillating after a kick with the bias settled | 1.344 (ss_cold code=0 tune=1) | 1.436 to 1.7 | 1.857 (ff_cold code=15 tune=0) | V | at most 2.0 V | extracted |
+| Largest voltage across any thin-oxide device through the code steps | ff_cold, mid tune, bias settled | 1.773 (ff_cold tune=0.5) | - | 1.773 (ff_cold tune=0.5) | V | at most 2.0 V | extracted |
+| Frequency within 0.1 step after a code change | ss_cold, mid tune | 24.51 (ss_cold tune=0.5) | - | 24.51 (ss_cold tune=0.5) | ns | at most 25 ns | extracted |
+| Phase noise at 1 MHz, Leeson estimate | every corner, code 8, mid tune | -114.6 (ff_cold) | -113.7 | -112.5 (ss_hot) | dBc/Hz | at most -112 dBc/Hz (stretch) | extracted |
+| Model against transistors, code 8, mid tune | every corner | 0.1396 (ff_hot) | 0.382 | 0.5555 (ff_cold) | % | at most 1% | model and extracted |
+| Fine-tune overlap of adjacent codes | every corner | 2.977 (ss_cold) | 3.708 | 4.623 (ff_hot) | step | at least 0.25 step | model |
 | Band-select searches and fault cases that miss, Icarus and Verilator | 17 targets and 11 fault cases, model at every corner | 0 | 0 | 0 | count | 0 | model |
 | Band-select outputs unknown after reset, Icarus | both clocks running | 0 | 0 | 0 | count | 0 | logic |
 | Band-select setup slack, routed | slow and fast, 5% derate | 5.938 | 5.938 | 5.938 | ns | at least 0 ns | routed logic |
@@ -99,7 +102,9 @@ The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of 
 | Band-select routing violations | sky130hd, routed | 0 | 0 | 0 | count | 0 | routed logic |
 <!-- electrical table: end -->
 
-Every row meets its limit, the phase-noise estimate included. Each core's tail current follows the bank code: 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15 (1.40, 2.36 and 2.69 mA at tt, figures `i_tail_i_ma` of `lo`), so the supply current rises with the code. The small-signal loop gain is measured from the growth of the tank's envelope after a kick of about 12 uV, against the tank's bandwidth with both cores off.
+Every row meets its limit, the phase-noise estimate included. The swing and the supply current have the least margin: 440.6 mVpp at ff_hot, code 0, maximum tune, 10% above the 400 mVpp limit, and 12.39 mA at tt, code 15, minimum tune, 11% under the 14 mA limit. At the crossing of fast devices with 1.62 V and 105 C the swing is 428.6 mVpp there (see Operating conditions). Each core's tail current follows the bank code: 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15 (1.40, 2.36 and 2.68 mA at tt, figures `i_tail_i_ma` of `lo`), so the supply current rises with the code. The small-signal loop gain is measured from the growth of the tank's envelope after a kick of about 12 uV, against the tank's bandwidth with both cores off.
+
+The two stress rows hold for a part that is already running. `lo` kicks the oscillator with its bias settled from the operating point, and `codestep` steps the code of a running oscillator. Power-up fails the 2.0 V limit. While the supply and the reference come up, or when the reference arrives after the supply, the bias overshoots and the switching pairs exceed 2.0 V for some tens of nanoseconds, because the reference charges the gates of the tail and buffer mirrors before the cascode bias has risen. No bench runs power-up, and the case stands in `signoff/pending`.
 
 The start-up time is measured from a 10 mV kick on one tank.
 
@@ -216,7 +221,7 @@ The bank code must be chosen once after power-up, and again when the temperature
 4. While `tune_min` is high, hold vtune at 0.2 V. It must get there within 10 us of `tune_min` rising.
 5. When `done` rises, read `lo_dead` and `out_of_band`. If both are low, `code` holds the chosen code. Release vtune to the PLL, which then locks by fine tune.
 
-The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 23.8 ns of the slowest `codestep` run, and counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
+The search waits 400 reference cycles (10 us) for vtune to reach its minimum, then tries each bit from the most significant. For each trial it waits 8 cycles (200 ns) for the bank to settle, against the 24.5 ns of the `codestep` run at ss_cold. The step from 15 to 0 is slower at ff_cold, where the frequency overshoots, and the 200 ns wait covers it too. Each trial then counts `lo_div` over 4096 cycles (102.4 us). It keeps the largest code whose count reaches target_count plus 5/1024 of it, which puts the chosen code's top frequency at least 11.6 MHz above the target. That is 0.18 of the largest step at any corner, and one count is 0.013% of the frequency. The count crosses from the `lo_div` domain to `clk_ref` on levels: the window is synchronised into the counter's domain, and the counter's running flag comes back through two flip-flops, so the count is static when it is sampled. A whole search takes 420.7 us. A search that reaches code 0 gives code 0 a trial of its own, to tell a target at the top of the band from one above it, and takes 523.4 us (figures `search_us` and `search_code_0_us` of the `bandsel` bench, Icarus).
 
 `target_count` is read once, on the `clk_ref` edge that sees `start` rise. A rising edge of `start` while `busy` is high is ignored, and the search keeps its first target. Asserting `rst_n` during a search ends it at once with every output low and `code` at 0.
 

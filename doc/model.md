@@ -19,7 +19,7 @@ with C_VAR(vtune) = C_VAR_SPAN_F / 2 (1 + tanh((vtune - VAR_MID_V) / VAR_WIDTH_V
 | `swing_mvpp` | output, real | Differential buffer swing into the mixer load, 0 before start-up ends |
 | `isupply_ma` | output, real | Supply current while `en` is high |
 
-The function `freq_hz(code, vtune)` returns the steady frequency. After a code change the bank capacitance settles exponentially, and a full-scale step is within a tenth of an LSB after T_SETTLE_NS (26.3 ns, the worst `codestep` run, 15 to 0 at ss_cold on the extracted core before its fingers were merged, which now gives 26.2 ns). With `FULL_RATE` set to 0, lo_i and lo_q stay low and only lo_div is drawn, which keeps a long band-select run fast. The lo_div edges are the same in both settings. Once the bank has settled, a divided half period is taken as one product of the quarter period, so the `bandsel` bench (five models, 9.6 ms of simulated time) runs in about 3 min in Icarus and Verilator together.
+The function `freq_hz(code, vtune)` returns the steady frequency. After a code change the bank capacitance settles exponentially, and a full-scale step is within a tenth of an LSB after T_SETTLE_NS (26.3 ns, the `codestep` run at ss_cold, 15 to 0, on the extracted core before its fingers were merged; the sign-off run of revision cbcb377 gives 24.5 ns there). Every corner takes this value, because `codestep` is judged at ss_cold only. At ff_cold the step from 15 to 0 is slower, because the frequency overshoots, and the model does not show it. With `FULL_RATE` set to 0, lo_i and lo_q stay low and only lo_div is drawn, which keeps a long band-select run fast. The lo_div edges are the same in both settings. Once the bank has settled, a divided half period is taken as one product of the quarter period, so the `bandsel` bench (five models, 9.6 ms of simulated time) runs in about 3 min in Icarus and Verilator together.
 
 ## Parameter files
 
