@@ -373,3 +373,5 @@ One `lo` point (tt, code 8, mid tune, 50 ns) took 23 s of wall time in that run,
 The clean-clone run of `bash .ci/run` on revision d9af02d (4 nH tank, code-following tail, wider pairs), with an empty HOME on the machine's 8 cores, passed in 870 s (14.5 min): measurement tests 63 s (418 passed), `signoff run signoff/insphase.toml` 762 s, of which the rows took 518 s and the four planted faults 243 s, and `signoff/qvco_core.toml` 40 s. Both configurations read SIGNOFF PASS. The run holds three more sign-off points than the last landing (`quad_sensitivity` at tt, `loop_gain` at ss_hot and `code_step_stress` at ff_cold), and the `body` bench now runs 60 ns, because at 40 ns the planted bbgen fault left its well still settling and the row could not read a value.
 
 A second clean-clone run, of revision 7471cc7 (the start-up bench restores its reference from the netlist after the cores-off sweep, and every other change after d9af02d is in documents and comments), passed in 833 s with an empty HOME: measurement tests 72 s (418 passed), `insphase` 720 s, of which the rows took 468 s and the faults 250 s, and `qvco_core` 37 s. Every figure of its `values.csv` matched the run of d9af02d to the fifth significant digit.
+
+The clean-clone run of `bash .ci/run` on revision 980d92c (76 Ohm buffers, and documents written from the sign-off run of cbcb377, whose circuit it shares), with an empty HOME on the machine's 8 cores, passed in 1162 s (19.4 min): measurement tests 69 s (435 passed), `insphase` 1045 s, of which the rows took 573 s and the four planted faults 471 s, and `qvco_core` 43 s. Both configurations read SIGNOFF PASS. Its `values.csv` matched the run of cbcb377 to the fifth significant digit, and the datasheet's table written from it is the same.
