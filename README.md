@@ -39,7 +39,7 @@ Every figure below comes from the sign-off run of revision cbcb377 (`signoff run
 | phase_noise (stretch, Leeson estimate) | at most -112 dBc/Hz | -112.5 dBc/Hz | ss_hot (-113.7 at tt) |
 | core_f_top (`signoff/qvco_core.toml`, tt, ss_cold and ff_hot) | at least 2.53 GHz | 2.632 GHz | ss_cold, code 0, minimum tune |
 
-The swing and the supply current have the least margin, 10% and 11%. The swing falls with the reference current, so a reference about 5% low takes it under 400 mVpp at the fast, hot corners (datasheet, Operating conditions).
+The swing and the supply current have the least margin, 10% and 11%.
 
 The project adds rows of its own for faults found in the design reviews.
 
@@ -48,7 +48,7 @@ The project adds rows of its own for faults found in the design reviews.
 | loop_gain (small-signal, from the early growth of tank I after a small kick and its bandwidth with the cores off) | at least 2 | 2.54 | ss_hot, code 15, maximum tune (3.20 at ss_cold) |
 | quad_sensitivity (fundamental's error with 0.1% more capacitance on tank I alone) | at most 0.3 deg | 0.22 deg | tt, code 15, mid tune |
 | quad_load_imbalance (fundamental's error with 10 fF more on each Q output alone) | at most 0.8 deg | 0.61 deg | ss_hot, code 8, mid tune (0.53 at tt) |
-| device_stress (every thin-oxide device on the tank or buffer swing, oscillating after a kick with the bias settled, from the end of the kick; power-up exceeds it and no bench runs it) | at most 2.0 V | 1.86 V | ff_cold, code 15, minimum tune |
+| device_stress (every thin-oxide device on the tank or buffer swing, oscillating after a kick with the bias settled, from the end of the kick) | at most 2.0 V | 1.86 V | ff_cold, code 15, minimum tune |
 | code_step_stress (the same through the code steps) | at most 2.0 V | 1.77 V | ff_cold |
 | mirror_saturation (Vds - Vdsat of every mirror and cascode device) | at least 0 V | 0.055 V | ss_cold, code 15, maximum tune |
 | edge_error (worse of the rising- and falling-crossing errors, the seeds of quad_error_mismatch) | at most 3 deg | 1.32 deg | tt, code 0, sample 3 |

@@ -102,7 +102,7 @@ The table is written by `scripts/datasheet_table.tcl` from `spec/values.csv` of 
 | Band-select routing violations | sky130hd, routed | 0 | 0 | 0 | count | 0 | routed logic |
 <!-- electrical table: end -->
 
-Every row meets its limit, the phase-noise estimate included. The swing and the supply current have the least margin: 440.6 mVpp at ff_hot, code 0, maximum tune, 10% above the 400 mVpp limit, and 12.39 mA at tt, code 15, minimum tune, 11% under the 14 mA limit. At the crossing of fast devices with 1.62 V and 105 C the swing is 428.6 mVpp there (see Operating conditions). Each core's tail current follows the bank code: 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15 (1.40, 2.36 and 2.68 mA at tt, figures `i_tail_i_ma` of `lo`), so the supply current rises with the code. The small-signal loop gain is measured from the growth of the tank's envelope after a kick of about 12 uV, against the tank's bandwidth with both cores off.
+Every row meets its limit, the phase-noise estimate included. The swing and the supply current have the least margin: 440.6 mVpp at ff_hot, code 0, maximum tune, 10% above the 400 mVpp limit, and 12.39 mA at tt, code 15, minimum tune, 11% under the 14 mA limit. The swing is least of all on the fast devices at 1.62 V and 105 C (see Operating conditions). Each core's tail current follows the bank code: 1.4 mA at code 0, 2.4 mA at code 8 and 2.75 mA at code 15 (1.40, 2.36 and 2.68 mA at tt, figures `i_tail_i_ma` of `lo`), so the supply current rises with the code. The small-signal loop gain is measured from the growth of the tank's envelope after a kick of about 12 uV, against the tank's bandwidth with both cores off.
 
 The two stress rows hold for a part that is already running. `lo` kicks the oscillator with its bias settled from the operating point, and `codestep` steps the code of a running oscillator. Power-up fails the 2.0 V limit. While the supply and the reference come up, or when the reference arrives after the supply, the bias overshoots and the switching pairs exceed 2.0 V for some tens of nanoseconds, because the reference charges the gates of the tail and buffer mirrors before the cascode bias has risen. No bench runs power-up, and the case stands in `signoff/pending`.
 

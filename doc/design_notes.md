@@ -313,6 +313,15 @@ The target ends with an error, because the alternative at ff_cold, code 0, minim
 ## Unsettled lo window at one crossing
 At ff, 1.98 V, 105 C with res and cap high, code 15 and maximum tune, the `lo` window had not settled at 50 ns (envelope +1.37% against the 1% limit). The tank amplitude grows by about one e-fold in 3.5 ns there, and from the 10 mV kick it reached its final 0.336 V only after about 37 ns, so the last 20 cycles still held the end of the approach. The start-up itself is covered by the `startup` bench, so the `lo` kick was raised to about 100 mV (17 V through the same 5 fF kick capacitors, as the `reverse` bench forces with 20 V). The same point then read an envelope drift of -0.08%, and at tt, code 8, mid tune, a kick on tank Q of the other sign still gave a lag of 90.003 degrees. The next `make crossings` run (extracted core, every crossing, recorded in the crossings record) met every `lo` row, but its `body` run at the same crossing failed the same way (envelope +7.11% at 40 ns, where start-up takes 33 ns from 10 mV). The `body` kick was raised to about 100 mV as well, and a single `signoff sim sweeps/crossings.toml body --corner ff_hot_rchigh` run then read 1.41 uA of body current, the well 0.363 V above the tail, an envelope drift of -0.15% and a well drift of 0.12 mV.
 
+## Stress at power-up
+The stress rows start from a settled operating point, so power-up was never simulated. A scratch copy of `lo` with the supply, reference, code and tune sources ramped from 0 in 10 ns (ff_cold, code 15, maximum tune, revision cbcb377) read 2.90 V across a switching pair at 104 ns, with 45 mA of supply current, before it settled to normal operation with I leading Q. The reference charges vbn, the gates of both tail mirrors and both buffer tails, while vcasc, which is made from vbn, is still low, so the reference cascode xmrc cannot conduct yet and the tails carry several times their current for some tens of nanoseconds. No fix is built. The datasheet states the limit, and the case stands in the pending list.
+
+## Code-step record too short at ff_cold
+`codestep` ends its record 40 ns after the step from 15 to 0 and takes the final frequency from that record's last cycles. At ff_cold the frequency overshoots and is still about a tenth of a step away then, so `settle_ns_down` reads 15.9 ns. A scratch copy with a 260 ns record read 38.3 ns at ff_cold and 21.5 ns at ss_cold, against 24.5 ns in the sign-off run at ss_cold (revision cbcb377). The row `code_settling` is judged at ss_cold, and the band select waits 200 ns. The record is not lengthened yet.
+
+## Unsettled lo window at ss_cold with res and cap low
+`make crossings` on revision cbcb377 could not measure `lo` at ss_cold with res and cap low, code 0, minimum tune. The envelopes of tank I and tank Q still traded amplitude at the end of the 50 ns record, with a period near 7.5 ns, and tank Q drifted 1.05% across the last 20 cycles against the 1% limit. The cause of the light damping at this point is not found, and the case stands in the pending list.
+
 ## Time step
 The transient benches step at 4 ps, 100 points a cycle, instead of 2 ps. At tt, code 8, mid tune, one extracted `lo` run then took 2.9 min instead of 5.7 min on one core. Gear integration lowers the frequency by an amount that grows with the square of the step: 2.4357 GHz at 2 ps, 2.4337 GHz at 4 ps and 2.4322 GHz at 5 ps, so the 4 ps runs read about 0.1% low. The phase error, swing, supply current and stress moved by less than 0.1%. Every frequency row has several times that margin, and the model is fitted to runs with the same step.
 
